@@ -1,0 +1,179 @@
+from dataclasses import dataclass
+
+from mamlog.layout.draw import box, snap
+
+PSD_ENCLOSURE = 0.1
+
+
+def micron(value):
+    return f"{snap(value):g}u"
+
+
+@dataclass
+class Terminals:
+    """Terminal shapes of a drawn device, by terminal name, each on its metal."""
+
+    boxes: dict
+    outline: object
+
+    def __getitem__(self, name):
+        return self.boxes[name]
+
+
+# SUBSTRATE TIES
+
+def tie(canvas, area, margin=0.15):
+    """A p+ substrate tie over the area, contacted to Metal1 along its length."""
+    canvas.rect("Activ", area)
+    canvas.rect("pSD", area.enlarged(PSD_ENCLOSURE, PSD_ENCLOSURE))
+    canvas.rect("Metal1", area)
+    inner = area.enlarged(-(margin - 0.07), -(margin - 0.07))
+    canvas.cuts("Activ", "Metal1", inner)
+    return area
+
+
+def ring(canvas, inner, width):
+    """A closed substrate ring around the inner box; returns its outer box."""
+    outer = inner.enlarged(width, width)
+    sides = [
+        box(outer.left, outer.bottom, outer.right, inner.bottom),
+        box(outer.left, inner.top, outer.right, outer.top),
+        box(outer.left, inner.bottom, inner.left, inner.top),
+        box(inner.right, inner.bottom, outer.right, inner.top),
+    ]
+    for side in sides:
+        canvas.rect("Activ", side)
+        canvas.rect("Metal1", side)
+    pselect = outer.enlarged(PSD_ENCLOSURE, PSD_ENCLOSURE)
+    for side in [
+        box(pselect.left, pselect.bottom, pselect.right, inner.bottom - PSD_ENCLOSURE),
+        box(pselect.left, inner.top + PSD_ENCLOSURE, pselect.right, pselect.top),
+        box(pselect.left, inner.bottom - PSD_ENCLOSURE, inner.left - PSD_ENCLOSURE, inner.top + PSD_ENCLOSURE),
+        box(inner.right + PSD_ENCLOSURE, inner.bottom - PSD_ENCLOSURE, pselect.right, inner.top + PSD_ENCLOSURE),
+    ]:
+        canvas.rect("pSD", side)
+    # cuts kept 0.15 um off each side's ends so that arrays of abutting sides keep their space
+    for side in sides:
+        canvas.cuts("Activ", "Metal1", side.enlarged(-0.08, -0.08))
+    return outer
+
+
+# MOS WITH ROUTED FINGERS
+
+def mos_cell(canvas, pcell_name, record):
+    return canvas.pcell(pcell_name, w=micron(record.width), l=micron(record.length), ng=str(record.fingers))
+
+
+def mos(canvas, pcell_name, record, x, y, mirror=False):
+    """A multi-finger MOS with sources joined on Metal2 below, drains on Metal2 above and
+    gates on a poly bar above the drains. A mirrored device is flipped about x = X."""
+    cell = mos_cell(canvas, pcell_name, record)
+    placed = canvas.place(cell, x, y, 180 if mirror else 0, mirror)
+    active = placed.shapes((1, 0))
+    bottom = min(shape.bottom for shape in active)
+    top = max(shape.top for shape in active)
+    strips = sorted((shape for shape in placed.shapes((8, 0)) if shape.height() >= (top - bottom) - 1e-6),
+                    key=lambda shape: shape.left)
+    gates = sorted(placed.shapes((5, 0)), key=lambda shape: shape.left)
+    if len(strips) != record.fingers + 1 or len(gates) != record.fingers:
+        raise RuntimeError(f"{pcell_name}: found {len(strips)} strips and {len(gates)} gates for {record.fingers} fingers")
+
+    sources, drains = strips[0::2], strips[1::2]
+    for strip in sources:
+        centre = strip.center().x
+        canvas.rect("Metal1", box(strip.left, bottom - 0.85, strip.right, strip.bottom + 0.1))
+        canvas.via("Metal1", "Metal2", box(centre - 0.155, bottom - 0.85, centre + 0.155, bottom - 0.4))
+    for strip in drains:
+        centre = strip.center().x
+        canvas.rect("Metal1", box(strip.left, strip.top - 0.1, strip.right, top + 0.85))
+        canvas.via("Metal1", "Metal2", box(centre - 0.155, top + 0.4, centre + 0.155, top + 0.85))
+    source_bar = canvas.rect("Metal2", box(sources[0].center().x - 0.155, bottom - 0.85,
+                                          sources[-1].center().x + 0.155, bottom - 0.4))
+    drain_bar = canvas.rect("Metal2", box(drains[0].center().x - 0.155, top + 0.4,
+                                         drains[-1].center().x + 0.155, top + 0.85))
+
+    for gate in gates:
+        canvas.rect("GatPoly", box(gate.left, gate.top - 0.05, gate.right, top + 1.35))
+    gate_bar = box(gates[0].left, top + 1.15, gates[-1].right, top + 1.55)
+    canvas.contact("GatPoly", gate_bar)
+    outline = placed.bbox() + source_bar + drain_bar + gate_bar
+    return Terminals({"d": drain_bar, "g": gate_bar, "s": source_bar}, outline)
+
+
+# BIPOLAR
+
+def npn(canvas, record, x, y, clearance=1.6, ring_width=0.8):
+    """npn13G2 with collector and base brought to Metal3 boxes and the emitter to Metal4,
+    inside a closed substrate ring."""
+    cell = canvas.pcell("npn13G2", Nx=record.emitters)
+    placed = canvas.place(cell, x, y)
+    metal1 = sorted(placed.pins("Metal1"), key=lambda shape: shape.bottom)
+    metal2 = placed.pins("Metal2")
+    if len(metal1) != 2 or len(metal2) != 1:
+        raise RuntimeError("npn13G2: expected collector and base on Metal1 and the emitter on Metal2")
+    base_strip, collector_strip = metal1
+    emitter_strip = metal2[0]
+
+    collector = canvas.via("Metal1", "Metal3", box(collector_strip.left + 0.1, collector_strip.bottom,
+                                                   collector_strip.right - 0.1, collector_strip.top))
+    # base box held 0.24 um off the emitter's Metal2 (M2.e, M3.e)
+    base = canvas.via("Metal1", "Metal3", box(base_strip.left + 0.1, base_strip.bottom,
+                                              base_strip.right - 0.1, min(base_strip.top, emitter_strip.bottom - 0.24)))
+    emitter = canvas.via("Metal2", "Metal4", box(emitter_strip.left + 0.2, emitter_strip.bottom,
+                                                 emitter_strip.right - 0.2, emitter_strip.top))
+    outer = ring(canvas, placed.bbox().enlarged(clearance, clearance), ring_width)
+    return Terminals({"c": collector, "b": base, "e": emitter, "ring": outer}, outer)
+
+
+# PASSIVES
+
+def cmim(canvas, record, x, y):
+    """cap_cmim with its top plate (TopMetal1, the first terminal) and bottom plate (Metal5)."""
+    cell = canvas.pcell("cmim", w=micron(record.width), l=micron(record.length))
+    placed = canvas.place(cell, x, y)
+    top = placed.shapes((126, 0))[0]
+    bottom = placed.shapes((67, 0))[0]
+    return Terminals({"top": top, "bottom": bottom}, placed.bbox())
+
+
+def rppd(canvas, record, x, y, rotation=0):
+    """rppd with its two Metal1 heads; 'a' is the head at the PCell's origin side."""
+    cell = canvas.pcell("rppd", w=micron(record.width), l=micron(record.length))
+    placed = canvas.place(cell, x, y, rotation)
+    heads = placed.pins("Metal1")
+    if len(heads) != 2:
+        raise RuntimeError("rppd: expected two Metal1 heads")
+    if rotation in (0, 180):
+        heads.sort(key=lambda shape: shape.bottom)
+    else:
+        heads.sort(key=lambda shape: shape.left)
+    return Terminals({"a": heads[0], "b": heads[1]}, placed.bbox())
+
+
+def svaricap(canvas, record, x, y, mirror=False):
+    """sg13_hv_svaricap with both gate bars and the well contact on Metal1."""
+    cell = canvas.pcell("SVaricap", w=micron(record.width), l=micron(record.length), Nx=record.columns)
+    placed = canvas.place(cell, x, y, 180 if mirror else 0, mirror)
+    pins = placed.pins("Metal1")
+    bars = sorted((pin for pin in pins if pin.width() > pin.height()), key=lambda shape: shape.bottom)
+    wells = [pin for pin in pins if pin.width() <= pin.height()]
+    if len(bars) != 2 or len(wells) != 1:
+        raise RuntimeError("SVaricap: expected two gate bars and one well contact")
+    return Terminals({"g2": bars[0], "g1": bars[1], "w": wells[0]}, placed.bbox())
+
+
+def spiral_cell(canvas, pcell_name, record):
+    return canvas.pcell(pcell_name, w=micron(record.width), s=micron(record.spacing),
+                        d=micron(record.diameter), nr_r=record.turns)
+
+
+def spiral(canvas, pcell_name, record, x, y):
+    """inductor2 or inductor3; its leads end on the bottom edge of the IND area."""
+    placed = canvas.place(spiral_cell(canvas, pcell_name, record), x, y)
+    leads = sorted(placed.pins("TopMetal1") + placed.pins("TopMetal2"), key=lambda shape: shape.left)
+    names = ["la", "lb"] if pcell_name == "inductor2" else ["la", "lc", "lb"]
+    if len(leads) != len(names):
+        raise RuntimeError(f"{pcell_name}: expected {len(names)} leads, found {len(leads)}")
+    boxes = dict(zip(names, leads))
+    area = placed.shapes((27, 0))[0]
+    return Terminals(boxes, area)
