@@ -1,0 +1,31 @@
+PYTHON312 ?= /root/.pyenv/versions/3.12.1/bin/python
+VENV ?= .venv
+PYTHON ?= $(VENV)/bin/python
+MAMLOG ?= $(VENV)/bin/mamlog
+DESIGN ?= designs/lmv.toml
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: build setup views test lock clean
+
+# every netlist and layout of the design, into build/
+build:
+	$(MAMLOG) build $(DESIGN) --cells build/cells --gds build/gds
+
+setup:
+	test -x $(PYTHON) || $(PYTHON312) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+
+# the committed schematics, rewritten after a change of the design
+views:
+	$(MAMLOG) netlist $(DESIGN) --cells cells
+
+test: build
+	$(PYTHON) -m pytest -q
+	signoff run signoff/lmv.toml
+
+# The lock is copied from the specification by hand and never by CI.
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build
