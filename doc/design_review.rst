@@ -239,8 +239,8 @@ the case's own model and have not been simulated.
        and take the worse IM3 product.
      - planned: the synthetic record test with offset and IM2 lines, the
        iip3 row (step 5: benches and first three faults)
-     - not built yet. The conv bench's fit is not part of step 1. Its
-       description carries the rule "a constant and the 0.4, 2.0, 2.4 and
+     - not built yet. The conv bench's fit is not part of step 1. The README's
+       description of the part carries the rule "a constant and the 0.4, 2.0, 2.4 and
        2.8 MHz terms in the fit, the worse IM3 product, offset and IM2 in
        the synthetic record", and the case is held open in
        ``signoff/pending`` under ``lmv:spec:iip3``.
@@ -263,7 +263,7 @@ the case's own model and have not been simulated.
        tile netlist), the conv_gain row beside its prediction (step 5:
        benches and first three faults)
      - not built yet. The tile netlist and the GP gain expression are not
-       part of step 1. Their description carries the rule "the (1 + H)/2
+       part of step 1. The README's description of the parts carries the rule "the (1 + H)/2
        factor in the GP's gain and noise, and a decision on series output
        resistors at the tile netlist step", and the case is held open in
        ``signoff/pending`` under ``lmv:spec:conv_gain``.
@@ -272,7 +272,7 @@ Not covered yet
 ---------------
 
 No finding of either table has a run or test today. The step-1 sign-off run
-checks only DRC and LVS of ``lmv_gm`` and ``lmv_core``, and it measures none
+checks DRC and LVS of ``lmv_gm`` and ``lmv_core`` and the rebuilt schematics, and it measures none
 of the failing cases above. Each finding stays open until the step named in
 its row lands with its test or run. A test that then fails stays in as a
 listed miss.

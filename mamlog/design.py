@@ -1,29 +1,3 @@
-"""The sized instance of the LMV tile: a tree of frozen dataclasses, read from and written to TOML.
-
-Every numeric field carries its unit in its type (``typing.Annotated`` with a :class:`Unit`),
-and every value is checked against the kit device's legal range when the record is built, so
-a bad value fails with its field's dotted name before any tool runs.
-
-Device records name the kit model in the class variable ``model`` and the kit PCell in
-``pcell``. Lengths are in micrometres, as the kit's PCells take them; writers convert.
-
-The bounds come from the IHP SG13G2 kit:
-
-* PCells: ``libs.tech/klayout/python/sg13g2_pycell_lib/ihp/*_code.py``
-* technology parameters the PCells read: ``libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json``
-  (``techParams``, cited below as "tech.json")
-* ngspice models: ``libs.tech/ngspice/models/*.lib``
-
-Where the kit gives no upper bound we use a practical one and say so in the message.
-
-Public API: :func:`load`, :func:`loads`, :func:`dump`, :func:`dumps`, :class:`DesignError`,
-:func:`unit_of`, :func:`fields`, :func:`min_spiral_diameter` and the record classes.
-
-Records built directly in Python name the failing field relative to the record being built
-(``length: ...``); records built by :func:`loads` carry the full dotted name
-(``lmv_core.cross.length: ...``).
-"""
-
 from __future__ import annotations
 
 import dataclasses as dc
@@ -356,13 +330,13 @@ class LvNmos(_Record):
     model: ClassVar[str] = "sg13_lv_nmos"
     pcell: ClassVar[str] = "nmos"
     # tech.json: nmos_minW 0.15u (per finger; sg13g2_moslv_mod.lib "w/ng, >=0.15u"), nmos_minL 0.13u,
-    # nmos_maxL 10u. tech.json also lists nmos_maxNG 100 and nmos_maxW 10u, which neither the PCell
-    # nor the model enforces; the project's practical bounds are 200 fingers and 20 um a finger.
-    finger_width_range: ClassVar[tuple[float, float]] = (0.15, 20.0)
+    # nmos_maxL 10u, nmos_maxNG 100 and nmos_maxW 10u (per finger). Neither the PCell nor the model
+    # enforces the last two, but we keep to them so that every drawn device is one the kit lists.
+    finger_width_range: ClassVar[tuple[float, float]] = (0.15, 10.0)
 
     width: Micrometres
     length: Annotated[Micrometres, _kit(0.13, 10.0)]
-    fingers: Annotated[Count, _kit_practical(1, 200)]
+    fingers: Annotated[Count, _kit(1, 100)]
 
     def _check(self) -> None:
         _check_fingers(self, *self.finger_width_range)
@@ -374,13 +348,13 @@ class HvNmos(_Record):
 
     model: ClassVar[str] = "sg13_hv_nmos"
     pcell: ClassVar[str] = "nmosHV"
-    # tech.json: nmosHV_minW 0.30u (per finger), nmosHV_minL 0.45u, nmosHV_maxL 10u; the same
-    # unenforced nmosHV_maxNG 100 / nmosHV_maxW 10u as for nmos, and the same practical bounds.
-    finger_width_range: ClassVar[tuple[float, float]] = (0.3, 20.0)
+    # tech.json: nmosHV_minW 0.30u (per finger), nmosHV_minL 0.45u, nmosHV_maxL 10u, and
+    # nmosHV_maxNG 100 and nmosHV_maxW 10u, kept as for nmos.
+    finger_width_range: ClassVar[tuple[float, float]] = (0.3, 10.0)
 
     width: Micrometres
     length: Annotated[Micrometres, _kit(0.45, 10.0)]
-    fingers: Annotated[Count, _kit_practical(1, 200)]
+    fingers: Annotated[Count, _kit(1, 100)]
 
     def _check(self) -> None:
         _check_fingers(self, *self.finger_width_range)

@@ -63,7 +63,7 @@ def test_case_matches_expected_text(tmp_path):
 
 def test_case_keeps_seven_digits():
     text = netlist.cell_text(load(CASE / "small.toml"), "lmv_core", CASE_SOURCE)
-    assert "XM2 ifa gp com vss sg13_lv_nmos w=1009.495e-6 l=0.13e-6 ng=101" in text.splitlines()
+    assert "XM2 ifa gp com vss sg13_lv_nmos w=989.505e-6 l=0.13e-6 ng=99" in text.splitlines()
 
 
 def test_unknown_cell_is_refused():

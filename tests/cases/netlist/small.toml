@@ -19,9 +19,9 @@ width = 0.5  # um
 length = 12.35  # um
 
 [lmv_core.switch]  # sg13_lv_nmos
-width = 1009.495  # um
+width = 989.505  # um
 length = 0.13  # um
-fingers = 101  # count
+fingers = 99  # count
 
 [lmv_core.cross]  # sg13_hv_nmos
 width = 200.0  # um

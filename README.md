@@ -65,6 +65,14 @@ The sign-off run of this build (`signoff run signoff/lmv.toml`) ends in `SIGNOFF
 
 Every specification row is open, because no bench and no tile netlist exists yet. `signoff/pending` lists each open item with its reason, and no release is cut while it holds a row.
 
+## Parts still to build
+
+The parts below are not built yet. Each carries a rule from the second review of the plan (doc/design_review.rst, cases R1 to R3), and each case is held open in `signoff/pending` under the row of the part that it guards.
+
+- Own extraction (`lmv:pex`). The extracted netlists of `lmv_gm`, `lmv_core` and `lmv` must carry wire and via resistance on the tank, LO, RF, emitter, IF and supply nets, and a test must show that a longer tank lead lowers `amp_v` (case R1).
+- Conversion bench (`lmv:spec:iip3`). The four-tone sine fit must also hold a constant and the 0.4, 2.0, 2.4 and 2.8 MHz terms, it must report the worse IM3 product, and its synthetic test record must hold an offset and second-order products (case R2).
+- Tile netlist and GP gain (`lmv:spec:conv_gain`). The GP's gain and noise expressions must carry the factor (1 + H)/2 for the RF current that the IF node capacitance takes from the upper pair, and the tile netlist must decide on series rppd resistors between `ifa`/`ifb` and the output pins (case R3).
+
 ## Repository
 
 | Path | Contents |
