@@ -216,7 +216,7 @@ the case's own model and have not been simulated.
      - planned: the lead-length test, and vco_amplitude, s11 and nf_lna on
        the extracted netlists (step 6: full layout, extraction and layout
        faults)
-     - not built yet. Own extraction is not part of step 1. Its description
+     - not built yet. Own extraction is not part of step 1. The README's description
        carries the rule "wire and via resistance on the tank, LO, RF,
        emitter, IF and supply nets, with a test that a longer tank lead
        lowers amp_v", and the case is held open in ``signoff/pending`` under

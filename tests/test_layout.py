@@ -96,3 +96,35 @@ def test_build_refuses_nokit(tmp_path, capsys):
     assert main(["build", str(toml), "--cells", str(tmp_path / "cells"), "--gds", str(tmp_path / "gds")]) == 2
     assert "nokit" in capsys.readouterr().err
     assert [path.name for path in tmp_path.rglob("*")] == ["nokit.toml"]
+
+
+# FLOORPLAN BOUNDS OF LMV_CORE
+
+def resized(field, **values):
+    design = load(LMV)
+    core = dataclasses.replace(design.lmv_core, **{field: dataclasses.replace(getattr(design.lmv_core, field), **values)})
+    return dataclasses.replace(design, lmv_core=core)
+
+
+FLOORPLAN = [
+    ("c_lo", {"length": 27.45}, {"length": 27.4}),
+    ("c_lo", {"width": 35.35}, {"width": 35.3}),
+    ("c_tune", {"length": 43.95}, {"length": 43.9}),
+    ("cross", {"width": 190.0, "fingers": 19}, {"width": 200.0, "fingers": 20}),
+    ("switch", {"width": 35.0, "fingers": 7}, {"width": 40.0, "fingers": 8}),
+    ("switch", {"width": 165.0, "fingers": 33}, {"width": 160.0, "fingers": 32}),
+    ("c_if", {"width": 44.95}, {"width": 45.0}),
+]
+
+
+@pytest.mark.parametrize("field, outside, inside", FLOORPLAN, ids=[f"{case[0]}-{case[1]}" for case in FLOORPLAN])
+def test_a_part_past_the_floorplan_is_refused_by_name(field, outside, inside):
+    with pytest.raises(DesignError) as error:
+        layout.draw(resized(field, **outside))
+    assert str(error.value).startswith(f"lmv_core.{field}: "), str(error.value)
+    layout.draw(resized(field, **inside))
+
+
+def test_a_second_sizing_draws_every_cell():
+    _, drawn = layout.draw(load(ROOT / "tests" / "cases" / "layout" / "varied.toml"))
+    assert sorted(drawn) == ["lmv_core", "lmv_gm"]

@@ -1,3 +1,4 @@
+from mamlog.design import DesignError
 from mamlog.layout import devices
 from mamlog.layout.draw import Canvas, box
 
@@ -78,6 +79,14 @@ TUNE_BUS = (52.0, 54.2)  # vtune on TopMetal2
 VVAR_BUS = (-12.2, -10.0)  # varactor gate bias on TopMetal2
 VLO_BUS = (-7.6, -5.4)  # switch gate bias on TopMetal2
 IF_Y = (17.5, 18.5)
+LO_INNER = 41.7  # inner edge of the LO coupling capacitors
+R_LO_X = 80.0
+TUNE_INNER = 88.5  # inner edge of the varactor coupling capacitors
+
+
+def _fits(condition, field, message):
+    if not condition:
+        raise DesignError(f"lmv_core.{field}", f"{message}; the floorplan of the first layout does not hold it")
 
 
 def lmv_core(layout, cell, gm, gm_ports):
@@ -93,11 +102,22 @@ def lmv_core(layout, cell, gm, gm_ports):
     canvas.cell.insert(db.DCellInstArray(gm.cell_index(), flip))
     gm_box = {net: area.transformed(flip) for net, (metal, area) in gm_ports.items()}
 
+    # SIZES THE FLOORPLAN MUST HOLD
+    _fits(cell.c_lo.length <= BUS[1] - 22.6, "c_lo", f"c_lo is {cell.c_lo.length:g} um long")
+    _fits(LO_INNER + cell.c_lo.width + 3.0 <= R_LO_X, "c_lo", f"c_lo is {cell.c_lo.width:g} um wide")
+    _fits(cell.c_tune.length <= BUS[1] - 6.1, "c_tune", f"c_tune is {cell.c_tune.length:g} um long")
+    varactor_cell = canvas.pcell("SVaricap", w=devices.micron(cell.varactor.width),
+                                 l=devices.micron(cell.varactor.length), Nx=cell.varactor.columns)
+    outer = TUNE_INNER + cell.c_tune.width + 2.95 + varactor_cell.dbbox().width()
+
     # QUAD
     switch_width = canvas.local(devices.mos_cell(canvas, "nmos", cell.switch), (1, 0))
     cross_width = canvas.local(devices.mos_cell(canvas, "nmosHV", cell.cross), (1, 0))
     switch_width = max(shape.right for shape in switch_width)
     cross_width = max(shape.right for shape in cross_width)
+    _fits(cross_width >= 16.5, "cross", f"the cross pair is {cross_width:g} um wide, under the 16.5 um its columns need")
+    _fits(switch_width >= 4.0, "switch", f"the switching pair is {switch_width:g} um wide, under the 4 um its columns need")
+    _fits(switch_width <= cross_width, "switch", f"the switching pair ({switch_width:g} um) is wider than the cross pair ({cross_width:g} um)")
     m2 = devices.mos(canvas, "nmos", cell.switch, -AXIS_GAP - switch_width, SWITCH_Y)
     m3 = devices.mos(canvas, "nmos", cell.switch, AXIS_GAP + switch_width, SWITCH_Y, mirror=True)
     m4 = devices.mos(canvas, "nmosHV", cell.cross, -AXIS_GAP - cross_width, CROSS_Y)
@@ -126,7 +146,7 @@ def lmv_core(layout, cell, gm, gm_ports):
             (1, tank["lb"], m5["d"], m3, m4["g"], None)):
         # tank node bus and the drain column under it
         canvas.rect("TopMetal1", box(lead.left, BUS[0], lead.right, lead.top))
-        canvas.rect("TopMetal1", box(sign * 150.0, BUS[0], lead.left if sign < 0 else lead.right, BUS[1]))
+        canvas.rect("TopMetal1", box(sign * outer, BUS[0], lead.left if sign < 0 else lead.right, BUS[1]))
         column = box(sign * 18.0, drain.bottom, sign * 12.0, BUS[1] - 2.0)
         canvas.via("Metal2", "Metal5", box(column.left, drain.bottom, column.right, drain.top))
         canvas.rect("Metal5", column)
@@ -154,15 +174,16 @@ def lmv_core(layout, cell, gm, gm_ports):
 
     # EACH SIDE: LO COUPLING, VARACTOR AND THEIR BIAS
     for sign, switch, gate_name in ((-1, m2, "gp"), (1, m3, "gn")):
-        _side(canvas, cell, sign, switch["g"])
+        _side(canvas, cell, sign, switch["g"], outer)
 
     # IF LOAD
-    _if_load(canvas, cell)
+    gm_right = gm.dbbox().transformed(flip).right
+    _if_load(canvas, cell, max(70.0, gm_right + 10.0))
 
     # BIAS AND TUNE BUSES
-    canvas.rect("TopMetal2", box(-162.0, VVAR_BUS[0], 162.0, VVAR_BUS[1]))
-    canvas.rect("TopMetal2", box(-82.0, VLO_BUS[0], 82.0, VLO_BUS[1]))
-    canvas.rect("TopMetal2", box(-155.5, TUNE_BUS[0], 155.5, TUNE_BUS[1]))
+    canvas.rect("TopMetal2", box(-outer - 12.0, VVAR_BUS[0], outer + 12.0, VVAR_BUS[1]))
+    canvas.rect("TopMetal2", box(-R_LO_X - 2.0, VLO_BUS[0], R_LO_X + 2.0, VLO_BUS[1]))
+    canvas.rect("TopMetal2", box(-outer - 5.5, TUNE_BUS[0], outer + 5.5, TUNE_BUS[1]))
 
     # PORTS
     for net, metal in (("rf", "Metal3"), ("vbb", "Metal1")):
@@ -177,7 +198,7 @@ def lmv_core(layout, cell, gm, gm_ports):
     return canvas.cell
 
 
-def _side(canvas, cell, sign, switch_gate):
+def _side(canvas, cell, sign, switch_gate, outer):
     """Coupling capacitors, varactor and bias resistors of one tank node, drawn for the
     left side (sign -1) or mirrored for the right."""
 
@@ -186,74 +207,79 @@ def _side(canvas, cell, sign, switch_gate):
 
     # LO COUPLING AND SWITCH GATE BIAS
     c_lo = cell.c_lo
-    c_lo_x = -41.7 - c_lo.width if sign < 0 else 41.7
+    c_lo_x = -LO_INNER - c_lo.width if sign < 0 else LO_INNER
     lo = devices.cmim(canvas, c_lo, c_lo_x, 22.0)
     canvas.rect("TopMetal1", box(lo["top"].center().x - 3.0, lo["top"].top - 1.0, lo["top"].center().x + 3.0, BUS[0] + 0.5))
     canvas.via("Metal2", "Metal5", mirrored(47.0, lo["bottom"].bottom, 44.0, lo["bottom"].bottom + 2.0))
     canvas.rect("Metal2", mirrored(47.0, switch_gate.bottom, 44.0, lo["bottom"].bottom + 2.0))
     inner = switch_gate.left if sign < 0 else switch_gate.right
     canvas.via("Metal1", "Metal2", box(inner, switch_gate.bottom, inner - sign * 0.94, switch_gate.top))
-    canvas.rect("Metal2", box(sign * 81.0, switch_gate.bottom, inner - sign * 0.6, switch_gate.top))
+    canvas.rect("Metal2", box(sign * (R_LO_X + 1.0), switch_gate.bottom, inner - sign * 0.6, switch_gate.top))
 
-    r_lo = devices.rppd(canvas, cell.r_lo, sign * 80.0 - cell.r_lo.width / 2, -5.0)
+    r_lo = devices.rppd(canvas, cell.r_lo, sign * R_LO_X - cell.r_lo.width / 2, -5.0)
     upper, lower = r_lo["b"], r_lo["a"]
-    canvas.rect("Metal1", box(upper.left, upper.bottom, upper.right, switch_gate.top))
+    canvas.rect("Metal1", box(upper.left, min(upper.bottom, switch_gate.top - 0.65), upper.right, switch_gate.top))
     canvas.via("Metal1", "Metal2", box(upper.center().x - 0.5, switch_gate.top - 0.65, upper.center().x + 0.5, switch_gate.top))
     canvas.rect("Metal1", box(lower.left, VLO_BUS[0], lower.right, lower.top))
-    canvas.via("Metal1", "TopMetal2", box(sign * 78.0, VLO_BUS[0], sign * 82.0, VLO_BUS[1]))
+    canvas.via("Metal1", "TopMetal2", box(sign * (R_LO_X - 2.0), VLO_BUS[0], sign * (R_LO_X + 2.0), VLO_BUS[1]))
 
     # VARACTOR COUPLING
     c_tune = cell.c_tune
-    c_tune_x = -88.5 - c_tune.width if sign < 0 else 88.5
+    c_tune_x = -TUNE_INNER - c_tune.width if sign < 0 else TUNE_INNER
     tune = devices.cmim(canvas, c_tune, c_tune_x, 5.5)
     canvas.rect("TopMetal1", box(tune["top"].center().x - 3.0, tune["top"].top - 1.0, tune["top"].center().x + 3.0, BUS[0] + 0.5))
 
     # VARACTOR, BOTH GATES ON ONE NET
-    varactor_x = -150.0 if sign < 0 else 150.0
+    varactor_x = sign * outer
     varactor = devices.svaricap(canvas, cell.varactor, varactor_x, 33.5, mirror=sign > 0)
     g1, g2, well = varactor["g1"], varactor["g2"], varactor["w"]
     inner_edge = varactor.outline.right if sign < 0 else varactor.outline.left
-    strip = box(inner_edge + sign * 0.5, g2.bottom, inner_edge + sign * 1.5, g1.top)
+    strip = box(inner_edge - sign * 0.8, g2.bottom, inner_edge - sign * 1.8, g1.top)
     canvas.rect("Metal1", strip)
     for bar in (g1, g2):
         end = bar.right if sign < 0 else bar.left
-        canvas.rect("Metal1", box(end - sign * 0.1, bar.bottom, strip.center().x, bar.top))
+        canvas.rect("Metal1", box(end + sign * 0.1, bar.bottom, strip.center().x, bar.top))
     tune_edge = tune["bottom"].left if sign < 0 else tune["bottom"].right
     canvas.via("Metal1", "Metal5", box(strip.left if sign < 0 else strip.right, 36.0, tune_edge - sign * 0.7, 39.0))
 
     # VARACTOR GATE BIAS
-    r_tune = devices.rppd(canvas, cell.r_tune, sign * 160.0 - cell.r_tune.width / 2, -9.0)
+    r_tune = devices.rppd(canvas, cell.r_tune, sign * (outer + 10.0) - cell.r_tune.width / 2, -9.0)
     upper, lower = r_tune["b"], r_tune["a"]
-    outer = g2.left if sign < 0 else g2.right
+    bar_end = g2.left if sign < 0 else g2.right
     canvas.rect("Metal1", box(upper.left, upper.bottom, upper.right, g2.top))
-    canvas.rect("Metal1", box(upper.center().x, g2.bottom, outer - sign * 0.1, g2.top))
+    canvas.rect("Metal1", box(upper.center().x, g2.bottom, bar_end - sign * 0.1, g2.top))
     canvas.rect("Metal1", box(lower.left, VVAR_BUS[0], lower.right, lower.top))
-    canvas.via("Metal1", "TopMetal2", box(sign * 158.0, VVAR_BUS[0], sign * 162.0, VVAR_BUS[1]))
+    canvas.via("Metal1", "TopMetal2", box(sign * (outer + 8.0), VVAR_BUS[0], sign * (outer + 12.0), VVAR_BUS[1]))
 
     # WELL TO VTUNE
-    canvas.rect("Metal1", box(well.left if sign < 0 else well.right, well.bottom, sign * 153.0, well.top))
-    stack = canvas.via("Metal1", "TopMetal2", box(sign * 155.5, well.center().y - 1.1, sign * 152.5, well.center().y + 1.1))
+    canvas.rect("Metal1", box(well.left if sign < 0 else well.right, well.bottom, sign * (outer + 3.0), well.top))
+    stack = canvas.via("Metal1", "TopMetal2", box(sign * (outer + 5.5), well.center().y - 1.1, sign * (outer + 2.5), well.center().y + 1.1))
     canvas.rect("TopMetal2", box(stack.left, stack.bottom, stack.right, TUNE_BUS[1]))
 
 
-def _if_load(canvas, cell):
-    """C_IF and R_L right of the quad, below the bias buses."""
-    c_if = devices.cmim(canvas, cell.c_if, 70.0, -20.0 - cell.c_if.length)
+def _if_load(canvas, cell, left):
+    """C_IF and R_L right of the quad, below the bias buses, with the IF nodes brought down
+    on Metal4 (ifa, to the top plate) and Metal3 (ifb, to the bottom plate)."""
+    _fits(cell.c_if.width >= 45.0, "c_if", f"c_if is {cell.c_if.width:g} um wide, under the 45 um that its columns need")
+    c_if = devices.cmim(canvas, cell.c_if, left, -20.0 - cell.c_if.length)
+    right = left + cell.c_if.width
+    ifa, ifb, load = right - 26.0, right - 12.0, right - 42.0
+
     canvas.via("Metal3", "Metal4", box(-4.5, IF_Y[0], -3.0, IF_Y[1]))
-    canvas.rect("Metal4", box(-4.5, IF_Y[0], 118.0, IF_Y[1]))
-    canvas.rect("Metal4", box(116.0, -14.0, 118.0, IF_Y[1]))
-    canvas.via("Metal4", "TopMetal1", box(115.0, -18.0, 119.0, -14.0))
-    canvas.rect("TopMetal1", box(115.0, c_if["top"].top - 1.0, 119.0, -14.0))
+    canvas.rect("Metal4", box(-4.5, IF_Y[0], ifa + 2.0, IF_Y[1]))
+    canvas.rect("Metal4", box(ifa, -14.0, ifa + 2.0, IF_Y[1]))
+    canvas.via("Metal4", "TopMetal1", box(ifa - 1.0, -18.0, ifa + 3.0, -14.0))
+    canvas.rect("TopMetal1", box(ifa - 1.0, c_if["top"].top - 1.0, ifa + 3.0, -14.0))
 
-    canvas.rect("Metal3", box(3.0, IF_Y[0], 132.0, IF_Y[1]))
-    canvas.rect("Metal3", box(130.0, -19.5, 132.0, IF_Y[1]))
-    canvas.via("Metal3", "Metal5", box(129.5, c_if["bottom"].top - 1.5, 132.5, c_if["bottom"].top + 0.5))
+    canvas.rect("Metal3", box(3.0, IF_Y[0], ifb + 2.0, IF_Y[1]))
+    canvas.rect("Metal3", box(ifb, -19.5, ifb + 2.0, IF_Y[1]))
+    canvas.via("Metal3", "Metal5", box(ifb - 0.5, c_if["bottom"].top - 1.5, ifb + 2.5, c_if["bottom"].top + 0.5))
 
-    r_load = devices.rppd(canvas, cell.r_load, 100.0, -14.0)
+    r_load = devices.rppd(canvas, cell.r_load, load, -14.0)
     upper, lower = r_load["b"], r_load["a"]
     canvas.rect("Metal1", box(upper.left, upper.bottom, upper.right, -9.0))
-    canvas.via("Metal1", "Metal4", box(100.0, -11.0, 103.0, -9.0))
-    canvas.rect("Metal4", box(100.0, -11.0, 118.0, -9.0))
+    canvas.via("Metal1", "Metal4", box(load, -11.0, load + 3.0, -9.0))
+    canvas.rect("Metal4", box(load, -11.0, ifa + 2.0, -9.0))
     canvas.rect("Metal1", box(lower.left, -18.4, lower.right, lower.top))
-    canvas.via("Metal1", "Metal3", box(100.0, -18.4, 103.0, -16.4))
-    canvas.rect("Metal3", box(100.0, -18.4, 132.0, -16.4))
+    canvas.via("Metal1", "Metal3", box(load, -18.4, load + 3.0, -16.4))
+    canvas.rect("Metal3", box(load, -18.4, ifb + 2.0, -16.4))

@@ -154,6 +154,10 @@ def svaricap(canvas, record, x, y, mirror=False):
     """sg13_hv_svaricap with both gate bars and the well contact on Metal1."""
     cell = canvas.pcell("SVaricap", w=micron(record.width), l=micron(record.length), Nx=record.columns)
     placed = canvas.place(cell, x, y, 180 if mirror else 0, mirror)
+    if record.width < 5.0:
+        # The PCell's NWell ends short of the NW.e enclosure on the narrow device, so it is widened here.
+        for well in placed.shapes((31, 0)):
+            canvas.rect("NWell", well.enlarged(0.1, 0.1))
     pins = placed.pins("Metal1")
     bars = sorted((pin for pin in pins if pin.width() > pin.height()), key=lambda shape: shape.bottom)
     wells = [pin for pin in pins if pin.width() <= pin.height()]
