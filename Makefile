@@ -23,7 +23,7 @@ test: build
 	$(PYTHON) -m pytest -q
 	signoff run signoff/lmv.toml
 
-# The lock is copied from the specification by hand and never by CI.
+# copies the specification's lock into signoff/; CI never calls it
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 

@@ -182,7 +182,7 @@ Cases from the second review
 
 A second review read the architecture and the specification and simulated
 nothing. Its three cases came in through the issue tracker. The arithmetic of
-each was recomputed by hand and, for R2, by a least-squares fit of the four
+each was recomputed from the case's own figures and, for R2, by a least-squares fit of the four
 tones to test records over the 2.5 us window. The recomputed figures are given
 in the table. The current split and the 25 mS source conductance in R3 are
 the case's own model and have not been simulated.

@@ -123,7 +123,7 @@ def _kit_practical(low, high):
 
 
 def _num(x: float | int) -> str:
-    """A number as a person would write it: 12 rather than 12.0, 0.45 rather than 0.45000000001."""
+    """A number in its shortest form: 12 rather than 12.0, 0.45 rather than 0.45000000001."""
     if isinstance(x, bool):
         return "true" if x else "false"
     if isinstance(x, numbers.Integral):

@@ -128,3 +128,17 @@ def test_a_part_past_the_floorplan_is_refused_by_name(field, outside, inside):
 def test_a_second_sizing_draws_every_cell():
     _, drawn = layout.draw(load(ROOT / "tests" / "cases" / "layout" / "varied.toml"))
     assert sorted(drawn) == ["lmv_core", "lmv_gm"]
+
+
+# DRAWING GUARDS
+
+def test_a_metal_under_its_minimum_width_is_refused():
+    from mamlog.layout.draw import Canvas, box
+
+    canvas = Canvas(db.Layout(), "guard")
+    canvas.rect("Metal1", box(0.0, 0.0, 0.16, 1.0))
+    with pytest.raises(ValueError, match="narrower"):
+        canvas.rect("Metal1", box(0.0, 0.0, 0.155, 1.0))
+    with pytest.raises(ValueError, match="too small for one TopVia2"):
+        canvas.via("TopMetal1", "TopMetal2", box(0.0, 0.0, 2.05, 2.05))
+    canvas.via("TopMetal1", "TopMetal2", box(0.0, 3.0, 2.1, 5.1))

@@ -1,3 +1,5 @@
+import klayout.db as db
+
 from mamlog.design import DesignError
 from mamlog.layout import devices
 from mamlog.layout.draw import Canvas, box
@@ -94,7 +96,6 @@ def lmv_core(layout, cell, gm, gm_ports):
     Ls points away from the quad. Tank nodes run out on TopMetal1 buses to the coupling
     capacitors, varactors and bias resistors of each side."""
     canvas = Canvas(layout, "lmv_core")
-    import klayout.db as db
 
     # LMV_GM, FLIPPED ABOUT THE X AXIS
     com_local = gm_ports["com"][1]
@@ -137,13 +138,10 @@ def lmv_core(layout, cell, gm, gm_ports):
         devices.tie(canvas, box(sign * reach, 7.8, sign * (reach - 0.8), m4["g"].top + 1.0))
 
     # TANK
-    tank_cell = devices.spiral_cell(canvas, "inductor3", cell.tank)
     tank = devices.spiral(canvas, "inductor3", cell.tank, 0.0, TANK_Y)
     canvas.rect("TopMetal2", box(tank["lc"].left, tank["lc"].bottom - 1.0, tank["lc"].right, tank["lc"].top))
 
-    for sign, lead, drain, switch, cross_gate, other_gate in (
-            (-1, tank["la"], m4["d"], m2, m5["g"], None),
-            (1, tank["lb"], m5["d"], m3, m4["g"], None)):
+    for sign, lead, drain in ((-1, tank["la"], m4["d"]), (1, tank["lb"], m5["d"])):
         # tank node bus and the drain column under it
         canvas.rect("TopMetal1", box(lead.left, BUS[0], lead.right, lead.top))
         canvas.rect("TopMetal1", box(sign * outer, BUS[0], lead.left if sign < 0 else lead.right, BUS[1]))
@@ -173,7 +171,7 @@ def lmv_core(layout, cell, gm, gm_ports):
         canvas.label(net, "Metal3", column.center().x, (switch["d"].top + cross["s"].bottom) / 2)
 
     # EACH SIDE: LO COUPLING, VARACTOR AND THEIR BIAS
-    for sign, switch, gate_name in ((-1, m2, "gp"), (1, m3, "gn")):
+    for sign, switch in ((-1, m2), (1, m3)):
         _side(canvas, cell, sign, switch["g"], outer)
 
     # IF LOAD

@@ -95,6 +95,8 @@ class Canvas:
     def rect(self, name, area):
         if area.width() <= 0 or area.height() <= 0:
             raise ValueError(f"empty {name} rectangle {area}")
+        if min(area.width(), area.height()) < MIN_WIDTH.get(name, 0.0) - 1e-9:
+            raise ValueError(f"{name} rectangle {area} is narrower than the layer's {MIN_WIDTH[name]} um")
         self.cell.shapes(self.layer(name)).insert(area)
         return area
 
