@@ -50,6 +50,8 @@ The schematics in `cells/` are generated files and are committed. Sign-off holds
 
 Until the bias cell exists, the three bias voltages (`vbb` for the base of Q1, `vlo` for the gates of M2/M3, `vvar` for the varactor gates) are ports of `lmv_core`. The pairs are mirrored about the vertical axis of `lmv_core`, the tank sits above the quad and `lmv_gm` below it, flipped so that Ls points away from the quad.
 
+The floorplan of `lmv_core` places each part from its size, but only within bounds that the first layout can hold (for example a C_IF at least 45 um wide and a switching pair no wider than the cross-coupled pair). A design past one of them is refused with the field's name before any file is written. Besides `designs/lmv.toml`, the second sizing in `tests/cases/layout/varied.toml` was drawn and passed drc and lvs in one run outside CI. CI draws it but does not sign it off.
+
 The sizes are hand-sized from the architecture's figures (I_B about 2.4 mA, Q1 with 8 emitters, C_ex about 1 pF, Ls about 0.65 nH, a 4-turn tank of about 3 nH). No bench has simulated them yet, so the tank's resonance and the gain are not known. The GP will replace these values.
 
 ## Status
