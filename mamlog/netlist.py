@@ -47,7 +47,7 @@ class Cell:
 def value(record, field):
     number = getattr(record, field)
     if unit_of(record, field) == "um":
-        # Twelve digits rather than plain :g, whose six would round a 1009.495 um total width.
+        # Twelve digits rather than plain :g, whose six would round a 989.505 um total width.
         return f"{round(number, 6):.12g}e-6"
     return str(number)
 
