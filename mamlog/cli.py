@@ -3,7 +3,7 @@ import sys
 
 from mamlog import design as design_module
 from mamlog import netlist
-from mamlog.kit import KitError, kit_root
+from mamlog.kit import KitError
 
 
 def parser():
@@ -32,7 +32,6 @@ def main(argv=None):
     try:
         design = design_module.load(arguments.design)
         if layouts:
-            kit_root(design.kit)
             from mamlog import layout  # klayout and the kit's PCells load only when needed
 
             written = layout.write(design, arguments.gds)

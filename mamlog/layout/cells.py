@@ -107,9 +107,7 @@ def lmv_core(layout, cell, gm, gm_ports):
     _fits(cell.c_lo.length <= BUS[1] - 22.6, "c_lo", f"c_lo is {cell.c_lo.length:g} um long")
     _fits(LO_INNER + cell.c_lo.width + 3.0 <= R_LO_X, "c_lo", f"c_lo is {cell.c_lo.width:g} um wide")
     _fits(cell.c_tune.length <= BUS[1] - 6.1, "c_tune", f"c_tune is {cell.c_tune.length:g} um long")
-    varactor_cell = canvas.pcell("SVaricap", w=devices.micron(cell.varactor.width),
-                                 l=devices.micron(cell.varactor.length), Nx=cell.varactor.columns)
-    outer = TUNE_INNER + cell.c_tune.width + 2.95 + varactor_cell.dbbox().width()
+    outer = TUNE_INNER + cell.c_tune.width + 2.95 + devices.svaricap_cell(canvas, cell.varactor).dbbox().width()
 
     # QUAD
     switch_width = canvas.local(devices.mos_cell(canvas, "nmos", cell.switch), (1, 0))
@@ -208,8 +206,9 @@ def _side(canvas, cell, sign, switch_gate, outer):
     c_lo_x = -LO_INNER - c_lo.width if sign < 0 else LO_INNER
     lo = devices.cmim(canvas, c_lo, c_lo_x, 22.0)
     canvas.rect("TopMetal1", box(lo["top"].center().x - 3.0, lo["top"].top - 1.0, lo["top"].center().x + 3.0, BUS[0] + 0.5))
-    canvas.via("Metal2", "Metal5", mirrored(47.0, lo["bottom"].bottom, 44.0, lo["bottom"].bottom + 2.0))
-    canvas.rect("Metal2", mirrored(47.0, switch_gate.bottom, 44.0, lo["bottom"].bottom + 2.0))
+    plate_column = (LO_INNER + 2.3, LO_INNER + 5.3)
+    canvas.via("Metal2", "Metal5", mirrored(plate_column[0], lo["bottom"].bottom, plate_column[1], lo["bottom"].bottom + 2.0))
+    canvas.rect("Metal2", mirrored(plate_column[0], switch_gate.bottom, plate_column[1], lo["bottom"].bottom + 2.0))
     inner = switch_gate.left if sign < 0 else switch_gate.right
     canvas.via("Metal1", "Metal2", box(inner, switch_gate.bottom, inner - sign * 0.94, switch_gate.top))
     canvas.rect("Metal2", box(sign * (R_LO_X + 1.0), switch_gate.bottom, inner - sign * 0.6, switch_gate.top))

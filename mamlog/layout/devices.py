@@ -150,10 +150,13 @@ def rppd(canvas, record, x, y, rotation=0):
     return Terminals({"a": heads[0], "b": heads[1]}, placed.bbox())
 
 
+def svaricap_cell(canvas, record):
+    return canvas.pcell("SVaricap", w=micron(record.width), l=micron(record.length), Nx=record.columns)
+
+
 def svaricap(canvas, record, x, y, mirror=False):
     """sg13_hv_svaricap with both gate bars and the well contact on Metal1."""
-    cell = canvas.pcell("SVaricap", w=micron(record.width), l=micron(record.length), Nx=record.columns)
-    placed = canvas.place(cell, x, y, 180 if mirror else 0, mirror)
+    placed = canvas.place(svaricap_cell(canvas, record), x, y, 180 if mirror else 0, mirror)
     if record.width < 5.0:
         # The PCell's NWell ends short of the NW.e enclosure on the narrow device, so it is widened here.
         for well in placed.shapes((31, 0)):
