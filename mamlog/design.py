@@ -24,7 +24,7 @@ __all__ = [
     "Npn13G2",
     "LvNmos",
     "HvNmos",
-    "HvSvaricap",
+    "HvVaractor",
     "CapCmim",
     "Rppd",
     "Inductor2",
@@ -361,17 +361,9 @@ class HvNmos(_Record):
 
 
 @dc.dataclass(frozen=True)
-class HvSvaricap(_Record):
-    """MOS varactor, PCell SVaricap."""
-
-    model: ClassVar[str] = "sg13_hv_svaricap"
-    pcell: ClassVar[str] = "SVaricap"
-
-    # SVaricap_code.py: w ChoiceConstraint(['3.74u', '9.74u']), l ChoiceConstraint(['0.3u', '0.8u']),
-    # Nx RangeConstraint(1, 10); sg13g2_svaricaphv_mod.lib warns outside the same ranges.
-    width: Annotated[Micrometres, _OneOf((3.74, 9.74))]
-    length: Annotated[Micrometres, _OneOf((0.3, 0.8))]
-    columns: Annotated[Count, _kit(1, 10)]
+class HvVaractor(HvNmos):
+    """Inversion-mode MOS varactor: an sg13_hv_nmos with source and drain tied, bulk on VSS.
+    The kit's ranges are those of the transistor."""
 
 
 @dc.dataclass(frozen=True)
@@ -510,7 +502,8 @@ class CoreCell(_Record):
     switch: LvNmos  # M2 and M3, each
     cross: HvNmos  # M4 and M5, each
     tank: Inductor3
-    varactor: HvSvaricap  # each of the two
+    c_fixed: CapCmim  # across tkp and tkn
+    varactor: HvVaractor  # each of the two
     c_tune: CapCmim  # varactor AC coupling, each of two
     r_tune: Rppd  # varactor gate bias, each of two
     c_lo: CapCmim  # LO coupling to the M2/M3 gates, each of two

@@ -11,10 +11,12 @@ MODELS = {
     "rppd": (("a", "b", "bn"), (("w", "width"), ("l", "length"))),
     "inductor2": (("la", "lb", "sub"), (("w", "width"), ("s", "spacing"), ("d", "diameter"), ("nr_r", "turns"))),
     "inductor3": (("la", "lc", "lb", "sub"), (("w", "width"), ("s", "spacing"), ("d", "diameter"), ("nr_r", "turns"))),
-    "sg13_hv_svaricap": (("g1", "w", "g2", "bn"), (("w", "width"), ("l", "length"), ("Nx", "columns"))),
     "sg13_lv_nmos": (("d", "g", "s", "b"), (("w", "width"), ("l", "length"), ("ng", "fingers"))),
     "sg13_hv_nmos": (("d", "g", "s", "b"), (("w", "width"), ("l", "length"), ("ng", "fingers"))),
 }
+
+# MOS subcircuits of the kit whose rfmode parameter selects the RF model card
+RF_CARDS = ("sg13_lv_nmos", "sg13_hv_nmos")
 
 GENERATOR = "mamlog.netlist"
 
@@ -52,12 +54,18 @@ def value(record, field):
     return str(number)
 
 
-def device(name, record, nodes):
+def device(name, record, nodes, rf=False):
+    """One kit device; ``rf`` selects the kit's RF model card of a MOS (rfmode=1)."""
     terminals, parameters = MODELS[record.model]
     nodes = tuple(nodes.split())
     if len(nodes) != len(terminals):
         raise ValueError(f"{name}: {record.model} has {len(terminals)} terminals, got {len(nodes)}")
-    return Device(name, nodes, record.model, tuple((key, value(record, field)) for key, field in parameters))
+    values = tuple((key, value(record, field)) for key, field in parameters)
+    if rf:
+        if record.model not in RF_CARDS:
+            raise ValueError(f"{name}: {record.model} has no RF model card in the kit")
+        values += (("rfmode", "1"),)
+    return Device(name, nodes, record.model, values)
 
 
 # CELLS
@@ -74,13 +82,14 @@ def lmv_gm(cell):
 def lmv_core(cell, gm):
     return Cell("lmv_core", ("rf", "ifa", "ifb", "vtune", "vbb", "vlo", "vvar", "vdd", "vss"), (
         gm.instance("Xgm", "rf com vbb vss"),
-        device("XM2", cell.switch, "ifa gp com vss"),
-        device("XM3", cell.switch, "ifb gn com vss"),
-        device("XM4", cell.cross, "tkp tkn ifa vss"),
-        device("XM5", cell.cross, "tkn tkp ifb vss"),
+        device("XM2", cell.switch, "ifa gp com vss", rf=True),
+        device("XM3", cell.switch, "ifb gn com vss", rf=True),
+        device("XM4", cell.cross, "tkp tkn ifa vss", rf=True),
+        device("XM5", cell.cross, "tkn tkp ifb vss", rf=True),
         device("XLt", cell.tank, "tkp vdd tkn vss"),
-        device("XCvp", cell.varactor, "vp vtune vp vss"),
-        device("XCvn", cell.varactor, "vn vtune vn vss"),
+        device("XCf", cell.c_fixed, "tkp tkn"),
+        device("XCvp", cell.varactor, "vtune vp vtune vss", rf=True),
+        device("XCvn", cell.varactor, "vtune vn vtune vss", rf=True),
         device("XCtp", cell.c_tune, "tkp vp"),
         device("XCtn", cell.c_tune, "tkn vn"),
         device("XRtp", cell.r_tune, "vvar vp vss"),

@@ -130,13 +130,17 @@ LIMITS = [
      {"lmv_core.cross.width": "6.0"}),
     ("lmv_core.cross.width", "finger width 10.005 um", {"lmv_core.cross.width": "200.1"},
      {"lmv_core.cross.width": "200.0"}),
-    # sg13_hv_svaricap
-    ("lmv_core.varactor.width", "not one of", {"lmv_core.varactor.width": "9.745"}, {"lmv_core.varactor.width": "9.74"}),
-    ("lmv_core.varactor.width", "not one of", {"lmv_core.varactor.width": "3.735"}, {"lmv_core.varactor.width": "3.74"}),
-    ("lmv_core.varactor.length", "not one of", {"lmv_core.varactor.length": "0.795"}, {"lmv_core.varactor.length": "0.8"}),
-    ("lmv_core.varactor.length", "not one of", {"lmv_core.varactor.length": "0.305"}, {"lmv_core.varactor.length": "0.3"}),
-    ("lmv_core.varactor.columns", "below", {"lmv_core.varactor.columns": "0"}, {"lmv_core.varactor.columns": "1"}),
-    ("lmv_core.varactor.columns", "above", {"lmv_core.varactor.columns": "11"}, {"lmv_core.varactor.columns": "10"}),
+    # the varactor, an sg13_hv_nmos (360 um in 36 fingers)
+    ("lmv_core.varactor.length", "below", {"lmv_core.varactor.length": "0.445"}, {"lmv_core.varactor.length": "0.45"}),
+    ("lmv_core.varactor.length", "above", {"lmv_core.varactor.length": "10.005"}, {"lmv_core.varactor.length": "10.0"}),
+    ("lmv_core.varactor.fingers", "above",
+     {"lmv_core.varactor.fingers": "101"}, {"lmv_core.varactor.fingers": "100", "lmv_core.varactor.width": "400.0"}),
+    ("lmv_core.varactor.width", "finger width 0.295 um", {"lmv_core.varactor.width": "10.62"},
+     {"lmv_core.varactor.width": "10.8"}),
+    ("lmv_core.varactor.width", "finger width 10.005 um", {"lmv_core.varactor.width": "360.18"},
+     {"lmv_core.varactor.width": "360.0"}),
+    # the fixed tank capacitor, a cap_cmim
+    ("lmv_core.c_fixed.width", "below", {"lmv_core.c_fixed.width": "1.135"}, {"lmv_core.c_fixed.width": "1.14"}),
     # cap_cmim (C_ex is 25.8 um square), Cmax on C_IF, and the 5 nm grid
     ("lmv_gm.c_ex.width", "below", {"lmv_gm.c_ex.width": "1.135"}, {"lmv_gm.c_ex.width": "1.14"}),
     ("lmv_gm.c_ex.width", "above", {"lmv_gm.c_ex.width": "100.005"}, {"lmv_gm.c_ex.width": "100.0"}),

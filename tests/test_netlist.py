@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from mamlog import netlist
-from mamlog.design import load
+from mamlog.design import CapCmim, HvVaractor, load
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "netlist"
@@ -63,7 +63,7 @@ def test_case_matches_expected_text(tmp_path):
 
 def test_case_keeps_seven_digits():
     text = netlist.cell_text(load(CASE / "small.toml"), "lmv_core", CASE_SOURCE)
-    assert "XM2 ifa gp com vss sg13_lv_nmos w=989.505e-6 l=0.13e-6 ng=99" in text.splitlines()
+    assert "XM2 ifa gp com vss sg13_lv_nmos w=989.505e-6 l=0.13e-6 ng=99 rfmode=1" in text.splitlines()
 
 
 def test_unknown_cell_is_refused():
@@ -103,3 +103,32 @@ def test_core_leaves_out_gm_subckt():
     text = committed()["lmv_core"]
     assert [line.split()[1] for line in text.splitlines() if line.startswith(".subckt")] == ["lmv_core"]
     assert text.count(".ends") == 1
+
+
+# RF MODEL CARDS AND THE VARACTORS
+
+def test_rf_devices_use_the_rf_card():
+    text = committed()["lmv_core"]
+    carded = [line.split()[0] for line in text.splitlines() if "rfmode=1" in line.split()]
+    assert carded == ["XM2", "XM3", "XM4", "XM5", "XCvp", "XCvn"]
+    assert sum("rfmode" in line for line in text.splitlines()) == len(carded)
+    assert "rfmode" not in committed()["lmv_gm"]
+
+
+def test_varactors_tie_source_and_drain_to_vtune():
+    found = {name: (nodes, model) for name, nodes, model in instances(committed()["lmv_core"])}
+    assert found["XCvp"] == (["vtune", "vp", "vtune", "vss"], "sg13_hv_nmos")
+    assert found["XCvn"] == (["vtune", "vn", "vtune", "vss"], "sg13_hv_nmos")
+    assert found["XCf"] == (["tkp", "tkn"], "cap_cmim")
+    assert found["XCtp"][0] == ["tkp", "vp"] and found["XCtn"][0] == ["tkn", "vn"]
+
+
+def test_no_cell_holds_the_svaricap():
+    for name, text in committed().items():
+        assert "svaricap" not in text, name
+
+
+def test_rf_card_is_refused_where_the_kit_has_none():
+    netlist.device("XCv", HvVaractor(width=40.0, length=0.45, fingers=8), "a b a c", rf=True)
+    with pytest.raises(ValueError, match="no RF model card"):
+        netlist.device("XC", CapCmim(width=6.0, length=6.0), "a b", rf=True)

@@ -35,10 +35,14 @@ spacing = 2.1  # um
 diameter = 98.0  # um
 turns = 4  # count
 
-[lmv_core.varactor]  # sg13_hv_svaricap
-width = 9.74  # um
-length = 0.8  # um
-columns = 10  # count
+[lmv_core.c_fixed]  # cap_cmim
+width = 6.0  # um
+length = 6.0  # um
+
+[lmv_core.varactor]  # sg13_hv_nmos
+width = 360.0  # um
+length = 0.45  # um
+fingers = 36  # count
 
 [lmv_core.c_tune]  # cap_cmim
 width = 36.5  # um

@@ -1,4 +1,4 @@
-# The LMV tile with a few values changed: a seven-digit total switch width, a two-turn tank and the small varactor.
+# The LMV tile with a few values changed: a seven-digit total switch width, a two-turn tank, a small fixed capacitor and a small varactor.
 kit = "ihp-sg13g2"
 
 [lmv_gm.q1]  # npn13G2
@@ -34,10 +34,14 @@ spacing = 2.1  # um
 diameter = 120.0  # um
 turns = 2  # count
 
-[lmv_core.varactor]  # sg13_hv_svaricap
-width = 3.74  # um
-length = 0.3  # um
-columns = 4  # count
+[lmv_core.c_fixed]  # cap_cmim
+width = 4.5  # um
+length = 3.25  # um
+
+[lmv_core.varactor]  # sg13_hv_nmos
+width = 40.0  # um
+length = 0.45  # um
+fingers = 8  # count
 
 [lmv_core.c_tune]  # cap_cmim
 width = 36.5  # um
