@@ -107,9 +107,13 @@ def resized(field, **values):
 
 
 FLOORPLAN = [
-    ("c_lo", {"length": 27.45}, {"length": 27.4}),
-    ("c_lo", {"width": 35.35}, {"width": 35.3}),
-    ("c_tune", {"length": 43.95}, {"length": 43.9}),
+    ("c_lo", {"width": 5.995}, {"width": 6.0}),
+    ("c_tune", {"width": 2.395}, {"width": 2.4}),
+    ("c_fixed", {"width": 21.605}, {"width": 21.6}),
+    ("c_fixed", {"length": 2.395}, {"length": 2.4}),
+    ("r_lo", {"length": 21.125}, {"length": 21.12}),
+    ("r_tune", {"length": 70.375}, {"length": 70.37}),
+    ("varactor", {"width": 35.82}, {"width": 36.0}),
     ("cross", {"width": 190.0, "fingers": 19}, {"width": 200.0, "fingers": 20}),
     ("switch", {"width": 35.0, "fingers": 7}, {"width": 40.0, "fingers": 8}),
     ("switch", {"width": 165.0, "fingers": 33}, {"width": 160.0, "fingers": 32}),
@@ -125,8 +129,24 @@ def test_a_part_past_the_floorplan_is_refused_by_name(field, outside, inside):
     layout.draw(resized(field, **inside))
 
 
-def test_a_second_sizing_draws_every_cell():
-    _, drawn = layout.draw(load(ROOT / "tests" / "cases" / "layout" / "varied.toml"))
+GROWN = [
+    ("c_lo", {"width": 60.0, "length": 60.0}),
+    ("c_tune", {"width": 73.0, "length": 73.0}),
+    ("c_fixed", {"width": 21.6, "length": 40.0}),
+    ("varactor", {"width": 1000.0, "fingers": 100, "length": 2.0}),
+    ("varactor", {"width": 1.0, "fingers": 1}),
+]
+
+
+@pytest.mark.parametrize("field, values", GROWN, ids=[f"{case[0]}-{case[1]}" for case in GROWN])
+def test_the_floorplan_grows_with_the_size(field, values):
+    _, drawn = layout.draw(resized(field, **values))
+    assert sorted(drawn) == ["lmv_core", "lmv_gm"]
+
+
+@pytest.mark.parametrize("sizing", ["varied", "small", "large", "edge"])
+def test_other_sizings_draw_every_cell(sizing):
+    _, drawn = layout.draw(load(ROOT / "tests" / "cases" / "layout" / f"{sizing}.toml"))
     assert sorted(drawn) == ["lmv_core", "lmv_gm"]
 
 
@@ -142,3 +162,47 @@ def test_a_metal_under_its_minimum_width_is_refused():
     with pytest.raises(ValueError, match="too small for one TopVia2"):
         canvas.via("TopMetal1", "TopMetal2", box(0.0, 0.0, 2.05, 2.05))
     canvas.via("TopMetal1", "TopMetal2", box(0.0, 3.0, 2.1, 5.1))
+
+
+# VARACTOR PAIR
+
+def merged(cell, layer, window):
+    layout = cell.layout()
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return (db.Region(cell.begin_shapes_rec(index)) & db.Region(window)).merged()
+
+
+def test_varactors_sit_back_to_back_on_the_axis():
+    drawn_layout, drawn = layout.draw(load(LMV))
+    core = drawn["lmv_core"]
+    dbu = drawn_layout.dbu
+    gates = [inst for inst in core.each_inst() if inst.cell.name.startswith("nmosHV")]
+    varactors = sorted((inst.dbbox() for inst in gates if inst.dbbox().width() > 25.0), key=lambda area: area.left)
+    assert len(varactors) == 2
+    left, right = varactors
+    assert left.right < 0.0 < right.left
+    assert left.left == pytest.approx(-right.right) and left.bottom == pytest.approx(right.bottom)
+
+    # the source and drain strap runs across the axis, and vtune is labelled at its midpoint
+    row = db.DBox(left.left - 5.0, left.bottom - 3.0, right.right + 5.0, left.top + 3.0).to_itype(dbu)
+    strap = merged(core, (50, 0), row)
+    assert any(polygon.bbox().left < row.center().x < polygon.bbox().right for polygon in strap.each())
+    labels = [text for text in db.Texts(core.begin_shapes_rec(drawn_layout.find_layer(134, 25))).each()
+              if text.string == "vtune"]
+    assert len(labels) == 1 and labels[0].x == 0
+
+    # mirror images of each other on every layer of the row
+    mirror = db.Trans(db.Trans.M90)
+    for layer in [(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)]:
+        region = merged(core, layer, row)
+        assert (region ^ region.transformed(mirror)).is_empty(), layer
+
+
+def test_fixed_capacitor_sits_on_the_axis():
+    drawn_layout, drawn = layout.draw(load(LMV))
+    core = drawn["lmv_core"]
+    fixed = [inst.dbbox() for inst in core.each_inst()
+             if inst.cell.name.startswith("cmim") and inst.dbbox().width() < 10.0]
+    assert len(fixed) == 1 and fixed[0].center().x == pytest.approx(0.0)

@@ -72,29 +72,31 @@ def lmv_gm(layout, cell):
 
 # LMV_CORE
 
-TANK_Y = 60.0
 SWITCH_Y = 10.0
 CROSS_Y = 21.0
 AXIS_GAP = 1.5
-BUS = (44.0, 50.0)  # tank node buses on TopMetal1
-TUNE_BUS = (52.0, 54.2)  # vtune on TopMetal2
-VVAR_BUS = (-12.2, -10.0)  # varactor gate bias on TopMetal2
+QUAD_TOP = 41.0  # top of the cross-coupled gate routes
+BUS_HEIGHT = 6.0  # tank node buses on TopMetal1
 VLO_BUS = (-7.6, -5.4)  # switch gate bias on TopMetal2
 IF_Y = (17.5, 18.5)
-LO_INNER = 41.7  # inner edge of the LO coupling capacitors
+IF_LOW_Y = (11.5, 12.5)  # IF runs below the right-hand c_tune
+LO_Y = 22.0  # bottom of the LO coupling capacitors
 R_LO_X = 80.0
-TUNE_INNER = 88.5  # inner edge of the varactor coupling capacitors
+VARACTOR_GAP = 1.23  # each varactor's active area starts this far from the axis
+PLATE = 0.6  # Metal5 bottom plate beyond the MIM
+DRAIN_COLUMN = 12.0  # inner edge of the Metal5 columns from the cross drains to the buses
 
 
 def _fits(condition, field, message):
     if not condition:
-        raise DesignError(f"lmv_core.{field}", f"{message}; the floorplan of the first layout does not hold it")
+        raise DesignError(f"lmv_core.{field}", f"{message}; the floorplan of lmv_core does not hold it")
 
 
 def lmv_core(layout, cell, gm, gm_ports):
-    """The quad about x = 0 with the tank above it and lmv_gm below, flipped so that its
-    Ls points away from the quad. Tank nodes run out on TopMetal1 buses to the coupling
-    capacitors, varactors and bias resistors of each side."""
+    """The quad about x = 0, the varactor pair above it on the axis under the tank buses, and
+    the tank above them. lmv_gm sits below, flipped so that its Ls points away from the quad.
+    Each side holds its LO coupling capacitor beside the quad and its varactor coupling
+    capacitor beside the varactor, both hanging from the bus."""
     canvas = Canvas(layout, "lmv_core")
 
     # LMV_GM, FLIPPED ABOUT THE X AXIS
@@ -102,18 +104,11 @@ def lmv_core(layout, cell, gm, gm_ports):
     flip = db.DCplxTrans(1, 0, True, -8.0 - com_local.right, 0.0)
     canvas.cell.insert(db.DCellInstArray(gm.cell_index(), flip))
     gm_box = {net: area.transformed(flip) for net, (metal, area) in gm_ports.items()}
-
-    # SIZES THE FLOORPLAN MUST HOLD
-    _fits(cell.c_lo.length <= BUS[1] - 22.6, "c_lo", f"c_lo is {cell.c_lo.length:g} um long")
-    _fits(LO_INNER + cell.c_lo.width + 3.0 <= R_LO_X, "c_lo", f"c_lo is {cell.c_lo.width:g} um wide")
-    _fits(cell.c_tune.length <= BUS[1] - 6.1, "c_tune", f"c_tune is {cell.c_tune.length:g} um long")
-    outer = TUNE_INNER + cell.c_tune.width + 2.95 + devices.svaricap_cell(canvas, cell.varactor).dbbox().width()
+    gm_outline = gm.dbbox().transformed(flip)
 
     # QUAD
-    switch_width = canvas.local(devices.mos_cell(canvas, "nmos", cell.switch), (1, 0))
-    cross_width = canvas.local(devices.mos_cell(canvas, "nmosHV", cell.cross), (1, 0))
-    switch_width = max(shape.right for shape in switch_width)
-    cross_width = max(shape.right for shape in cross_width)
+    switch_width = max(shape.right for shape in canvas.local(devices.mos_cell(canvas, "nmos", cell.switch), (1, 0)))
+    cross_width = max(shape.right for shape in canvas.local(devices.mos_cell(canvas, "nmosHV", cell.cross), (1, 0)))
     _fits(cross_width >= 16.5, "cross", f"the cross pair is {cross_width:g} um wide, under the 16.5 um its columns need")
     _fits(switch_width >= 4.0, "switch", f"the switching pair is {switch_width:g} um wide, under the 4 um its columns need")
     _fits(switch_width <= cross_width, "switch", f"the switching pair ({switch_width:g} um) is wider than the cross pair ({cross_width:g} um)")
@@ -121,6 +116,26 @@ def lmv_core(layout, cell, gm, gm_ports):
     m3 = devices.mos(canvas, "nmos", cell.switch, AXIS_GAP + switch_width, SWITCH_Y, mirror=True)
     m4 = devices.mos(canvas, "nmosHV", cell.cross, -AXIS_GAP - cross_width, CROSS_Y)
     m5 = devices.mos(canvas, "nmosHV", cell.cross, AXIS_GAP + cross_width, CROSS_Y, mirror=True)
+
+    # FLOORPLAN ABOVE THE QUAD
+    reach = AXIS_GAP + cross_width + 2.8  # outer edge of the quad's substrate ties
+    lo_inner = reach + 2.0
+    _fits(cell.c_lo.width >= 6.0, "c_lo", f"c_lo is {cell.c_lo.width:g} um wide, under the 6 um its plate column needs")
+    lo_top = LO_Y + cell.c_lo.length + PLATE
+    varactor_active = canvas.local(devices.mos_cell(canvas, "nmosHV", cell.varactor), (1, 0))
+    varactor_width = max(shape.right for shape in varactor_active)
+    finger = cell.varactor.width / cell.varactor.fingers
+    _fits(finger >= 1.0, "varactor", f"the varactor's fingers are {finger:g} um wide, under the 1 um its strap vias need")
+    varactor_outer = VARACTOR_GAP + varactor_width + 0.6 + 1.5  # outer edge of the gate stack
+    tune_inner = max(varactor_outer + 1.5, lo_inner + cell.c_lo.width + PLATE + 1.5) + PLATE
+    tune_outer = tune_inner + cell.c_tune.width
+    varactor_y = max(QUAD_TOP + 4.0, lo_top + 3.0)  # active bottom, clear of the quad and of c_lo
+    fixed_y = varactor_y + max(shape.top for shape in varactor_active) + 3.5
+    bus_bottom = max(
+        fixed_y + cell.c_fixed.length + 2.5,
+        gm_outline.top + 1.0 + PLATE + cell.c_tune.length + 1.0,  # c_tune clear of lmv_gm
+    )
+    bus = (bus_bottom, bus_bottom + BUS_HEIGHT)
 
     # COM, SWITCH SOURCES TO THE COLLECTOR
     sources = canvas.rect("Metal2", box(m2["s"].left, m2["s"].bottom, m3["s"].right, m2["s"].top))
@@ -130,23 +145,54 @@ def lmv_core(layout, cell, gm, gm_ports):
     canvas.rect("Metal3", box(-0.5, com.bottom, 0.5, sources.top))
 
     # SUBSTRATE TIES AROUND THE QUAD
-    reach = AXIS_GAP + cross_width + 2.8
     devices.tie(canvas, box(-reach, 7.0, reach, 7.8))
     for sign in (-1, 1):
         devices.tie(canvas, box(sign * reach, 7.8, sign * (reach - 0.8), m4["g"].top + 1.0))
 
+    # VARACTOR PAIR, BACK TO BACK ON ONE STRAP
+    left = devices.varactor(canvas, cell.varactor, -VARACTOR_GAP - varactor_width, varactor_y)
+    right = devices.varactor(canvas, cell.varactor, VARACTOR_GAP + varactor_width, varactor_y, mirror=True)
+    strap = box(left["sd"].left, left["sd"].bottom, right["sd"].right, left["sd"].top)
+    canvas.via("Metal2", "Metal4", strap)
+    active = left["active"] + right["active"]
+    for y in (active.bottom - 2.65, active.top + 1.85):
+        devices.tie(canvas, box(active.left, y, active.right, y + 0.8))
+
+    # FIXED CAPACITOR ON THE AXIS, BETWEEN THE DRAIN COLUMNS
+    fixed = devices.cmim(canvas, cell.c_fixed, -cell.c_fixed.width / 2, fixed_y)
+    widest = 2 * (DRAIN_COLUMN - 0.6 - PLATE)  # M5.f, wide Metal5
+    _fits(cell.c_fixed.width <= widest + 1e-9, "c_fixed",
+          f"c_fixed is {cell.c_fixed.width:g} um wide, more than the {widest:g} um that the drain columns leave")
+
     # TANK
-    tank = devices.spiral(canvas, "inductor3", cell.tank, 0.0, TANK_Y)
+    tune_wire = (bus[1] + 1.5, bus[1] + 3.7)  # vtune and vvar on TopMetal2 between the buses and the tank
+    vvar_wire = (tune_wire[1] + 2.0, tune_wire[1] + 4.2)
+    tank_y = vvar_wire[1] + 4.5
+    tank = devices.spiral(canvas, "inductor3", cell.tank, 0.0, tank_y)
     canvas.rect("TopMetal2", box(tank["lc"].left, tank["lc"].bottom - 1.0, tank["lc"].right, tank["lc"].top))
 
     for sign, lead, drain in ((-1, tank["la"], m4["d"]), (1, tank["lb"], m5["d"])):
         # tank node bus and the drain column under it
-        canvas.rect("TopMetal1", box(lead.left, BUS[0], lead.right, lead.top))
-        canvas.rect("TopMetal1", box(sign * outer, BUS[0], lead.left if sign < 0 else lead.right, BUS[1]))
-        column = box(sign * 18.0, drain.bottom, sign * 12.0, BUS[1] - 2.0)
+        canvas.rect("TopMetal1", box(lead.left, bus[0], lead.right, lead.top))
+        inner = min(abs(lead.right if sign < 0 else lead.left), DRAIN_COLUMN)
+        canvas.rect("TopMetal1", box(sign * tune_outer, bus[0], sign * inner, bus[1]))
+        column = box(sign * (DRAIN_COLUMN + 6.0), drain.bottom, sign * DRAIN_COLUMN, bus[1] - 2.0)
         canvas.via("Metal2", "Metal5", box(column.left, drain.bottom, column.right, drain.top))
         canvas.rect("Metal5", column)
-        canvas.via("Metal5", "TopMetal1", box(sign * 18.0, BUS[0] + 0.5, sign * 14.5, BUS[1] - 2.0))
+        canvas.via("Metal5", "TopMetal1", box(sign * 18.0, bus[0] + 0.5, sign * 14.5, bus[1] - 2.0))
+
+    # FIXED CAPACITOR, TOP PLATE TO THE TKP COLUMN AND BOTTOM PLATE TO THE TKN COLUMN
+    plate = fixed["top"]
+    _fits(plate.height() >= 1.64, "c_fixed", f"c_fixed is {cell.c_fixed.length:g} um long, too short for a TopMetal1 lead to tkp")
+    canvas.rect("TopMetal1", box(-DRAIN_COLUMN - 1.0, plate.bottom, plate.left + 0.5, plate.top))
+    canvas.via("Metal5", "TopMetal1", box(-DRAIN_COLUMN - 5.5, plate.bottom, -DRAIN_COLUMN - 0.5, plate.top))
+    bottom_plate = fixed["bottom"]
+    canvas.rect("Metal5", box(bottom_plate.right - 0.5, bottom_plate.bottom, DRAIN_COLUMN + 0.5, bottom_plate.top))
+
+    # VTUNE, FED AT THE STRAP'S MIDPOINT
+    canvas.rect("Metal4", box(-1.0, strap.bottom, 1.0, tune_wire[1]))
+    canvas.via("Metal4", "TopMetal2", box(-1.1, tune_wire[0], 1.1, tune_wire[1]))
+    canvas.rect("TopMetal2", box(-tune_outer, tune_wire[0], tune_outer, tune_wire[1]))
 
     # CROSS-COUPLED GATES
     gate = m4["g"]
@@ -168,18 +214,18 @@ def lmv_core(layout, cell, gm, gm_ports):
         canvas.rect("Metal3", column)
         canvas.label(net, "Metal3", column.center().x, (switch["d"].top + cross["s"].bottom) / 2)
 
-    # EACH SIDE: LO COUPLING, VARACTOR AND THEIR BIAS
-    for sign, switch in ((-1, m2), (1, m3)):
-        _side(canvas, cell, sign, switch["g"], outer)
+    # EACH SIDE: LO COUPLING, VARACTOR COUPLING AND THEIR BIAS
+    places = {"lo_inner": lo_inner, "tune_inner": tune_inner, "bus": bus, "vvar": vvar_wire}
+    for sign, switch, varactor in ((-1, m2, left), (1, m3, right)):
+        _side(canvas, cell, sign, switch["g"], varactor["g"], places)
 
     # IF LOAD
-    gm_right = gm.dbbox().transformed(flip).right
-    _if_load(canvas, cell, max(70.0, gm_right + 10.0))
+    _if_load(canvas, cell, max(70.0, gm_outline.right + 10.0), lo_inner + cell.c_lo.width + PLATE + 0.75)
 
-    # BIAS AND TUNE BUSES
-    canvas.rect("TopMetal2", box(-outer - 12.0, VVAR_BUS[0], outer + 12.0, VVAR_BUS[1]))
+    # BIAS BUSES
+    r_tune_x = tune_outer + PLATE + 2.5
+    canvas.rect("TopMetal2", box(-r_tune_x - 2.0, vvar_wire[0], r_tune_x + 2.0, vvar_wire[1]))
     canvas.rect("TopMetal2", box(-R_LO_X - 2.0, VLO_BUS[0], R_LO_X + 2.0, VLO_BUS[1]))
-    canvas.rect("TopMetal2", box(-outer - 5.5, TUNE_BUS[0], outer + 5.5, TUNE_BUS[1]))
 
     # PORTS
     for net, metal in (("rf", "Metal3"), ("vbb", "Metal1")):
@@ -188,95 +234,102 @@ def lmv_core(layout, cell, gm, gm_ports):
         canvas.label(net, metal, area.center().x, area.center().y)
     canvas.label("vss", "Metal1", 0.0, 7.4)
     canvas.label("vdd", "TopMetal2", 0.0, tank["lc"].bottom - 0.5)
-    canvas.label("vtune", "TopMetal2", 0.0, sum(TUNE_BUS) / 2)
-    canvas.label("vvar", "TopMetal2", 0.0, sum(VVAR_BUS) / 2)
+    canvas.label("vtune", "TopMetal2", 0.0, sum(tune_wire) / 2)
+    canvas.label("vvar", "TopMetal2", 0.0, sum(vvar_wire) / 2)
     canvas.label("vlo", "TopMetal2", 0.0, sum(VLO_BUS) / 2)
     return canvas.cell
 
 
-def _side(canvas, cell, sign, switch_gate, outer):
-    """Coupling capacitors, varactor and bias resistors of one tank node, drawn for the
-    left side (sign -1) or mirrored for the right."""
+def _side(canvas, cell, sign, switch_gate, varactor_gate, places):
+    """Coupling capacitors and bias resistors of one tank node, drawn for the left side
+    (sign -1) or mirrored for the right."""
+    bus = places["bus"]
 
     def mirrored(x1, y1, x2, y2):
         return box(sign * x1, y1, sign * x2, y2)
 
     # LO COUPLING AND SWITCH GATE BIAS
     c_lo = cell.c_lo
-    c_lo_x = -LO_INNER - c_lo.width if sign < 0 else LO_INNER
-    lo = devices.cmim(canvas, c_lo, c_lo_x, 22.0)
-    canvas.rect("TopMetal1", box(lo["top"].center().x - 3.0, lo["top"].top - 1.0, lo["top"].center().x + 3.0, BUS[0] + 0.5))
-    plate_column = (LO_INNER + 2.3, LO_INNER + 5.3)
+    lo_inner = places["lo_inner"]
+    lo = devices.cmim(canvas, c_lo, -lo_inner - c_lo.width if sign < 0 else lo_inner, LO_Y)
+    half = min(3.0, lo["top"].width() / 2)
+    canvas.rect("TopMetal1", box(lo["top"].center().x - half, lo["top"].top - 1.0, lo["top"].center().x + half, bus[0] + 0.5))
+    plate_column = (lo_inner + 0.5, lo_inner + 3.5)
     canvas.via("Metal2", "Metal5", mirrored(plate_column[0], lo["bottom"].bottom, plate_column[1], lo["bottom"].bottom + 2.0))
     canvas.rect("Metal2", mirrored(plate_column[0], switch_gate.bottom, plate_column[1], lo["bottom"].bottom + 2.0))
     inner = switch_gate.left if sign < 0 else switch_gate.right
     canvas.via("Metal1", "Metal2", box(inner, switch_gate.bottom, inner - sign * 0.94, switch_gate.top))
     canvas.rect("Metal2", box(sign * (R_LO_X + 1.0), switch_gate.bottom, inner - sign * 0.6, switch_gate.top))
 
-    r_lo = devices.rppd(canvas, cell.r_lo, sign * R_LO_X - cell.r_lo.width / 2, -5.0)
+    r_lo = devices.rppd(canvas, cell.r_lo, sign * R_LO_X - cell.r_lo.width / 2, VLO_BUS[1] + 0.4)
     upper, lower = r_lo["b"], r_lo["a"]
+    _fits(upper.top <= switch_gate.top, "r_lo", f"r_lo is {cell.r_lo.length:g} um long and reaches past the switch gate wire")
     canvas.rect("Metal1", box(upper.left, min(upper.bottom, switch_gate.top - 0.65), upper.right, switch_gate.top))
     canvas.via("Metal1", "Metal2", box(upper.center().x - 0.5, switch_gate.top - 0.65, upper.center().x + 0.5, switch_gate.top))
     canvas.rect("Metal1", box(lower.left, VLO_BUS[0], lower.right, lower.top))
     canvas.via("Metal1", "TopMetal2", box(sign * (R_LO_X - 2.0), VLO_BUS[0], sign * (R_LO_X + 2.0), VLO_BUS[1]))
 
-    # VARACTOR COUPLING
+    # VARACTOR COUPLING, HANGING FROM THE BUS
     c_tune = cell.c_tune
-    c_tune_x = -TUNE_INNER - c_tune.width if sign < 0 else TUNE_INNER
-    tune = devices.cmim(canvas, c_tune, c_tune_x, 5.5)
-    canvas.rect("TopMetal1", box(tune["top"].center().x - 3.0, tune["top"].top - 1.0, tune["top"].center().x + 3.0, BUS[0] + 0.5))
+    tune_inner = places["tune_inner"]
+    tune_y = bus[0] - 1.0 - c_tune.length
+    tune = devices.cmim(canvas, c_tune, -tune_inner - c_tune.width if sign < 0 else tune_inner, tune_y)
+    plate = tune["top"]
+    _fits(plate.width() >= 1.64, "c_tune", f"c_tune is {c_tune.width:g} um wide, too narrow for its TopMetal1 lead to the bus")
+    canvas.rect("TopMetal1", box(plate.left, plate.top - 1.0, plate.right, bus[0] + 0.5))
+    # Metal4 under the drain columns, up to Metal5 inside the bottom plate
+    inner_plate = tune["bottom"].right if sign < 0 else tune["bottom"].left
+    reach = min(3.0, tune["bottom"].width() / 2)
+    gate_top = max(varactor_gate.top, tune["bottom"].bottom + 2.0)
+    canvas.rect("Metal4", box(varactor_gate.left if sign < 0 else varactor_gate.right, varactor_gate.bottom,
+                              inner_plate + sign * reach, gate_top))
+    canvas.via("Metal4", "Metal5", box(inner_plate + sign * 0.3, max(varactor_gate.bottom, tune["bottom"].bottom + 0.3),
+                                       inner_plate + sign * reach, gate_top))
 
-    # VARACTOR, BOTH GATES ON ONE NET
-    varactor_x = sign * outer
-    varactor = devices.svaricap(canvas, cell.varactor, varactor_x, 33.5, mirror=sign > 0)
-    g1, g2, well = varactor["g1"], varactor["g2"], varactor["w"]
-    inner_edge = varactor.outline.right if sign < 0 else varactor.outline.left
-    strip = box(inner_edge - sign * 0.8, g2.bottom, inner_edge - sign * 1.8, g1.top)
-    canvas.rect("Metal1", strip)
-    for bar in (g1, g2):
-        end = bar.right if sign < 0 else bar.left
-        canvas.rect("Metal1", box(end + sign * 0.1, bar.bottom, strip.center().x, bar.top))
-    tune_edge = tune["bottom"].left if sign < 0 else tune["bottom"].right
-    canvas.via("Metal1", "Metal5", box(strip.left if sign < 0 else strip.right, 36.0, tune_edge - sign * 0.7, 39.0))
-
-    # VARACTOR GATE BIAS
-    r_tune = devices.rppd(canvas, cell.r_tune, sign * (outer + 10.0) - cell.r_tune.width / 2, -9.0)
+    # VARACTOR GATE BIAS, HANGING FROM THE VVAR WIRE BESIDE C_TUNE
+    bottom_plate = tune["bottom"]
+    vvar = places["vvar"]
+    r_tune_x = sign * (tune_inner + c_tune.width + PLATE + 2.5)
+    r_tune = devices.rppd(canvas, cell.r_tune, r_tune_x - cell.r_tune.width / 2, vvar[0] - 1.5 - cell.r_tune.length)
     upper, lower = r_tune["b"], r_tune["a"]
-    bar_end = g2.left if sign < 0 else g2.right
-    canvas.rect("Metal1", box(upper.left, upper.bottom, upper.right, g2.top))
-    canvas.rect("Metal1", box(upper.center().x, g2.bottom, bar_end - sign * 0.1, g2.top))
-    canvas.rect("Metal1", box(lower.left, VVAR_BUS[0], lower.right, lower.top))
-    canvas.via("Metal1", "TopMetal2", box(sign * (outer + 8.0), VVAR_BUS[0], sign * (outer + 12.0), VVAR_BUS[1]))
-
-    # WELL TO VTUNE
-    canvas.rect("Metal1", box(well.left if sign < 0 else well.right, well.bottom, sign * (outer + 3.0), well.top))
-    stack = canvas.via("Metal1", "TopMetal2", box(sign * (outer + 5.5), well.center().y - 1.1, sign * (outer + 2.5), well.center().y + 1.1))
-    canvas.rect("TopMetal2", box(stack.left, stack.bottom, stack.right, TUNE_BUS[1]))
+    _fits(lower.bottom >= bottom_plate.bottom + 1.0, "r_tune",
+          f"r_tune is {cell.r_tune.length:g} um long and reaches below its coupling capacitor")
+    canvas.rect("Metal1", box(upper.left, upper.bottom, upper.right, vvar[1]))
+    canvas.via("Metal1", "TopMetal2", box(r_tune_x - 2.0, vvar[0], r_tune_x + 2.0, vvar[1]))
+    head = min(lower.bottom, bottom_plate.top - 3.0)
+    canvas.rect("Metal1", box(lower.left, head, lower.right, lower.top))
+    outer_plate = bottom_plate.left if sign < 0 else bottom_plate.right
+    canvas.via("Metal1", "Metal5", box(outer_plate - sign * 0.5, head, r_tune_x + sign * 0.45, head + 2.0))
 
 
-def _if_load(canvas, cell, left):
+def _if_load(canvas, cell, left, jog):
     """C_IF and R_L right of the quad, below the bias buses, with the IF nodes brought down
-    on Metal4 (ifa, to the top plate) and Metal3 (ifb, to the bottom plate)."""
+    on Metal4 (ifa, to the top plate) and Metal3 (ifb, to the bottom plate). The IF runs
+    drop below the right-hand c_tune at ``jog``."""
     _fits(cell.c_if.width >= 45.0, "c_if", f"c_if is {cell.c_if.width:g} um wide, under the 45 um that its columns need")
     c_if = devices.cmim(canvas, cell.c_if, left, -20.0 - cell.c_if.length)
     right = left + cell.c_if.width
     ifa, ifb, load = right - 26.0, right - 12.0, right - 42.0
 
     canvas.via("Metal3", "Metal4", box(-4.5, IF_Y[0], -3.0, IF_Y[1]))
-    canvas.rect("Metal4", box(-4.5, IF_Y[0], ifa + 2.0, IF_Y[1]))
-    canvas.rect("Metal4", box(ifa, -14.0, ifa + 2.0, IF_Y[1]))
+    canvas.rect("Metal4", box(-4.5, IF_Y[0], jog + 1.0, IF_Y[1]))
+    canvas.rect("Metal4", box(jog, IF_LOW_Y[0], jog + 1.0, IF_Y[1]))
+    canvas.rect("Metal4", box(jog, IF_LOW_Y[0], ifa + 2.0, IF_LOW_Y[1]))
+    canvas.rect("Metal4", box(ifa, -14.0, ifa + 2.0, IF_LOW_Y[1]))
     canvas.via("Metal4", "TopMetal1", box(ifa - 1.0, -18.0, ifa + 3.0, -14.0))
     canvas.rect("TopMetal1", box(ifa - 1.0, c_if["top"].top - 1.0, ifa + 3.0, -14.0))
 
-    canvas.rect("Metal3", box(3.0, IF_Y[0], ifb + 2.0, IF_Y[1]))
-    canvas.rect("Metal3", box(ifb, -19.5, ifb + 2.0, IF_Y[1]))
+    canvas.rect("Metal3", box(3.0, IF_Y[0], jog + 1.0, IF_Y[1]))
+    canvas.rect("Metal3", box(jog, IF_LOW_Y[0], jog + 1.0, IF_Y[1]))
+    canvas.rect("Metal3", box(jog, IF_LOW_Y[0], ifb + 2.0, IF_LOW_Y[1]))
+    canvas.rect("Metal3", box(ifb, -19.5, ifb + 2.0, IF_LOW_Y[1]))
     canvas.via("Metal3", "Metal5", box(ifb - 0.5, c_if["bottom"].top - 1.5, ifb + 2.5, c_if["bottom"].top + 0.5))
 
     r_load = devices.rppd(canvas, cell.r_load, load, -14.0)
     upper, lower = r_load["b"], r_load["a"]
-    canvas.rect("Metal1", box(upper.left, upper.bottom, upper.right, -9.0))
-    canvas.via("Metal1", "Metal4", box(load, -11.0, load + 3.0, -9.0))
-    canvas.rect("Metal4", box(load, -11.0, ifa + 2.0, -9.0))
+    canvas.rect("Metal1", box(upper.left, upper.bottom, upper.right, -7.0))
+    canvas.via("Metal1", "Metal4", box(load, -9.0, load + 3.0, -7.0))
+    canvas.rect("Metal4", box(load, -9.0, ifa + 2.0, -7.0))
     canvas.rect("Metal1", box(lower.left, -18.4, lower.right, lower.top))
     canvas.via("Metal1", "Metal3", box(load, -18.4, load + 3.0, -16.4))
     canvas.rect("Metal3", box(load, -18.4, ifb + 2.0, -16.4))

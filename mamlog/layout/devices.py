@@ -150,23 +150,50 @@ def rppd(canvas, record, x, y, rotation=0):
     return Terminals({"a": heads[0], "b": heads[1]}, placed.bbox())
 
 
-def svaricap_cell(canvas, record):
-    return canvas.pcell("SVaricap", w=micron(record.width), l=micron(record.length), Nx=record.columns)
+def varactor(canvas, record, x, y, mirror=False, stack_width=1.5):
+    """An nmosHV varactor with its gate contacted at both ends of every finger and each
+    source and drain strip brought up to Metal2 over the channel, ready for a strap. The two
+    gate bars meet in a Metal1 to Metal4 stack at the outer end (left, or right when mirrored)."""
+    cell = mos_cell(canvas, "nmosHV", record)
+    placed = canvas.place(cell, x, y, 180 if mirror else 0, mirror)
+    active = placed.shapes((1, 0))
+    left = min(shape.left for shape in active)
+    right = max(shape.right for shape in active)
+    bottom = min(shape.bottom for shape in active)
+    top = max(shape.top for shape in active)
+    strips = sorted((shape for shape in placed.shapes((8, 0)) if shape.height() >= (top - bottom) - 1e-6),
+                    key=lambda shape: shape.left)
+    gates = sorted(placed.shapes((5, 0)), key=lambda shape: shape.left)
+    if len(strips) != record.fingers + 1 or len(gates) != record.fingers:
+        raise RuntimeError(f"nmosHV varactor: found {len(strips)} strips and {len(gates)} gates for {record.fingers} fingers")
 
+    # STRIPS TO METAL2
+    for strip in strips:
+        centre = strip.center().x
+        canvas.via("Metal1", "Metal2", box(centre - 0.155, bottom + 0.3, centre + 0.155, top - 0.3))
 
-def svaricap(canvas, record, x, y, mirror=False):
-    """sg13_hv_svaricap with both gate bars and the well contact on Metal1."""
-    placed = canvas.place(svaricap_cell(canvas, record), x, y, 180 if mirror else 0, mirror)
-    if record.width < 5.0:
-        # The PCell's NWell ends short of the NW.e enclosure on the narrow device, so it is widened here.
-        for well in placed.shapes((31, 0)):
-            canvas.rect("NWell", well.enlarged(0.1, 0.1))
-    pins = placed.pins("Metal1")
-    bars = sorted((pin for pin in pins if pin.width() > pin.height()), key=lambda shape: shape.bottom)
-    wells = [pin for pin in pins if pin.width() <= pin.height()]
-    if len(bars) != 2 or len(wells) != 1:
-        raise RuntimeError("SVaricap: expected two gate bars and one well contact")
-    return Terminals({"g2": bars[0], "g1": bars[1], "w": wells[0]}, placed.bbox())
+    # GATE BARS AT BOTH ENDS
+    for gate in gates:
+        canvas.rect("GatPoly", box(gate.left, bottom - 1.35, gate.right, gate.bottom + 0.05))
+        canvas.rect("GatPoly", box(gate.left, gate.top - 0.05, gate.right, top + 1.35))
+    bars = [box(gates[0].left, bottom - 1.55, gates[-1].right, bottom - 1.15),
+            box(gates[0].left, top + 1.15, gates[-1].right, top + 1.55)]
+    for bar in bars:
+        canvas.contact("GatPoly", bar)
+
+    # GATE STACK AT THE OUTER END
+    if mirror:
+        stack = box(right + 0.6, bottom - 1.55, right + 0.6 + stack_width, top + 1.55)
+        for bar in bars:
+            canvas.rect("Metal1", box(bar.right - 0.1, bar.bottom, stack.left + 0.1, bar.top))
+    else:
+        stack = box(left - 0.6 - stack_width, bottom - 1.55, left - 0.6, top + 1.55)
+        for bar in bars:
+            canvas.rect("Metal1", box(stack.right - 0.1, bar.bottom, bar.left + 0.1, bar.top))
+    canvas.via("Metal1", "Metal4", stack)
+    channel = box(strips[0].center().x - 0.155, bottom + 0.3, strips[-1].center().x + 0.155, top - 0.3)
+    return Terminals({"g": stack, "sd": channel, "active": box(left, bottom, right, top)},
+                     placed.bbox() + stack + bars[0] + bars[1])
 
 
 def spiral_cell(canvas, pcell_name, record):

@@ -1,4 +1,4 @@
-# A second sizing for the layout tests: Q1, C_ex, r_base, the tank, the varactor and R_L differ from designs/lmv.toml.
+# A second sizing for the layout tests: Q1, C_ex, r_base, the tank, the fixed capacitor, the varactor, c_tune and R_L differ from designs/lmv.toml.
 kit = "ihp-sg13g2"
 
 [lmv_gm.q1]  # npn13G2
@@ -34,10 +34,14 @@ spacing = 2.1  # um
 diameter = 120.0  # um
 turns = 2  # count
 
-[lmv_core.varactor]  # sg13_hv_svaricap
-width = 3.74  # um
-length = 0.3  # um
-columns = 4  # count
+[lmv_core.c_fixed]  # cap_cmim
+width = 14.0  # um
+length = 9.5  # um
+
+[lmv_core.varactor]  # sg13_hv_nmos
+width = 150.0  # um
+length = 0.6  # um
+fingers = 30  # count
 
 [lmv_core.c_tune]  # cap_cmim
 width = 36.5  # um
