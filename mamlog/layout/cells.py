@@ -179,7 +179,7 @@ def lmv_core(layout, cell, gm, gm_ports):
         column = box(sign * (DRAIN_COLUMN + 6.0), drain.bottom, sign * DRAIN_COLUMN, bus[1] - 2.0)
         canvas.via("Metal2", "Metal5", box(column.left, drain.bottom, column.right, drain.top))
         canvas.rect("Metal5", column)
-        canvas.via("Metal5", "TopMetal1", box(sign * 18.0, bus[0] + 0.5, sign * 14.5, bus[1] - 2.0))
+        canvas.via("Metal5", "TopMetal1", box(sign * (DRAIN_COLUMN + 6.0), bus[0] + 0.5, sign * (DRAIN_COLUMN + 2.5), bus[1] - 2.0))
 
     # FIXED CAPACITOR, TOP PLATE TO THE TKP COLUMN AND BOTTOM PLATE TO THE TKN COLUMN
     plate = fixed["top"]
