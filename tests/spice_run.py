@@ -1,0 +1,138 @@
+import os
+import re
+import resource
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+CASES = Path(__file__).resolve().parent / "cases"
+DECK = "deck.spice"
+
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class SpiceRunError(RuntimeError):
+    pass
+
+
+@dataclass
+class Run:
+    returncode: int
+    log: str
+    cpu_seconds: float
+
+
+# KIT
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def spice_init(kit=KIT):
+    path = pdk_root() / kit / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise SpiceRunError(f"kit {kit} not found: no {path}")
+    return path
+
+
+# RUN FOLDER
+
+def prepare(folder, deck, files=None, kit=KIT):
+    """Write the deck and its include files into folder, with the kit's .spiceinit beside them."""
+    init = spice_init(kit)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(init, folder / ".spiceinit")
+    for name, text in (files or {}).items():
+        (folder / name).write_text(text)
+    (folder / DECK).write_text(deck)
+    return folder / DECK
+
+
+def run(folder, deck=DECK, kit=KIT):
+    """Run ngspice in batch mode on one thread, keeping its output as ngspice.log."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise SpiceRunError("ngspice is not on PATH")
+    folder = Path(folder)
+    if not (folder / ".spiceinit").is_file():
+        raise SpiceRunError(f"no .spiceinit in {folder}")
+    environment = dict(os.environ, PDK_ROOT=str(pdk_root()), PDK=kit, OMP_NUM_THREADS="1")
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    finished = subprocess.run(
+        [ngspice, "-b", deck],
+        cwd=folder,
+        env=environment,
+        stdout=subprocess.PIPE,
+        stderr=subprocess.STDOUT,
+        text=True,
+        errors="replace",
+    )
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    (folder / "ngspice.log").write_text(finished.stdout)
+    return Run(finished.returncode, finished.stdout, cpu)
+
+
+# OUTPUT
+
+def number(text):
+    """A SPICE number such as 1e-9, 5p or 10meg."""
+    word = text.strip().lower()
+    match = NUMBER.match(word)
+    if match is None:
+        raise SpiceRunError(f"not a number: {text!r}")
+    rest = word[match.end():]
+    scale = 1.0
+    for suffix in sorted(SUFFIX, key=len, reverse=True):
+        if rest.startswith(suffix):
+            scale = SUFFIX[suffix]
+            rest = rest[len(suffix):]
+            break
+    if rest and not rest.isalpha():
+        raise SpiceRunError(f"not a number: {text!r}")
+    return float(match.group()) * scale
+
+
+def values(log, names):
+    """The 'name = value' lines that ngspice's print wrote, one for each name."""
+    found = {}
+    for name in names:
+        lines = [line for line in log.splitlines() if re.match(rf"\s*{re.escape(name)}\s*=", line)]
+        if not lines:
+            raise SpiceRunError(f"no line '{name} = ...' in the ngspice output")
+        if len(lines) > 1:
+            raise SpiceRunError(f"{len(lines)} lines '{name} = ...' in the ngspice output")
+        text = lines[0].split("=", 1)[1].strip()
+        try:
+            found[name] = float(text)
+        except ValueError:
+            raise SpiceRunError(f"unparsed value of {name}: {lines[0].strip()!r}") from None
+    return found
+
+
+def table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceRunError(f"ngspice wrote no {path.name}")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise SpiceRunError(f"{path.name} holds no data")
+    names = lines[0].split()
+    columns = [[] for _ in names]
+    for row, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(names):
+            raise SpiceRunError(f"{path.name} line {row}: {len(words)} columns, expected {len(names)}")
+        try:
+            for column, word in zip(columns, words):
+                column.append(float(word))
+        except ValueError:
+            raise SpiceRunError(f"{path.name} line {row}: unparsed {line.strip()!r}") from None
+    return dict(zip(names, columns))

@@ -1,0 +1,252 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import spice_run
+from mamlog import netlist
+from mamlog.design import DesignError, load
+from spice_run import SpiceRunError
+
+ROOT = Path(__file__).resolve().parents[1]
+SIM = spice_run.CASES / "sim"
+CELLS = ("lmv_gm", "lmv_core")
+INCLUDES = ("spiral_standin.spice", "lmv_gm.spice", "lmv_core.spice", "lmv_core_bench.spice")
+TANK = "v(xdut.tkp,xdut.tkn)"
+WAVE = "wave.txt"
+
+STEP = 5e-12  # s, also the maximum step
+KICK = 0.01  # V on each tank node about the supply
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    libraries: tuple
+    supply: float  # V
+    celsius: float
+    bias: float  # V on vbb
+
+
+# CORNER
+
+# The bias was found once with a .dc sweep of Vbb on this bench at ss_hot (vtune at the
+# supply), 0.80 V to 0.90 V in 5 mV steps, reading @q.xdut.xgm.xq1.qnpn13g2[ic]. Q1 drew
+# 2.346 mA at 0.830 V and 2.473 mA at 0.835 V, so 0.832 V gives about 2.4 mA.
+SS_HOT = Corner(
+    name="ss_hot",
+    libraries=(
+        ("cornerMOSlv.lib", "mos_ss"),
+        ("cornerMOShv.lib", "mos_ss"),
+        ("cornerHBT.lib", "hbt_wcs"),
+        ("cornerRES.lib", "res_wcs"),
+        ("cornerCAP.lib", "cap_wcs"),
+    ),
+    supply=1.425,
+    celsius=85.0,
+    bias=0.832,
+)
+
+# Found the same way at ss_cold: 0.911 V gives about 2.4 mA.
+SS_COLD = Corner(
+    name="ss_cold",
+    libraries=SS_HOT.libraries,
+    supply=1.425,
+    celsius=-40.0,
+    bias=0.911,
+)
+
+
+# BENCH
+
+def files(design=ROOT / "designs" / "lmv.toml"):
+    cells = load(design)
+    written = {f"{name}.spice": netlist.cell_text(cells, name) for name in CELLS}
+    for name in ("spiral_standin.spice", "lmv_core_bench.spice"):
+        written[name] = (SIM / name).read_text()
+    return written
+
+
+def deck(corner, tune, stop, probes=(), step=STEP):
+    """Top deck of one transient run, writing the tank voltage and the probes to wave.txt."""
+    vectors = " ".join((TANK, *probes))
+    lines = [f"lmv_core transient at {corner.name}, vtune {tune:g} V"]
+    lines += [f".lib {library} {section}" for library, section in corner.libraries]
+    lines += [
+        f".temp {corner.celsius:g}",
+        f".param supply={corner.supply:g} tune={tune:g} bias={corner.bias:g} kick={KICK:g}",
+        *(f".include {name}" for name in INCLUDES),
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(("xdut.tkp", "xdut.tkn", *probes)),
+        f"tran {step:g} {stop:g} 0 {step:g}",
+        "let last_time = time[length(time)-1]",
+        "print last_time",
+        f"wrdata {WAVE} {vectors}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# WAVEFORM
+
+def window(wave, name, start):
+    missing = [column for column in ("time", name) if column not in wave]
+    if missing:
+        raise SpiceRunError(f"no {', '.join(missing)} in the wave file")
+    time = np.asarray(wave["time"])
+    value = np.asarray(wave[name])
+    keep = time >= start
+    if np.count_nonzero(keep) < 2:
+        raise SpiceRunError(f"fewer than two points of {name} after {start:g} s")
+    return time[keep], value[keep]
+
+
+def amplitude(value):
+    return (np.max(value) - np.min(value)) / 2
+
+
+def frequency(time, value):
+    """From the rising zero crossings, or None when there are fewer than two."""
+    rising = np.flatnonzero((value[:-1] < 0) & (value[1:] >= 0))
+    if len(rising) < 2:
+        return None
+    fraction = -value[rising] / (value[rising + 1] - value[rising])
+    crossings = time[rising] + fraction * (time[rising + 1] - time[rising])
+    return (len(crossings) - 1) / (crossings[-1] - crossings[0])
+
+
+def oscillation(wave, start):
+    """Amplitude and frequency of the tank after start, the frequency None when it does not swing."""
+    time, value = window(wave, TANK, start)
+    swing = amplitude(value)
+    if swing <= KICK:
+        return swing, None
+    return swing, frequency(time, value)
+
+
+# CORE TRANSIENT
+
+def test_core_runs_to_the_end_at_ss_hot(tmp_path):
+    stop = 20e-9
+    spice_run.prepare(tmp_path, deck(SS_HOT, SS_HOT.supply, stop), files())
+    result = spice_run.run(tmp_path)
+    tail = "\n".join(result.log.splitlines()[-20:])
+    assert result.returncode == 0, f"ngspice exited {result.returncode}:\n{tail}"
+
+    last_time = spice_run.values(result.log, ["last_time"])["last_time"]
+    assert last_time == pytest.approx(stop, rel=1e-9), f"tran stopped at {last_time:g} s:\n{tail}"
+
+    swing, hertz = oscillation(spice_run.table(tmp_path / WAVE), stop - 5e-9)
+    oscillates = f"{hertz / 1e9:.3f} GHz" if hertz else "no oscillation"
+    print(f"\nss_hot, vtune {SS_HOT.supply:g} V: tank amplitude {swing:.3f} V over the last 5 ns, "
+          f"{oscillates}, {result.cpu_seconds:.1f} s CPU")
+
+
+# At ss_cold a 5 ps step stops this run near 1.4 ns on node ifa. The cause is the NQS part of
+# the kit's RF card of sg13_lv_nmos at -40 C (tests/cases/probes/lv_rf_cold.spice), and a 2 ps
+# step runs to the end. The 5 ps case stays as a listed miss until the vco bench sets its step.
+@pytest.mark.xfail(strict=True, reason="listed miss: the lv RF card stops the ss_cold transient at a 5 ps step")
+def test_core_runs_to_the_end_at_ss_cold(tmp_path):
+    stop = 20e-9
+    spice_run.prepare(tmp_path, deck(SS_COLD, SS_COLD.supply, stop), files())
+    result = spice_run.run(tmp_path)
+    tail = "\n".join(result.log.splitlines()[-20:])
+    assert result.returncode == 0, f"ngspice exited {result.returncode}:\n{tail}"
+    last_time = spice_run.values(result.log, ["last_time"])["last_time"]
+    assert last_time == pytest.approx(stop, rel=1e-9), f"tran stopped at {last_time:g} s:\n{tail}"
+
+
+def test_core_runs_to_the_end_at_ss_cold_with_a_2_ps_step(tmp_path):
+    stop = 20e-9
+    spice_run.prepare(tmp_path, deck(SS_COLD, SS_COLD.supply, stop, step=2e-12), files())
+    result = spice_run.run(tmp_path)
+    tail = "\n".join(result.log.splitlines()[-20:])
+    assert result.returncode == 0, f"ngspice exited {result.returncode}:\n{tail}"
+    last_time = spice_run.values(result.log, ["last_time"])["last_time"]
+    assert last_time == pytest.approx(stop, rel=1e-9), f"tran stopped at {last_time:g} s:\n{tail}"
+
+    swing, hertz = oscillation(spice_run.table(tmp_path / WAVE), stop - 5e-9)
+    oscillates = f"{hertz / 1e9:.3f} GHz" if hertz else "no oscillation"
+    print(f"\nss_cold, vtune {SS_COLD.supply:g} V, 2 ps step: tank amplitude {swing:.3f} V over the last 5 ns, "
+          f"{oscillates}, {result.cpu_seconds:.1f} s CPU")
+
+
+# STAND-IN SPIRAL
+
+def test_standin_tank_is_about_7_8_nh(tmp_path):
+    deck = "\n".join([
+        "stand-in tank spiral at 2.44 GHz",
+        ".include spiral_standin.spice",
+        "XLt la 0 lb 0 inductor3 w=6e-6 s=2.1e-6 d=110e-6 nr_r=6",
+        "Itest lb la dc 0 ac 1",
+        ".control",
+        "set num_threads=1",
+        "ac lin 1 2.44e9 2.44e9",
+        "let inductance = imag(v(la,lb))/(2*pi*real(frequency))",
+        "let resistance = real(v(la,lb))",
+        "print inductance resistance",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    spice_run.prepare(tmp_path, deck, {"spiral_standin.spice": (SIM / "spiral_standin.spice").read_text()})
+    result = spice_run.run(tmp_path)
+    assert result.returncode == 0, result.log
+    found = spice_run.values(result.log, ["inductance", "resistance"])
+    print(f"\ninductor3 stand-in at 2.44 GHz: {found['inductance'] * 1e9:.3f} nH, {found['resistance']:.2f} ohm")
+    assert found["inductance"] == pytest.approx(7.8e-9, rel=0.03)
+
+
+# FAILURE PATHS
+
+def test_bench_of_missing_design_fails(tmp_path):
+    with pytest.raises(DesignError, match="cannot read"):
+        files(tmp_path / "missing.toml")
+
+
+def test_missing_wave_file_fails(tmp_path):
+    with pytest.raises(SpiceRunError, match="wrote no"):
+        spice_run.table(tmp_path / WAVE)
+
+
+def test_garbled_wave_file_fails(tmp_path):
+    path = tmp_path / WAVE
+    path.write_text(f"time {TANK}\n 0.0 1.0\n 5e-12 garbled\n")
+    with pytest.raises(SpiceRunError, match="unparsed"):
+        spice_run.table(path)
+
+    path.write_text(f"time {TANK}\n 0.0 1.0 2.0\n")
+    with pytest.raises(SpiceRunError, match="columns"):
+        spice_run.table(path)
+
+    path.write_text(f"time {TANK}\n")
+    with pytest.raises(SpiceRunError, match="no data"):
+        spice_run.table(path)
+
+
+def test_wave_without_the_window_fails():
+    with pytest.raises(SpiceRunError, match="fewer than two points"):
+        oscillation({"time": [0.0, 1e-9], TANK: [0.0, 0.1]}, 15e-9)
+
+
+def test_wave_without_the_tank_fails():
+    with pytest.raises(SpiceRunError, match="no v"):
+        oscillation({"time": [0.0, 1e-9]}, 0.0)
+
+
+def test_quiet_tank_has_no_frequency():
+    time = np.linspace(0, 5e-9, 1001)
+    assert oscillation({"time": time, TANK: 0.005 * np.sin(2 * np.pi * 2.4e9 * time)}, 0.0)[1] is None
+    assert frequency(time, np.ones_like(time)) is None
+
+
+def test_frequency_of_a_sine():
+    time = np.linspace(0, 5e-9, 1001)
+    swing, hertz = oscillation({"time": time, TANK: 0.7 * np.sin(2 * np.pi * 2.4e9 * time + 0.3)}, 0.0)
+    assert swing == pytest.approx(0.7, rel=1e-3)
+    assert hertz == pytest.approx(2.4e9, rel=1e-3)
