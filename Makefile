@@ -20,7 +20,7 @@ views:
 	$(MAMLOG) netlist $(DESIGN) --cells cells
 
 test: build
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -rxX
 	signoff run signoff/lmv.toml
 
 # copies the specification's lock into signoff/; CI never calls it

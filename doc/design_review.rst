@@ -10,15 +10,33 @@ fixed. No requirement was eased. Equation and section numbers refer to the
 thesis *Design of an LMV (LNA-Mixer-VCO) cell for radio frequency applying
 geometric programming*.
 
+Findings DR13 to DR25 came later, with the plan's changes. A probe of the
+hand-sized tile, run outside the project, found DR13, and the plan changed its
+varactor. A review of that varactor change reported DR14 to DR18. Probes of
+the changed core found DR19 and DR20, which changed the plan's gain and IIP3,
+and a review of the gain and IIP3 changes reported DR21 to DR25. Each of these
+two reviews was done by a reviewer who saw only the requirements and the
+changed plan. Every finding was checked against the plan and the plan was
+fixed, again without easing a requirement. The figures in the failing cases
+are the reviewers' calculations and probes made outside the project. The
+project has not rerun them, except where a row names its own test.
+
 The project is at step 1 of the order of work. It holds the design records
 with their range checks (``mamlog.design``), the netlists
 ``cells/lmv_gm.spice`` and ``cells/lmv_core.spice``, the layouts of ``lmv_gm``
 and ``lmv_core``, and ``signoff run signoff/lmv.toml``, whose drc and lvs
-checks run on those two cells. No bench, GP, fit, fault or extraction exists
-yet, so every entry under "covered by" names the test or run that will cover
-the finding and the step that adds it.
+checks run on those two cells. The varactor change is built into ``lmv_core``
+(DR13, DR15 and DR16). Each side has one inversion-mode sg13_hv_nmos varactor,
+AC-coupled through cap_cmim and biased from ``vvar`` through rppd, and a fixed
+cap_cmim sits across ``tkp`` and ``tkn``. No cell uses sg13_hv_svaricap any
+more. M2 to M5 and both varactors use the kit's RF model card in the
+schematic netlist. The tank is still hand-sized, taken from a probe ahead of
+device fitting. Two tests cover DR13 except for its vco rows, and the drc and
+lvs of ``lmv_core`` cover the layout part of DR17. No bench, GP, fit, fault or
+own extraction exists yet, so every other entry under "covered by" names the
+test or run that will cover the finding and the step that adds it.
 
-.. list-table:: Findings of the plan's design review
+.. list-table:: Findings of the plan's design reviews
    :header-rows: 1
    :widths: 5 33 7 30 25
 
@@ -154,10 +172,12 @@ the finding and the step that adds it.
        percent for the corners, which 1.23 covers only if the varactor is
        nearly all of the tank capacitance.
      - high
-     - The varactor gates are AC-coupled to the tank through cap_cmim and
-       biased low through rppd, so vtune sweeps the steep part of the curve.
-       No fixed tank capacitor is used. The coupling and bias are in the
-       ``lmv_core`` netlist of step 1.
+     - The varactor gates were AC-coupled to the tank through cap_cmim and
+       biased low through rppd, so that vtune swept the steep part of the
+       curve, and no fixed tank capacitor was used. The coupling and bias went
+       into the ``lmv_core`` netlist of step 1. DR13 and DR15 superseded this
+       fix. The varactor is now an AC-coupled inversion-mode sg13_hv_nmos, and
+       a fixed cap_cmim sits across the tank.
      - planned: the tune_low and tune_high rows at four corners and over 40
        mismatch samples (step 5: benches and first three faults), the
        crossings run (step 8: stretch rows, crossings, monitor)
@@ -176,6 +196,240 @@ the finding and the step that adds it.
      - planned: the budget table, measured per bench (step 5: benches and
        first three faults) and again on the extracted tile (step 6: full
        layout, extraction and layout faults), and the CI run time itself
+   * - DR13
+     - A probe of one sg13_hv_svaricap (9.74 um by 0.8 um, Nx = 1, mos_ss)
+       with its well at 1.425 V ran its transient to the end at 27 C and
+       50 C, and at 60 C and 85 C it stopped at the first time point with
+       "Timestep too small" on the dsubw diode. That diode has a vj of 0.1 V,
+       which ngspice's temperature scaling takes to zero or below. In the
+       whole core ngspice named Q1 for the same stop. ss_hot and ff_hot are
+       both at 85 C, so with vtune above 0 the tuning rows could not be
+       measured there.
+     - high
+     - The varactor is an inversion-mode sg13_hv_nmos with its bulk on VSS
+       and its source and drain on vtune, which ran at every corner in a
+       probe. This is built in step 1. Each side of ``lmv_core`` has one such varactor,
+       its gate on its coupling cap_cmim and on its rppd bias resistor from
+       ``vvar``, and no cell holds a svaricap.
+     - ``tests/test_probes.py::test_svaricap_stops_when_hot`` reruns the
+       probe deck ``tests/cases/probes/svaricap_hot.spice`` of a single
+       svaricap at 27, 50, 60 and 85 C, and expects it to run to the end at
+       27 C and 50 C and to stop on the dsubw diode at 60 C and 85 C.
+       ``tests/test_transient.py::test_core_runs_to_the_end_at_ss_hot`` runs
+       the generated ``lmv_core`` at ss_hot with vtune = VDD for 20 ns at a
+       5 ps step and fails if the run stops early. Its spiral is a stand-in
+       written in the test, because the kit has no inductor model, and it
+       checks neither frequency nor amplitude. planned: the vco rows at four
+       corners (step 5: benches and first three faults)
+   * - DR14
+     - The plan budgeted 44 s of one core per microsecond of transient, but
+       probes of the core took 207 s to 240 s per microsecond at a 5 ps step.
+       At that rate the conv bench (about 3 us at each of four corners) costs
+       41 to 48 core-minutes and the vco bench (44 runs of 150 ns) 23 to 26,
+       about 35 minutes on two cores before extraction. That fills the whole
+       35-minute bench slot.
+     - high
+     - The plan's decision is to measure the rate on the real core, start the
+       vco runs near their steady amplitude so that about 60 ns suffice, save
+       only what each run measures, and take the longest step that agrees
+       with 2 ps at tt. A probe that saved only the tank nodes ran at about
+       100 s per microsecond.
+     - Nothing is measured yet. planned: the budget table in the README,
+       measured as each bench is written (step 5: benches and first three
+       faults) and again on the extracted tile (step 6: full layout,
+       extraction and layout faults), and the CI run time itself
+   * - DR15
+     - With the varactor gate at VDD its capacitance halves between
+       vtune = 0.6 V and 0.8 V at tt. The band from 2.40 GHz to 2.48 GHz then
+       lies between 0.64 V and 0.71 V at tt and between 0.47 V and 0.53 V at
+       ss_cold, at about 1.3 GHz/V. A secant search from the two ends is still
+       7 MHz to 15 MHz off after three runs, and a run stopped before the
+       amplitude settles reads up to 49 MHz low, so the conv bench would set
+       vtune wrongly.
+     - high
+     - The varactor is sized only for the band, the corner spread of its
+       ends and a margin, and a fixed cap_cmim across the tank makes up the
+       rest. The conv bench measures on a settled oscillation and
+       interpolates between its runs. Built in step 1: the fixed cap_cmim
+       (6 um by 6 um) across ``tkp`` and ``tkn`` and the varactors of the
+       third probe (W 360 um, L 0.45 um, 36 fingers). Their range is still
+       wider than the band needs, and the GP will trim it.
+     - planned: the varactor sizing in the GP (step 3: noise and GP), the
+       LO frequency and amplitude printed by the conv bench at each corner
+       and the tune_low and tune_high rows (step 5: benches and first three
+       faults)
+   * - DR16
+     - With the gate at VDD the varactor's bias is VDD - vtune, so the LO
+       moves by -1.04 GHz/V to -1.11 GHz/V of VDD at every corner, about
+       160 MHz over the supply range at a fixed vtune. To hold the
+       phase-noise row, noise on VDD - vtune must stay under about
+       3.4 nV per root hertz.
+     - medium
+     - The varactor gate is AC-coupled and biased from ``vvar``, which is
+       referred to VSS. This is built in the ``lmv_core`` netlist of step 1.
+       The datasheet states noise limits for VDD and vtune, and the pn bench
+       drives both at those levels.
+     - planned: the noise limits in the datasheet (step 7: views and
+       datasheet), the pn bench with noise on VDD and vtune (step 8: stretch
+       rows, crossings, monitor)
+   * - DR17
+     - At vtune = 0 each varactor passes about 3.1 mA peak into vtune. Its
+       own series resistance is about 1 ohm (Q near 70), and 27 squares of
+       Metal1 at 110 milliohm per square add 3 ohm. That takes the Q down to
+       about 17 and raises the loss fourfold where the amplitude is already
+       least, and the plan's extraction held capacitance only.
+     - medium
+     - The varactors sit back to back on the axis with their sources and
+       drains on one wide strap fed by vtune at its midpoint, and the own
+       extraction carries wire and via resistance on the tank, vtune, LO, RF,
+       emitter, IF and supply nets. The layout part is built in step 1. In
+       ``lmv_core`` the gates are mirrored to their coupling capacitors, and
+       the fixed capacitor sits on the axis between the two Metal5 columns
+       that carry the tank nodes up to their buses. The extraction part is
+       not built.
+     - drc and lvs of ``lmv_core`` in ``signoff run signoff/lmv.toml``, which
+       check the strap layout but measure no resistance. planned: wire and
+       via resistance in the own extraction, the test that a longer tank lead
+       lowers amp_v, and the vco rows on the extracted tile (step 6: full
+       layout, extraction and layout faults). The extraction part is held
+       open in ``signoff/pending`` under ``lmv:pex:lmv_core``.
+   * - DR18
+     - At vtune = VDD/2 the varactor sits 0.42 (ff_hot) to 0.83 (ss_cold) of
+       the way from its high to its low capacitance, and at ss_cold its
+       capacitance differs by up to 37% between 0.12 V and 0.55 V of swing.
+       A monomial in W and L averaged over a fixed swing can't follow that,
+       so every in-band figure would start from a capacitance up to 25%
+       wrong.
+     - medium
+     - The varactor's small-signal C and R are fitted against W, L and V_GS
+       at each corner, and the GP averages over the swing with the swing as a
+       variable. The kit's RF model card (rfmode=1) is used throughout,
+       because the default card shows about half the loss. The RF card is in
+       the step-1 schematic netlist on M2 to M5 and both varactors. The fit
+       and the averaging are not built.
+     - planned: the fit's comparison with a direct ngspice run (step 2:
+       device fitting and the spiral model), the tank bench's resonance
+       beside the GP's prediction (step 5: benches and first three faults)
+   * - DR19
+     - A transient probe of the third probe's core at tt (G_m 40 mS,
+       R_L 248 ohm, one -60 dBm tone 1 MHz above the LO) read 20.3 dB with
+       only 10 kohm on the IF nodes, 11.0 dB with the bench's 2 pF from each
+       output to ground, and 17.3 dB with 500 ohm in series ahead of that
+       load. (4/pi) G_m R_L gives 23.3 dB. The 2 pF loads also pulled the LO
+       from 2.441 GHz to 2.396 GHz. This confirms R3 below, with about twice
+       the loss that R3 estimated.
+     - high
+     - The plan's decision is series rppd resistors that isolate the outputs
+       inside the tile, a small and counted capacitance on the IF nodes, and
+       a commutation factor in the GP's gain, fitted as DR24 sets out. The
+       vco, tank and conv benches all carry the board's IF load.
+     - planned: the commutation factor in the GP (step 3: noise and GP), the
+       series resistors (step 4: tile netlist), the conv_gain row at the
+       output pins beside its prediction (step 5: benches and first three
+       faults)
+   * - DR20
+     - A two-tone probe of the same core at tt (-40 dBm at 1.0 MHz and
+       1.4 MHz above the LO, 10 kohm across the IF nodes) showed the LO
+       frequency-modulated by 341 kHz peak at the 0.4 MHz beat, with
+       sidebands near -7 dBc on each IF tone that fall exactly on the IM3
+       frequencies. Over every passive variant a study of the mechanism found
+       100 kHz to 600 kHz of deviation at the beat and at twice each IF, and
+       an IIP3 of -33 dBm to -43 dBm read at fixed frequencies. Only 15 kHz
+       to 60 kHz comes through the IF-node voltage. Q1's second-order product
+       moves the core current, which pushes the LO by about 14 kHz per uA,
+       and an ideal virtual ground on the IF nodes did not help, so a TIA
+       would not either.
+     - high
+     - A first fix read the binding row against the LO's own phase, and it
+       was withdrawn after DR23. The plan's decision is that the binding row
+       reads at fixed frequencies against the run's mean LO and the
+       LO-referred reading is the stretch row iip3_lo, which is now in the
+       locked specification. The LO's deviation is printed and the GP prints
+       its prediction of the pushing. The iip3 row is expected to stay unmet
+       unless a design attempt finds a lever, and every attempt is recorded.
+     - planned: the pushing prediction (step 3: noise and GP), the iip3 row
+       at four corners (step 5: benches and first three faults), the iip3_lo
+       stretch row (step 8: stretch rows, crossings, monitor)
+   * - DR21
+     - Tones placed against the LO of a run without tones landed with IF1
+       at 0.880 MHz in the two-tone run at tt, because the tones raised the
+       mean LO by 0.12 MHz to 0.14 MHz. The lower IM3 line then lay 80 kHz
+       from IM2 at 0.4 MHz (0.2 of a bin in 2.5 us), and the fit read
+       -34.1 dBm with eight terms and -19.4 dBm with four. With the tones in
+       place IM2 (169 uV) and HD2 (303 uV) were still as large as IM3, and a
+       synthetic check showed a four-term fit taking up to 0.88 of a 0.4 MHz
+       line into its 0.6 MHz estimate.
+     - high
+     - The plan's decision is to place the tones against the mean LO of a run
+       with the tones on, to hold IM2, both HD2 lines and the sum line in the
+       fit, and to fail the run when two fitted lines lie closer than 1/T.
+     - planned: a synthetic record with every line, a pulled LO and a
+       deliberately close placement that must fail, and the conv bench
+       itself (step 5: benches and first three faults)
+   * - DR22
+     - At the best passive point of the plan (R_L 330 ohm with 500 ohm in
+       series) a probe gave 19.2 dB at tt and 17.3 dB at ss_hot against the
+       20 dB row. A larger G_m does not help at a fixed I_C, and the
+       0.45 mA left under the current row is worth only about 1.5 dB.
+     - high
+     - The plan's decision is that the GP budgets gain at every corner with
+       the current, R_L, the series resistance and the IF-node capacitance
+       as variables, and holds ss_hot as the gain corner. A row that three
+       recorded attempts can't meet stands unmet with its best figure. A
+       later hand search with probes met the row with R_L alone (1.41 kohm at
+       tt, 24.4 dB at tt and 21.7 dB at ss_hot, 2.41 mA), and the plan keeps
+       it as a feasibility point for the GP.
+     - planned: the gain constraints of the GP (step 3: noise and GP), the
+       conv_gain row at four corners beside its prediction (step 5: benches
+       and first three faults)
+   * - DR23
+     - In the same probes the reading at fixed frequencies was -33.5 dBm to
+       -35.0 dBm and the LO-referred reading -14.7 dBm to -19.4 dBm, with the
+       LO modulated at the beat by 128 kHz to 258 kHz (an index of 0.3 to
+       0.65). No demodulator tracks the LO's phase at 0.4 MHz. A coherent
+       transform of the transient stands for coherent sampling, not for
+       demodulation by the LO's phase.
+     - high
+     - The plan's decision is that the binding row reads at fixed
+       frequencies. The LO-referred reading is the stretch row iip3_lo,
+       which states that it assumes a phase-tracking LO.
+     - planned: the iip3 row (step 5: benches and first three faults), the
+       iip3_lo row printed beside it (step 8: stretch rows, crossings,
+       monitor)
+   * - DR24
+     - With 2/pi the gain misses by 6.0 dB with 500 ohm in series and by
+       12.3 dB with the board load on the IF nodes. A factor fitted from a
+       transient of the same netlist at the same point brings the miss to
+       about 0 dB by construction, and the IF-node loading alone moves the
+       factor from 0.25 to 0.73.
+     - high
+     - The plan's decision is to fit the factor once over fixed reference
+       instances and freeze it with its fit points and error, to print the
+       2/pi prediction beside it, and to test a planted 2x error in the gain
+       model, which must show as a miss.
+     - planned: the frozen factor with its fit points and error (step 3:
+       noise and GP), the planted 2x test and the prediction report (step 5:
+       benches and first three faults)
+   * - DR25
+     - The AC-coupled varactor gate relaxes through about 21 kohm and 6 pF
+       (125 ns). Read at 50 ns to 60 ns the LO was 3.3 MHz to 3.9 MHz above
+       its settled value at tt and ss_hot, so a 60 ns vco run reads
+       tune_high optimistic. Settled short runs take the conv bench to about
+       4.4 us a corner and the benches to about 38 minutes on two cores
+       before extraction.
+     - medium
+     - The plan's decision is to start the benches from initial conditions
+       on the gate nodes taken from one settled run per corner, or else to
+       shorten the time constant and count its noise, and to measure the
+       budget on the tile with the stretch benches included. The
+       ``lmv_core`` of step 1 carries the third probe's c_tune (60 um by
+       60 um) and r_tune (0.5 um by 40 um), and nothing in it handles the
+       settling yet.
+     - Nothing is measured yet. planned: the vco bench's comparison of a
+       short run with a settled one at tt (step 5: benches and first three
+       faults), the budget table on the extracted tile (step 6: full layout,
+       extraction and layout faults) and with the stretch benches (step 8:
+       stretch rows, crossings, monitor), and the CI run time itself
 
 Cases from the second review
 ----------------------------
@@ -271,8 +525,24 @@ the case's own model and have not been simulated.
 Not covered yet
 ---------------
 
-No finding of either table has a run or test today. The step-1 sign-off run
-checks DRC and LVS of ``lmv_gm`` and ``lmv_core`` and the rebuilt schematics, and it measures none
-of the failing cases above. Each finding stays open until the step named in
-its row lands with its test or run. A test that then fails stays in as a
-listed miss.
+Only DR13 and the layout part of DR17 have a test or run today.
+``tests/test_probes.py::test_svaricap_stops_when_hot`` shows the svaricap's
+stop at 60 C and 85 C on a probe deck, and
+``tests/test_transient.py::test_core_runs_to_the_end_at_ss_hot`` shows that
+``lmv_core`` with the new varactors runs to the end at ss_hot. The second test
+checks neither frequency nor amplitude, so the tuning rows at the hot corners
+stay open until the vco bench. At a 5 ps step the same transient at ss_cold
+stops near 1.4 ns on node ``ifa``. It runs to the end when M2 and M3 use the
+default card, or at a 2 ps step, so the NQS part of the kit's RF card of
+sg13_lv_nmos (DR18) fails there at -40 C.
+``tests/test_transient.py::test_core_runs_to_the_end_at_ss_cold`` keeps the
+5 ps case as a listed miss, and ``tests/cases/probes/lv_rf_cold.spice``
+reproduces the stop on the switching pair alone. The drc and lvs of ``lmv_core`` check the varactor
+strap of DR17 but measure no resistance.
+
+No other finding of either table has a run or test. The step-1 sign-off run
+checks DRC and LVS of ``lmv_gm`` and ``lmv_core`` and the rebuilt schematics,
+and it measures none of the other failing cases. The run rate of DR14 and the
+settling of DR25 have not been measured at all. Each finding stays open until
+the step named in its row lands with its test or run. A test that then fails
+stays in as a listed miss.

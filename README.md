@@ -16,7 +16,7 @@ The second runs the unit tests and then the sign-off of the tile:
 make test
 ```
 
-`make test` runs `pytest` and then `signoff run signoff/lmv.toml` on what `make build` has just written. Only `SIGNOFF PASS` on the last line of that run is signed off. `SIGNOFF OPEN` means that every failure is an item of `signoff/pending`, which the run prints with its reason.
+`make test` runs `pytest`, which prints each listed miss (a strict expected failure) with its reason, and then `signoff run signoff/lmv.toml` on what `make build` has just written. Only `SIGNOFF PASS` on the last line of that run is signed off. `SIGNOFF OPEN` means that every failure is an item of `signoff/pending`, which the run prints with its reason.
 
 ## Tools
 
@@ -24,6 +24,7 @@ make test
 |---|---|
 | `signoff` | the project's sign-off: the kit's DRC and LVS, extraction, the benches against the specification, the rebuilt views |
 | Python 3.12 with numpy, scipy, sympy, spicelib, gdstk, klayout, optuna, pytest | the sizing tool and its tests (installed by `make setup` into `.venv`) |
+| ngspice | the simulation tests, with the kit's `.spiceinit` copied into each run folder |
 | IHP SG13G2 under `$PDK_ROOT` (default `/opt/pdk`) | PCells (SG13_dev), ngspice models, DRC and LVS decks |
 | GNU make, rsync | the build; `make lock` copies the specification's lock into `signoff/` |
 
@@ -46,13 +47,64 @@ The schematics in `cells/` are generated files and are committed. Sign-off holds
 | Cell | Contents | Ports |
 |---|---|---|
 | `lmv_gm` | Q1 (npn13G2) inside a closed substrate ring, C_ex from base to emitter, Ls (inductor2) from emitter to VSS, base bias rppd | `rf com vbb vss` |
-| `lmv_core` | `lmv_gm`, switching pair M2/M3 (sg13_lv_nmos), cross-coupled pair M4/M5 (sg13_hv_nmos), centre-tapped tank (inductor3), two sg13_hv_svaricap varactors AC-coupled through cap_cmim and biased through rppd, LO coupling cap_cmim with gate bias rppd, IF load R_L with C_IF | `rf ifa ifb vtune vbb vlo vvar vdd vss` |
+| `lmv_core` | `lmv_gm`, switching pair M2/M3 (sg13_lv_nmos), cross-coupled pair M4/M5 (sg13_hv_nmos), centre-tapped tank (inductor3) with a fixed cap_cmim across it, two inversion-mode varactors (sg13_hv_nmos, source and drain on `vtune`, bulk on VSS) AC-coupled to the tank through cap_cmim and biased from `vvar` through rppd, LO coupling cap_cmim with gate bias rppd, IF load R_L with C_IF | `rf ifa ifb vtune vbb vlo vvar vdd vss` |
 
-Until the bias cell exists, the three bias voltages (`vbb` for the base of Q1, `vlo` for the gates of M2/M3, `vvar` for the varactor gates) are ports of `lmv_core`. The pairs are mirrored about the vertical axis of `lmv_core`, the tank sits above the quad and `lmv_gm` below it, flipped so that Ls points away from the quad.
+Until the bias cell exists, the three bias voltages (`vbb` for the base of Q1, `vlo` for the gates of M2/M3, `vvar` for the varactor gates, each referred to VSS) are ports of `lmv_core`.
 
-The floorplan of `lmv_core` places each part from its size, but only within bounds that the first layout can hold (for example a C_IF at least 45 um wide and a switching pair no wider than the cross-coupled pair). A design past one of them is refused with the field's name before any file is written. Besides `designs/lmv.toml`, the second sizing in `tests/cases/layout/varied.toml` was drawn and passed drc and lvs in one run outside CI. CI draws it but does not sign it off.
+The kit's sg13_hv_svaricap is not used. Its well diode stops every transient at the first time point from about 53 C up, so neither hot corner could be simulated. `tests/cases/probes/svaricap_hot.spice` holds the single-device case, and `tests/test_probes.py` reruns it at 27, 50, 60 and 85 C.
 
-The sizes are hand-sized from the architecture's figures (I_B about 2.4 mA, Q1 with 8 emitters, C_ex about 1 pF, Ls about 0.65 nH, a 4-turn tank of about 3 nH). No bench has simulated them yet, so the tank's resonance and the gain are not known. The GP will replace these values.
+### Model cards
+
+The RF devices use the kit's RF model card, selected in the schematic by `rfmode=1`. The kit's LVS ignores the parameter: the layout matched the schematic with `rfmode=1` and, in one run outside CI, with `rfmode=0` on a varactor.
+
+| Device | Subcircuit | Card |
+|---|---|---|
+| M2, M3 | sg13_lv_nmos | RF (`rfmode=1`) |
+| M4, M5 | sg13_hv_nmos | RF (`rfmode=1`) |
+| varactors XCvp, XCvn | sg13_hv_nmos | RF (`rfmode=1`) |
+| Q1 | npn13G2 | no `rfmode` in the kit |
+| capacitors, resistors | cap_cmim, rppd | no `rfmode` in the kit (cap_rfcmim, the kit's RF capacitor with its own guard ring, is not used) |
+| spirals | inductor2, inductor3 | none in the kit; a stand-in of our own in the tests |
+
+### Floorplan
+
+The quad sits on the vertical axis of `lmv_core` with `lmv_gm` below it, flipped so that Ls points away from the quad. Above the quad the two varactors sit back to back on the axis. Their sources and drains share one strap on Metal2 to Metal4 across both devices, and `vtune` is fed at its midpoint and labelled there on TopMetal2. The RF currents of the two varactors are in antiphase, so they close on the strap rather than through the `vtune` wiring. Each gate is contacted at both ends of every finger and runs out on Metal4, under the drain columns, to its coupling capacitor. The fixed capacitor sits on the axis above the varactors, between the Metal5 drain columns that carry the tank nodes up to the TopMetal1 buses. Each coupling capacitor hangs from its bus beside its varactor, and each LO coupling capacitor sits beside the quad, close to its switch gate. The tank spiral sits above the buses.
+
+Every part is placed from its size, and the buses and the tank move up as C_tune, C_lo, C_fixed and the varactors grow. A few bounds remain where the drawing can't grow yet. Each is computed from the drawing, and a design past one is refused with the field's name before any file is written:
+
+| Field | Bound | Why |
+|---|---|---|
+| `c_lo.width` | at least 6 um | the plate column to the switch gate |
+| `c_tune.width` | at least 2.4 um | a TopMetal1 lead of 1.64 um to the bus |
+| `c_fixed.width` | at most 21.6 um | the space between the drain columns (M5.f) |
+| `c_fixed.length` | at least 2.4 um | a TopMetal1 lead of 1.64 um to tkp |
+| `varactor` | fingers of at least 1 um | the vias of the strap |
+| `r_lo.length` | at most 21.12 um (default sizes) | its head must stay below the switch gate wire |
+| `r_tune.length` | at most 70.37 um (default sizes) | it must end beside its coupling capacitor |
+| `cross`, `switch` | cross pair at least 16.5 um wide, switching pair at least 4 um and no wider than the cross pair | the IF and drain columns |
+| `c_if.width` | at least 45 um | its columns |
+
+`tests/test_layout.py` holds a case just past and just inside each bound, and sizings that grow the floorplan. Outside CI, one run of `signoff run --only drc,lvs` on each of five sizings was clean: `designs/lmv.toml` and `varied.toml`, `small.toml`, `large.toml` and `edge.toml` in `tests/cases/layout/`, whose first lines say what each changes. CI draws the four test sizings but signs off only the default.
+
+### Sizes
+
+`designs/lmv.toml` is hand-sized and the GP will replace it. The tank is the one of the third probe in the architecture: inductor3 of 6 turns (w 6 um, s 2.1 um, d 110 um), varactors of 360 um in 36 fingers at L = 0.45 um, C_tune 60 um square, R_tune 0.5 um by 40 um and C_fixed 6 um square. That probe covered the band at all four corners with `vvar` at 1.2 V, `vlo` at 1.1 V and Q1 at 2.4 mA. The rest is sized from the architecture's figures (Q1 with 8 emitters, C_ex about 1 pF, Ls about 0.65 nH).
+
+## Simulation tests
+
+The kit has no inductor model, so the simulation tests use a stand-in of our own for inductor2 and inductor3 (`tests/cases/sim/spiral_standin.spice`: current-sheet inductance, DC series resistance of TopMetal2, oxide capacitance, coupling of the halves assumed at 0.7). It gives 7.90 nH at 2.44 GHz for the tank (`test_standin_tank_is_about_7_8_nh`). The project's own spiral model, with skin effect, comes with the device fits.
+
+`tests/test_transient.py` runs the generated `lmv_core` netlist at ss_hot (ss, wcs, 1.425 V, 85 C) with `vtune` at VDD, the board's IF load, `vvar` at 1.2 V, `vlo` at 1.1 V and `vbb` at 0.832 V (about 2.4 mA in Q1), for 20 ns at a 5 ps maximum step. It fails if the run stops before 20 ns. It checks neither frequency nor amplitude.
+
+At ss_cold the same bench stops near 1.4 ns at a 5 ps step ("Timestep too small" on node `ifa`). The stop goes away when M2 and M3 use the default card, and in a copy of the card outside the project it went away with the card's NQS switch (`swnqs`) at 0 and came back with it at 5 (the kit's value), so the NQS part of the kit's sg13_lv_nmos RF card at -40 C causes it. `tests/cases/probes/lv_rf_cold.spice` reproduces it on the switching pair alone, and `test_lv_rf_card_stops_when_cold` reruns it at -40, -20, 0 and 27 C. A 2 ps step runs to the end (`test_core_runs_to_the_end_at_ss_cold_with_a_2_ps_step`), while gear integration at 5 ps still stopped the pair alone at -40 C in one run outside CI. The 5 ps case stays as a listed miss (`test_core_runs_to_the_end_at_ss_cold`, a strict xfail) until the vco bench sets its step, and `signoff/pending` names it under `lmv:spec:tune_high`.
+
+| Run, vtune = VDD, stand-in spirals | Step | Result |
+|---|---|---|
+| ss_hot, 20 ns (`test_core_runs_to_the_end_at_ss_hot`) | 5 ps | runs to 20 ns; 1.163 V at 2.644 GHz over the last 5 ns, 3.9 s of one core |
+| ss_cold, 20 ns | 5 ps | stops near 1.4 ns (listed miss) |
+| ss_cold, 20 ns | 2 ps | runs to 20 ns; 1.221 V at 2.650 GHz, 5.7 s of one core |
+
+The figures are those that pytest printed with `-s` in one run on this build.
 
 ## Status
 
@@ -61,8 +113,8 @@ The sign-off run of this build (`signoff run signoff/lmv.toml`) ends in `SIGNOFF
 | Check | lmv_gm | lmv_core |
 |---|---|---|
 | drc (kit deck, density not run on cells) | no violation | no violation |
-| lvs (kit KLayout deck, for the spirals and varactors) | 4 devices and 4 ports match | 21 devices and 9 ports match |
-| pex | open: needs the project's own extraction | open: needs the project's own extraction |
+| lvs (kit KLayout deck, for the spirals) | 4 devices and 4 ports match | 22 devices and 9 ports match |
+| pex | open: needs the project's own extraction | open: needs the project's own extraction, which now has only the spirals to add as devices |
 | rebuilt | the committed schematic equals the built one | the committed schematic equals the built one |
 
 Every specification row is open, because no bench and no tile netlist exists yet. `signoff/pending` lists each open item with its reason, and no release is cut while it holds a row.
@@ -84,4 +136,4 @@ The parts below are not built yet. Each carries a rule from the second review of
 | `cells/` | generated SPICE schematics |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | the design review table |
-| `tests/` | pytest; `tests/cases/` holds inputs the project writes, `tests/fixtures/` files taken from elsewhere |
+| `tests/` | pytest; `tests/cases/` holds inputs the project writes (design records, layout sizings, netlists, probe decks, the simulation bench and the spiral stand-in), `tests/fixtures/` files taken from elsewhere |
