@@ -25,6 +25,18 @@ def tran_stop(text):
     return spice_run.number(lines[0][2])
 
 
+def run_at(tmp_path, text, temperatures):
+    """One run of the deck at each temperature, each in its own folder."""
+    runs = {}
+    for celsius in sorted(temperatures):
+        folder = tmp_path / f"{celsius:g}C"
+        spice_run.prepare(folder, at_temperature(text, celsius))
+        runs[celsius] = spice_run.run(folder)
+        stopped = [line.strip() for line in runs[celsius].log.splitlines() if "Timestep too small" in line]
+        print(f"{celsius:g} C: exit {runs[celsius].returncode}, {stopped[0] if stopped else 'ran to the end'}")
+    return runs
+
+
 # SVARICAP
 
 def test_svaricap_stops_when_hot(tmp_path):
@@ -33,13 +45,7 @@ def test_svaricap_stops_when_hot(tmp_path):
     stop = tran_stop(text)
     assert "dsubw" in outcome["message"]
 
-    runs = {}
-    for celsius in sorted(outcome["finish"] + outcome["stop"]):
-        folder = tmp_path / f"{celsius:g}C"
-        spice_run.prepare(folder, at_temperature(text, celsius))
-        runs[celsius] = spice_run.run(folder)
-        stopped = [line.strip() for line in runs[celsius].log.splitlines() if "Timestep too small" in line]
-        print(f"{celsius:g} C: exit {runs[celsius].returncode}, {stopped[0] if stopped else 'ran to the end'}")
+    runs = run_at(tmp_path, text, outcome["finish"] + outcome["stop"])
 
     for celsius in outcome["finish"]:
         result = runs[celsius]
@@ -63,13 +69,7 @@ def test_lv_rf_card_stops_when_cold(tmp_path):
     assert "rfmode=1" in text
     assert "com" in outcome["message"]
 
-    runs = {}
-    for celsius in sorted(outcome["finish"] + outcome["stop"]):
-        folder = tmp_path / f"{celsius:g}C"
-        spice_run.prepare(folder, at_temperature(text, celsius))
-        runs[celsius] = spice_run.run(folder)
-        stopped = [line.strip() for line in runs[celsius].log.splitlines() if "Timestep too small" in line]
-        print(f"{celsius:g} C: exit {runs[celsius].returncode}, {stopped[0] if stopped else 'ran to the end'}")
+    runs = run_at(tmp_path, text, outcome["finish"] + outcome["stop"])
 
     for celsius in outcome["finish"]:
         result = runs[celsius]

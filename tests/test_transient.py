@@ -132,20 +132,24 @@ def oscillation(wave, start):
 
 # CORE TRANSIENT
 
-def test_core_runs_to_the_end_at_ss_hot(tmp_path):
-    stop = 20e-9
-    spice_run.prepare(tmp_path, deck(SS_HOT, SS_HOT.supply, stop), files())
-    result = spice_run.run(tmp_path)
+def run_to_the_end(folder, corner, stop=20e-9, step=STEP):
+    """Run the core with vtune at the supply, fail unless tran reaches stop, and print the tank."""
+    spice_run.prepare(folder, deck(corner, corner.supply, stop, step=step), files())
+    result = spice_run.run(folder)
     tail = "\n".join(result.log.splitlines()[-20:])
     assert result.returncode == 0, f"ngspice exited {result.returncode}:\n{tail}"
 
     last_time = spice_run.values(result.log, ["last_time"])["last_time"]
     assert last_time == pytest.approx(stop, rel=1e-9), f"tran stopped at {last_time:g} s:\n{tail}"
 
-    swing, hertz = oscillation(spice_run.table(tmp_path / WAVE), stop - 5e-9)
+    swing, hertz = oscillation(spice_run.table(folder / WAVE), stop - 5e-9)
     oscillates = f"{hertz / 1e9:.3f} GHz" if hertz else "no oscillation"
-    print(f"\nss_hot, vtune {SS_HOT.supply:g} V: tank amplitude {swing:.3f} V over the last 5 ns, "
-          f"{oscillates}, {result.cpu_seconds:.1f} s CPU")
+    print(f"\n{corner.name}, vtune {corner.supply:g} V, {step * 1e12:g} ps step: tank amplitude {swing:.3f} V "
+          f"over the last 5 ns, {oscillates}, {result.cpu_seconds:.1f} s CPU")
+
+
+def test_core_runs_to_the_end_at_ss_hot(tmp_path):
+    run_to_the_end(tmp_path, SS_HOT)
 
 
 # At ss_cold a 5 ps step stops this run near 1.4 ns on node ifa. The cause is the NQS part of
@@ -153,28 +157,11 @@ def test_core_runs_to_the_end_at_ss_hot(tmp_path):
 # step runs to the end. The 5 ps case stays as a listed miss until the vco bench sets its step.
 @pytest.mark.xfail(strict=True, reason="listed miss: the lv RF card stops the ss_cold transient at a 5 ps step")
 def test_core_runs_to_the_end_at_ss_cold(tmp_path):
-    stop = 20e-9
-    spice_run.prepare(tmp_path, deck(SS_COLD, SS_COLD.supply, stop), files())
-    result = spice_run.run(tmp_path)
-    tail = "\n".join(result.log.splitlines()[-20:])
-    assert result.returncode == 0, f"ngspice exited {result.returncode}:\n{tail}"
-    last_time = spice_run.values(result.log, ["last_time"])["last_time"]
-    assert last_time == pytest.approx(stop, rel=1e-9), f"tran stopped at {last_time:g} s:\n{tail}"
+    run_to_the_end(tmp_path, SS_COLD)
 
 
 def test_core_runs_to_the_end_at_ss_cold_with_a_2_ps_step(tmp_path):
-    stop = 20e-9
-    spice_run.prepare(tmp_path, deck(SS_COLD, SS_COLD.supply, stop, step=2e-12), files())
-    result = spice_run.run(tmp_path)
-    tail = "\n".join(result.log.splitlines()[-20:])
-    assert result.returncode == 0, f"ngspice exited {result.returncode}:\n{tail}"
-    last_time = spice_run.values(result.log, ["last_time"])["last_time"]
-    assert last_time == pytest.approx(stop, rel=1e-9), f"tran stopped at {last_time:g} s:\n{tail}"
-
-    swing, hertz = oscillation(spice_run.table(tmp_path / WAVE), stop - 5e-9)
-    oscillates = f"{hertz / 1e9:.3f} GHz" if hertz else "no oscillation"
-    print(f"\nss_cold, vtune {SS_COLD.supply:g} V, 2 ps step: tank amplitude {swing:.3f} V over the last 5 ns, "
-          f"{oscillates}, {result.cpu_seconds:.1f} s CPU")
+    run_to_the_end(tmp_path, SS_COLD, step=2e-12)
 
 
 # STAND-IN SPIRAL

@@ -64,19 +64,26 @@ def mos_cell(canvas, pcell_name, record):
     return canvas.pcell(pcell_name, w=micron(record.width), l=micron(record.length), ng=str(record.fingers))
 
 
-def mos(canvas, pcell_name, record, x, y, mirror=False):
-    """A multi-finger MOS with sources joined on Metal2 below, drains on Metal2 above and
-    gates on a poly bar above the drains. A mirrored device is flipped about x = X."""
-    cell = mos_cell(canvas, pcell_name, record)
-    placed = canvas.place(cell, x, y, 180 if mirror else 0, mirror)
+def fingers(canvas, pcell_name, record, x, y, mirror=False):
+    """Place a multi-finger MOS PCell. Returns the instance, its active area, and its source and
+    drain strips and gate fingers from left to right. A mirrored device is flipped about x = X."""
+    placed = canvas.place(mos_cell(canvas, pcell_name, record), x, y, 180 if mirror else 0, mirror)
     active = placed.shapes((1, 0))
-    bottom = min(shape.bottom for shape in active)
-    top = max(shape.top for shape in active)
-    strips = sorted((shape for shape in placed.shapes((8, 0)) if shape.height() >= (top - bottom) - 1e-6),
+    area = box(min(shape.left for shape in active), min(shape.bottom for shape in active),
+               max(shape.right for shape in active), max(shape.top for shape in active))
+    strips = sorted((shape for shape in placed.shapes((8, 0)) if shape.height() >= area.height() - 1e-6),
                     key=lambda shape: shape.left)
     gates = sorted(placed.shapes((5, 0)), key=lambda shape: shape.left)
     if len(strips) != record.fingers + 1 or len(gates) != record.fingers:
         raise RuntimeError(f"{pcell_name}: found {len(strips)} strips and {len(gates)} gates for {record.fingers} fingers")
+    return placed, area, strips, gates
+
+
+def mos(canvas, pcell_name, record, x, y, mirror=False):
+    """A multi-finger MOS with sources joined on Metal2 below, drains on Metal2 above and
+    gates on a poly bar above the drains."""
+    placed, area, strips, gates = fingers(canvas, pcell_name, record, x, y, mirror)
+    bottom, top = area.bottom, area.top
 
     sources, drains = strips[0::2], strips[1::2]
     for strip in sources:
@@ -154,18 +161,8 @@ def varactor(canvas, record, x, y, mirror=False, stack_width=1.5):
     """An nmosHV varactor with its gate contacted at both ends of every finger and each
     source and drain strip brought up to Metal2 over the channel, ready for a strap. The two
     gate bars meet in a Metal1 to Metal4 stack at the outer end (left, or right when mirrored)."""
-    cell = mos_cell(canvas, "nmosHV", record)
-    placed = canvas.place(cell, x, y, 180 if mirror else 0, mirror)
-    active = placed.shapes((1, 0))
-    left = min(shape.left for shape in active)
-    right = max(shape.right for shape in active)
-    bottom = min(shape.bottom for shape in active)
-    top = max(shape.top for shape in active)
-    strips = sorted((shape for shape in placed.shapes((8, 0)) if shape.height() >= (top - bottom) - 1e-6),
-                    key=lambda shape: shape.left)
-    gates = sorted(placed.shapes((5, 0)), key=lambda shape: shape.left)
-    if len(strips) != record.fingers + 1 or len(gates) != record.fingers:
-        raise RuntimeError(f"nmosHV varactor: found {len(strips)} strips and {len(gates)} gates for {record.fingers} fingers")
+    placed, area, strips, gates = fingers(canvas, "nmosHV", record, x, y, mirror)
+    left, bottom, right, top = area.left, area.bottom, area.right, area.top
 
     # STRIPS TO METAL2
     for strip in strips:
@@ -192,8 +189,7 @@ def varactor(canvas, record, x, y, mirror=False, stack_width=1.5):
             canvas.rect("Metal1", box(stack.right - 0.1, bar.bottom, bar.left + 0.1, bar.top))
     canvas.via("Metal1", "Metal4", stack)
     channel = box(strips[0].center().x - 0.155, bottom + 0.3, strips[-1].center().x + 0.155, top - 0.3)
-    return Terminals({"g": stack, "sd": channel, "active": box(left, bottom, right, top)},
-                     placed.bbox() + stack + bars[0] + bars[1])
+    return Terminals({"g": stack, "sd": channel, "active": area}, placed.bbox() + stack + bars[0] + bars[1])
 
 
 def spiral_cell(canvas, pcell_name, record):
