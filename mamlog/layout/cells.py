@@ -126,9 +126,6 @@ def lmv_core(layout, cell, gm, gm_ports):
     varactor_width = max(shape.right for shape in varactor_active)
     finger = cell.varactor.width / cell.varactor.fingers
     _fits(finger >= 1.0, "varactor", f"the varactor's fingers are {finger:g} um wide, under the 1 um its strap vias need")
-    varactor_outer = VARACTOR_GAP + varactor_width + 0.6 + 1.5  # outer edge of the gate stack
-    tune_inner = max(varactor_outer + 1.5, lo_inner + cell.c_lo.width + PLATE + 1.5) + PLATE
-    tune_outer = tune_inner + cell.c_tune.width
     varactor_y = max(QUAD_TOP + 4.0, lo_top + 3.0)  # active bottom, clear of the quad and of c_lo
     fixed_y = varactor_y + max(shape.top for shape in varactor_active) + 3.5
     bus_bottom = max(
@@ -157,6 +154,11 @@ def lmv_core(layout, cell, gm, gm_ports):
     active = left["active"] + right["active"]
     for y in (active.bottom - 2.65, active.top + 1.85):
         devices.tie(canvas, box(active.left, y, active.right, y + 0.8))
+
+    # COUPLING CAPACITORS AND BIAS RESISTORS OUTSIDE THE VARACTORS' GATE STACKS AND C_LO
+    tune_inner = max(right.outline.right + 1.5, lo_inner + cell.c_lo.width + PLATE + 1.5) + PLATE
+    tune_outer = tune_inner + cell.c_tune.width
+    r_tune_x = tune_outer + PLATE + 2.5
 
     # FIXED CAPACITOR ON THE AXIS, BETWEEN THE DRAIN COLUMNS
     fixed = devices.cmim(canvas, cell.c_fixed, -cell.c_fixed.width / 2, fixed_y)
@@ -215,7 +217,7 @@ def lmv_core(layout, cell, gm, gm_ports):
         canvas.label(net, "Metal3", column.center().x, (switch["d"].top + cross["s"].bottom) / 2)
 
     # EACH SIDE: LO COUPLING, VARACTOR COUPLING AND THEIR BIAS
-    places = {"lo_inner": lo_inner, "tune_inner": tune_inner, "bus": bus, "vvar": vvar_wire}
+    places = {"lo_inner": lo_inner, "tune_inner": tune_inner, "r_tune_x": r_tune_x, "bus": bus, "vvar": vvar_wire}
     for sign, switch, varactor in ((-1, m2, left), (1, m3, right)):
         _side(canvas, cell, sign, switch["g"], varactor["g"], places)
 
@@ -223,7 +225,6 @@ def lmv_core(layout, cell, gm, gm_ports):
     _if_load(canvas, cell, max(70.0, gm_outline.right + 10.0), lo_inner + cell.c_lo.width + PLATE + 0.75)
 
     # BIAS BUSES
-    r_tune_x = tune_outer + PLATE + 2.5
     canvas.rect("TopMetal2", box(-r_tune_x - 2.0, vvar_wire[0], r_tune_x + 2.0, vvar_wire[1]))
     canvas.rect("TopMetal2", box(-R_LO_X - 2.0, VLO_BUS[0], R_LO_X + 2.0, VLO_BUS[1]))
 
@@ -289,7 +290,7 @@ def _side(canvas, cell, sign, switch_gate, varactor_gate, places):
     # VARACTOR GATE BIAS, HANGING FROM THE VVAR WIRE BESIDE C_TUNE
     bottom_plate = tune["bottom"]
     vvar = places["vvar"]
-    r_tune_x = sign * (tune_inner + c_tune.width + PLATE + 2.5)
+    r_tune_x = sign * places["r_tune_x"]
     r_tune = devices.rppd(canvas, cell.r_tune, r_tune_x - cell.r_tune.width / 2, vvar[0] - 1.5 - cell.r_tune.length)
     upper, lower = r_tune["b"], r_tune["a"]
     _fits(lower.bottom >= bottom_plate.bottom + 1.0, "r_tune",
@@ -327,9 +328,9 @@ def _if_load(canvas, cell, left, jog):
 
     r_load = devices.rppd(canvas, cell.r_load, load, -14.0)
     upper, lower = r_load["b"], r_load["a"]
-    canvas.rect("Metal1", box(upper.left, upper.bottom, upper.right, -7.0))
-    canvas.via("Metal1", "Metal4", box(load, -9.0, load + 3.0, -7.0))
-    canvas.rect("Metal4", box(load, -9.0, ifa + 2.0, -7.0))
+    canvas.rect("Metal1", box(upper.left, upper.bottom, upper.right, -9.0))
+    canvas.via("Metal1", "Metal4", box(load, -11.0, load + 3.0, -9.0))
+    canvas.rect("Metal4", box(load, -11.0, ifa + 2.0, -9.0))
     canvas.rect("Metal1", box(lower.left, -18.4, lower.right, lower.top))
     canvas.via("Metal1", "Metal3", box(load, -18.4, load + 3.0, -16.4))
     canvas.rect("Metal3", box(load, -18.4, ifb + 2.0, -16.4))
