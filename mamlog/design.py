@@ -16,6 +16,8 @@ __all__ = [
     "KIT",
     "DEFAULT_HEADER",
     "CMIM_SPECIFIC_CAPACITANCE_FF_PER_UM2",
+    "CMIM_PERIMETER_CAPACITANCE_FF_PER_UM",
+    "CMIM_LINE_WIDTH_DELTA_UM",
     "CMIM_MAX_CAPACITANCE_FF",
     "DesignError",
     "Unit",
@@ -51,8 +53,11 @@ _KIT_EPSILON = 0.001
 # and pass grid = 0.01 to inductor_minD.
 SPIRAL_GRID_UM = 0.01
 
-# tech.json: "cmim_caspec": "1.5m" (F/m^2 = 1.5 fF/um^2) and "cmim_maxC": "8p" (the PCell's Cmax).
+# tech.json: "cmim_caspec": "1.5m" (F/m^2 = 1.5 fF/um^2), "cmim_cpspec": "40p" (F/m = 0.04 fF/um
+# of perimeter), "cmim_lwd": "0.01u" (added to both w and l) and "cmim_maxC": "8p" (the PCell's Cmax).
 CMIM_SPECIFIC_CAPACITANCE_FF_PER_UM2 = 1.5
+CMIM_PERIMETER_CAPACITANCE_FF_PER_UM = 0.04
+CMIM_LINE_WIDTH_DELTA_UM = 0.01
 CMIM_MAX_CAPACITANCE_FF = 8000.0
 
 
@@ -379,8 +384,15 @@ class CapCmim(_Record):
 
     @property
     def capacitance_ff(self) -> float:
-        """Area capacitance from the kit's specific capacitance (fF); perimeter term left out."""
-        return self.width * self.length * CMIM_SPECIFIC_CAPACITANCE_FF_PER_UM2
+        """Capacitance by the kit's formula (fF): area and perimeter terms on w and l widened by lwd."""
+        # Restates CbCapCalc('C', ...) in the kit's ihp/utility_functions.py with the cmim constants
+        # above. The ngspice cap_cmim (capacitors_mod.lib, cap_typ) has the same two terms without
+        # lwd and reads about 0.015 fF per um of w + l lower, so the limit uses the larger value.
+        width = self.width + CMIM_LINE_WIDTH_DELTA_UM
+        length = self.length + CMIM_LINE_WIDTH_DELTA_UM
+        area = width * length * CMIM_SPECIFIC_CAPACITANCE_FF_PER_UM2
+        perimeter = 2.0 * (width + length) * CMIM_PERIMETER_CAPACITANCE_FF_PER_UM
+        return area + perimeter
 
     def _check(self) -> None:
         c = self.capacitance_ff
@@ -388,8 +400,7 @@ class CapCmim(_Record):
             raise DesignError(
                 "",
                 f"{_num(self.width)} um x {_num(self.length)} um gives {_num(round(c / 1000, 6))} pF"
-                f" at {_num(CMIM_SPECIFIC_CAPACITANCE_FF_PER_UM2)} fF/um^2, above the kit's Cmax of"
-                f" {_num(CMIM_MAX_CAPACITANCE_FF / 1000)} pF",
+                f" by the kit's formula, above the kit's Cmax of {_num(CMIM_MAX_CAPACITANCE_FF / 1000)} pF",
             )
 
 

@@ -10,6 +10,8 @@ from pathlib import Path
 
 import pytest
 
+import spice_run
+import mamlog.design
 from mamlog.design import (
     CMIM_MAX_CAPACITANCE_FF,
     CMIM_SPECIFIC_CAPACITANCE_FF_PER_UM2,
@@ -146,7 +148,8 @@ LIMITS = [
     ("lmv_gm.c_ex.width", "above", {"lmv_gm.c_ex.width": "100.005"}, {"lmv_gm.c_ex.width": "100.0"}),
     ("lmv_gm.c_ex.length", "below", {"lmv_gm.c_ex.length": "1.135"}, {"lmv_gm.c_ex.length": "1.14"}),
     ("lmv_gm.c_ex.length", "above", {"lmv_gm.c_ex.length": "100.005"}, {"lmv_gm.c_ex.length": "100.0"}),
-    ("lmv_core.c_if", "Cmax of 8 pF", {"lmv_core.c_if.length": "74.075"}, {"lmv_core.c_if.length": "74.07"}),
+    ("lmv_core.c_if", "Cmax of 8 pF", {"lmv_core.c_if.length": "73.95"}, {"lmv_core.c_if.length": "73.945"}),
+    ("lmv_core.c_if", "Cmax of 8 pF", {"lmv_core.c_if.width": "73.95"}, {"lmv_core.c_if.width": "73.945"}),
     ("lmv_gm.c_ex.width", "not on the kit's 0.005 um grid", {"lmv_gm.c_ex.width": "25.802"},
      {"lmv_gm.c_ex.width": "25.805"}),
     # rppd
@@ -185,7 +188,10 @@ LIMITS = [
 
 def _limit_id(case):
     name, words, bad, _ = case
-    return f"{name}={bad[name] if name in bad else next(iter(bad.values()))}"
+    if name in bad:
+        return f"{name}={bad[name]}"
+    field, value = next(iter(bad.items()))
+    return f"{field}={value}"
 
 
 @pytest.mark.parametrize("name, words, bad, good", LIMITS, ids=[_limit_id(c) for c in LIMITS])
@@ -210,7 +216,15 @@ def test_limit_messages_read_clearly():
     with pytest.raises(DesignError) as err:
         loads(patched({"lmv_core.c_if.width": "100.0", "lmv_core.c_if.length": "100.0"}))
     assert str(err.value) == (
-        "lmv_core.c_if: 100 um x 100 um gives 15 pF at 1.5 fF/um^2, above the kit's Cmax of 8 pF"
+        "lmv_core.c_if: 100 um x 100 um gives 15.019002 pF by the kit's formula, above the kit's Cmax of 8 pF"
+    )
+
+
+def test_c_if_under_cmax_by_area_alone_is_refused():
+    with pytest.raises(DesignError) as err:
+        loads(patched({"lmv_core.c_if.length": "74.07"}))  # 7.9996 pF by area alone
+    assert str(err.value) == (
+        "lmv_core.c_if: 72 um x 74.07 um gives 8.013438 pF by the kit's formula, above the kit's Cmax of 8 pF"
     )
 
 
@@ -306,14 +320,79 @@ def test_header_must_be_comments():
 def tech():
     path = PYCELLS / "sg13g2_tech.json"
     if not path.exists():
-        pytest.skip(f"kit not found at {KIT_DIR}")
+        pytest.fail(f"kit not found at {KIT_DIR}: no {path}")
     return json.loads(path.read_text())["techParams"]
 
 
 def test_constants_match_the_kit(tech):
     assert tech["grid"] == KIT_GRID_UM
-    assert float(tech["cmim_caspec"].rstrip("m")) == CMIM_SPECIFIC_CAPACITANCE_FF_PER_UM2  # "1.5m" F/m^2
-    assert float(tech["cmim_maxC"].rstrip("p")) * 1000 == CMIM_MAX_CAPACITANCE_FF  # "8p"
+    assert tech["cmim_model"] == CapCmim.model
+
+    # SI values from the kit, in fF and um here
+    area = spice_run.number(tech["cmim_caspec"]) * 1e3
+    perimeter = spice_run.number(tech["cmim_cpspec"]) * 1e9
+    line_width_delta = spice_run.number(tech["cmim_lwd"]) * 1e6
+    maximum = spice_run.number(tech["cmim_maxC"]) * 1e15
+    assert area == pytest.approx(mamlog.design.CMIM_SPECIFIC_CAPACITANCE_FF_PER_UM2)
+    assert perimeter == pytest.approx(mamlog.design.CMIM_PERIMETER_CAPACITANCE_FF_PER_UM)
+    assert line_width_delta == pytest.approx(mamlog.design.CMIM_LINE_WIDTH_DELTA_UM)
+    assert maximum == pytest.approx(mamlog.design.CMIM_MAX_CAPACITANCE_FF)
+
+
+# The smallest size is where the perimeter term counts (8.6% of 2.13 fF), the largest is the
+# case accepted by area alone at 7.9996 pF. The model has no lwd, so the kit's formula reads
+# 1.7% above it at 1.14 um and 0.03% above it at 72 um.
+CMIM_SIZES = [(1.14, 1.14), (25.8, 6.0), (72.0, 74.07)]
+CMIM_FREQUENCY = 1e6
+
+
+def cmim_deck(sizes):
+    lines = ["cap_cmim capacitance from one AC point", ".lib cornerCAP.lib cap_typ", ".temp 27"]
+    for index, (width, length) in enumerate(sizes):
+        lines += [
+            f"v{index} n{index} 0 dc 0 ac 1",
+            f"x{index} n{index} 0 cap_cmim w={width!r}u l={length!r}u",
+        ]
+    lines += [".control", "set num_threads=1", "set numdgt=12", f"ac lin 1 {CMIM_FREQUENCY:g} {CMIM_FREQUENCY:g}"]
+    for index in range(len(sizes)):
+        lines += [f"let c{index} = -imag(i(v{index})) / (2 * pi * {CMIM_FREQUENCY:g}) * 1e15", f"print c{index}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def cmim_record(width, length):
+    """A CapCmim of any size, past Cmax too (set around the check, as in the tampering test)."""
+    record = CapCmim(width=10.0, length=10.0)
+    object.__setattr__(record, "width", width)
+    object.__setattr__(record, "length", length)
+    return record
+
+
+def test_cmim_formula_matches_the_kit_model(tmp_path, tech):
+    delta = spice_run.number(tech["cmim_lwd"]) * 1e6  # the kit's, not ours
+    widened = [(round(width + delta, 6), round(length + delta, 6)) for width, length in CMIM_SIZES]
+    spice_run.prepare(tmp_path, cmim_deck(CMIM_SIZES + widened))
+    result = spice_run.run(tmp_path)
+    assert result.returncode == 0, result.log
+    simulated = spice_run.values(result.log, [f"c{index}" for index in range(2 * len(CMIM_SIZES))])
+    drawn = [simulated[f"c{index}"] for index in range(len(CMIM_SIZES))]
+    grown = [simulated[f"c{index + len(CMIM_SIZES)}"] for index in range(len(CMIM_SIZES))]
+
+    # 2% passes the lwd offset and fails an area-only formula, 8.6% low at 1.14 um
+    for (width, length), model in zip(CMIM_SIZES, drawn):
+        assert cmim_record(width, length).capacitance_ff == pytest.approx(model, rel=0.02), (width, length)
+    width, length = CMIM_SIZES[0]
+    assert width * length * CMIM_SPECIFIC_CAPACITANCE_FF_PER_UM2 < 0.98 * drawn[0]
+
+    # the PCell's formula is the model's two terms on the sizes widened by lwd
+    for (width, length), model in zip(CMIM_SIZES, grown):
+        assert cmim_record(width, length).capacitance_ff == pytest.approx(model, rel=1e-6), (width, length)
+
+    # 72 um x 74.07 um, under Cmax by area alone, is over it by the model and by ours
+    assert drawn[-1] > CMIM_MAX_CAPACITANCE_FF
+    assert cmim_record(72.0, 74.07).capacitance_ff > CMIM_MAX_CAPACITANCE_FF
+    with pytest.raises(DesignError, match="Cmax"):
+        CapCmim(width=72.0, length=74.07)
 
 
 def test_spiral_minimum_matches_the_kit_inductor_minD(tech):
