@@ -1,8 +1,9 @@
 import argparse
 import sys
+from pathlib import Path
 
 from mamlog import design as design_module
-from mamlog import netlist
+from mamlog import files, netlist
 from mamlog.kit import KitError
 
 
@@ -27,28 +28,37 @@ def main(argv=None):
     netlists = arguments.command in ("build", "netlist")
     layouts = arguments.command in ("build", "layout")
 
-    # Check the design and the kit, and draw the layout, before any netlist is written, so a
-    # refused design leaves no file behind.
+    # Check the design and the kit, draw the layout and format every file before the first
+    # one is written, so a refused design or a failed write leaves no file behind.
     try:
         design = design_module.load(arguments.design)
+        contents = {}
         if layouts:
             from mamlog import layout  # klayout and the kit's PCells load only when needed
 
-            written = layout.write(design, arguments.gds)
-        else:
-            written = []
+            gds = Path(arguments.gds)
+            contents.update({gds / name: data for name, data in layout.streams(design).items()})
         if netlists:
-            written += netlist.write(design, arguments.cells, source=arguments.design)
+            source = netlist.source_name(arguments.design)
+            spice = Path(arguments.cells)
+            contents.update({spice / name: text for name, text in netlist.texts(design, source).items()})
+        written = files.write(contents)
     except (design_module.DesignError, KitError) as error:
-        print(f"mamlog: {error}", file=sys.stderr)
-        return 2
+        return fail(error, 2)
+    except files.WriteError as error:
+        return fail(error, 1)
     except OSError as error:
-        print(f"mamlog: cannot write {error.filename}: {error.strerror}", file=sys.stderr)
-        return 1
+        where = f"{error.filename}: " if error.filename else ""
+        return fail(f"{where}{error.strerror or error}", 1)
 
     for path in written:
         print(path)
     return 0
+
+
+def fail(error, status):
+    print("mamlog: " + " ".join(str(error).split()), file=sys.stderr)
+    return status
 
 
 if __name__ == "__main__":

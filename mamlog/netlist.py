@@ -1,7 +1,10 @@
+import os
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from mamlog.design import unit_of
+from mamlog import files
+from mamlog.design import DesignError, unit_of
 
 # Terminals of each kit subcircuit in the order the kit's LVS deck reads them, and its instance
 # parameters as (SPICE name, record field) pairs.
@@ -19,6 +22,7 @@ MODELS = {
 RF_CARDS = ("sg13_lv_nmos", "sg13_hv_nmos")
 
 GENERATOR = "mamlog.netlist"
+PROJECT = "mamlog"  # [project] name in the pyproject.toml that marks the project root
 
 
 @dataclass(frozen=True)
@@ -49,9 +53,15 @@ class Cell:
 def value(record, field):
     number = getattr(record, field)
     if unit_of(record, field) == "um":
-        # Twelve digits rather than plain :g, whose six would round a 989.505 um total width.
-        return f"{round(number, 6):.12g}e-6"
+        return micrometres(number)
     return str(number)
+
+
+def micrometres(number):
+    # Twelve significant digits rather than the six of plain :g, so a size on the 0.005 um grid
+    # stays exact at 1000 um and above. Rounding to 1e-6 um first keeps the float noise of a
+    # computed size out of the last digits.
+    return f"{round(number, 6):.12g}e-6"
 
 
 def device(name, record, nodes, rf=False):
@@ -111,6 +121,38 @@ def cells(design):
 
 # TEXT
 
+def project_root(path):
+    """The nearest folder above ``path`` whose pyproject.toml names this project, or None.
+
+    A pyproject.toml that cannot be read is refused rather than passed over, because it may be
+    this project's own and the header would then name the design differently.
+    """
+    for folder in Path(os.path.abspath(path)).parents:
+        marker = folder / "pyproject.toml"
+        if not marker.exists():
+            continue
+        try:
+            project = tomllib.loads(marker.read_text(encoding="utf-8")).get("project")
+        except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+            raise DesignError(str(marker), f"cannot be read to find the project root ({error})") from error
+        if isinstance(project, dict) and project.get("name") == PROJECT:
+            return folder
+    return None
+
+
+def source_name(path):
+    """How the header names a design: relative to the project root, or absolute outside a project.
+
+    The name is the same however the path was typed or wherever the run started, so a rebuild
+    from another folder gives the same file.
+    """
+    absolute = Path(os.path.abspath(path))
+    root = project_root(absolute)
+    if root is None:
+        return absolute.as_posix()
+    return absolute.relative_to(root).as_posix()
+
+
 def cell_text(design, name, source="designs/lmv.toml"):
     drawn = cells(design)
     if name not in drawn:
@@ -123,14 +165,12 @@ def cell_text(design, name, source="designs/lmv.toml"):
     return "\n".join(lines) + "\n"
 
 
+def texts(design, source="designs/lmv.toml"):
+    """The SPICE text of each cell as bytes, keyed by file name."""
+    return {f"{name}.spice": cell_text(design, name, source).encode("utf-8") for name in cells(design)}
+
+
 def write(design, folder, source="designs/lmv.toml"):
     """One SPICE file for each cell; a cell's file leaves out the subcells it instantiates."""
     folder = Path(folder)
-    texts = {name: cell_text(design, name, source) for name in cells(design)}
-    folder.mkdir(parents=True, exist_ok=True)
-    written = []
-    for name, text in texts.items():
-        path = folder / f"{name}.spice"
-        path.write_text(text, encoding="utf-8", newline="\n")
-        written.append(path)
-    return written
+    return files.write({folder / name: text for name, text in texts(design, source).items()})

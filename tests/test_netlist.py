@@ -1,11 +1,12 @@
 import os
 import re
+from decimal import Decimal
 from pathlib import Path
 
 import pytest
 
 from mamlog import netlist
-from mamlog.design import CapCmim, HvVaractor, load
+from mamlog.design import CapCmim, DesignError, HvVaractor, LvNmos, load
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "netlist"
@@ -61,9 +62,28 @@ def test_case_matches_expected_text(tmp_path):
         assert path.read_text() == (CASE / path.name).read_text(), path.name
 
 
-def test_case_keeps_seven_digits():
-    text = netlist.cell_text(load(CASE / "small.toml"), "lmv_core", CASE_SOURCE)
-    assert "XM2 ifa gp com vss sg13_lv_nmos w=989.505e-6 l=0.13e-6 ng=99 rfmode=1" in text.splitlines()
+def test_every_size_on_the_grid_is_written_exactly():
+    # 1000 um (100 fingers of 10 um) is the largest legal size, so every legal size has at most
+    # six significant digits. Both the value read from TOML and the same size computed from its
+    # steps must give the shortest exact text.
+    for steps in range(1, 200_001):
+        exact = str(Decimal(steps) * Decimal("0.005")).rstrip("0").rstrip(".")
+        assert netlist.micrometres(float(exact)) == f"{exact}e-6", exact
+        assert netlist.micrometres(steps * 0.005) == f"{exact}e-6", exact
+
+
+def test_a_size_past_six_digits_keeps_every_digit():
+    # Past every range of the kit today, and chosen so that plain :g would round it.
+    assert f"{1234.565:g}" == "1234.57"
+    assert netlist.micrometres(1234.565) == "1234.565e-6"
+    assert netlist.micrometres(1000.005) == "1000.005e-6"
+
+
+def test_the_largest_legal_width_is_written_exactly():
+    line = netlist.device("XM", LvNmos(width=1000.0, length=0.13, fingers=100), "d g s b").line()
+    assert line == "XM d g s b sg13_lv_nmos w=1000e-6 l=0.13e-6 ng=100"
+    with pytest.raises(DesignError):
+        LvNmos(width=1000.005, length=0.13, fingers=100)
 
 
 def test_unknown_cell_is_refused():

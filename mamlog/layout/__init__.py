@@ -2,6 +2,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from mamlog import files
 from mamlog.kit import kit_root
 from mamlog.layout import cells
 
@@ -19,18 +20,23 @@ def draw(design):
     return layout, {"lmv_gm": gm, "lmv_core": core}
 
 
-def write(design, folder):
-    """One GDS for each cell, holding the cell and everything below it."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+def streams(design):
+    """The GDS of each cell, holding the cell and everything below it, keyed by file name."""
     layout, drawn = draw(design)
-    written = []
+    found = {}
     for name, cell in drawn.items():
         options = db.SaveLayoutOptions()
         options.format = "GDS2"
         options.gds2_write_timestamps = False
         options.select_cell(cell.cell_index())
-        path = folder / f"{name}.gds"
-        layout.write(str(path), options)
-        written.append(path)
-    return written
+        try:
+            found[f"{name}.gds"] = layout.write_bytes(options)
+        except RuntimeError as error:
+            raise files.WriteError(f"cannot write {name}.gds: {' '.join(str(error).split())}") from error
+    return found
+
+
+def write(design, folder):
+    """One GDS for each cell; nothing is written unless every cell is drawn and streamed."""
+    folder = Path(folder)
+    return files.write({folder / name: data for name, data in streams(design).items()})
