@@ -5,7 +5,10 @@ MAMLOG ?= $(VENV)/bin/mamlog
 DESIGN ?= designs/lmv.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: build setup views test lock clean
+# sizings at the edges of the floorplans, each signed off for drc and lvs by make edges
+EDGES = least most long edge large small varied
+
+.PHONY: build setup views test edges lock clean
 
 # every netlist and layout of the design, into build/
 build:
@@ -22,6 +25,14 @@ views:
 test: build
 	$(PYTHON) -m pytest -q -rxX
 	signoff run signoff/lmv.toml
+	$(MAKE) edges
+
+# each sizing is built into build/edges/NAME and signed off as lmv-NAME
+edges: $(EDGES:%=edge-%)
+
+edge-%:
+	$(MAMLOG) build tests/cases/layout/$*.toml --cells build/edges/$*/cells --gds build/edges/$*/gds
+	signoff run signoff/lmv.toml --only drc,lvs -D sizing=-$* -D layouts=build/edges/$*/gds -D schematics=build/edges/$*/cells
 
 # copies the specification's lock into signoff/; CI never calls it
 lock:

@@ -19,6 +19,9 @@ __all__ = [
     "CMIM_PERIMETER_CAPACITANCE_FF_PER_UM",
     "CMIM_LINE_WIDTH_DELTA_UM",
     "CMIM_MAX_CAPACITANCE_FF",
+    "CMIM_MIN_SIDE_UM",
+    "SPIRAL_MAX_NOFILL_UM",
+    "cmim_plate",
     "DesignError",
     "Unit",
     "Micrometres",
@@ -59,6 +62,22 @@ CMIM_SPECIFIC_CAPACITANCE_FF_PER_UM2 = 1.5
 CMIM_PERIMETER_CAPACITANCE_FF_PER_UM = 0.04
 CMIM_LINE_WIDTH_DELTA_UM = 0.01
 CMIM_MAX_CAPACITANCE_FF = 8000.0
+
+# cmim_code.py fits TopVia1 columns of TV1_a = 0.42 um at a 0.84 um gap, Mim_d = 0.36 um in from the
+# MIM edge, and draws the TopMetal1 plate TV1_d = 0.42 um round them. With one column the plate is
+# 1.26 um, under TM1.a (1.64 um), so a side needs two columns: 2 * 0.36 + 2 * 0.42 + 0.84 = 2.4 um.
+CMIM_MIN_SIDE_UM = 2.4
+TM1_MIN_WIDTH_UM = 1.64
+
+# inductors_code.py draws the nofill octagon 30 um beyond the outer turn, and the kit's GFil.i
+# (5_9_gatpolyfiller.drc, GFil_i = 400) flags a GatPoly:nofill polygon whose box exceeds 400 um.
+SPIRAL_KEEPOUT_UM = 30.0
+SPIRAL_MAX_NOFILL_UM = 400.0
+
+# The kit's DRC flagged TV2.c inside the spiral PCells' crossings where the TopVia2 columns left 0 um
+# or 0.015 um beside their enclosure (widths 3.86, 7.78, 7.81 and 9.74 um), and passed from 0.02 um
+# (3.9, 11.74, 13.7 and 15.66 um). Runs outside CI; the threshold is not derived from the PCell.
+SPIRAL_LEAST_CROSSING_SLACK_UM = 0.02
 
 
 # --------------------------------------------------------------------------------------------
@@ -371,6 +390,13 @@ class HvVaractor(HvNmos):
     The kit's ranges are those of the transistor."""
 
 
+def cmim_plate(side: float) -> float:
+    """Width (um) of the TopMetal1 plate that the kit's cmim PCell draws along a MIM side."""
+    pitch = 0.42 + 0.84
+    columns = math.floor((side - 2 * 0.36 + 0.84) / pitch + _KIT_EPSILON)
+    return round(columns * pitch - 0.84 + 2 * 0.42, 9)
+
+
 @dc.dataclass(frozen=True)
 class CapCmim(_Record):
     """MIM capacitor, PCell cmim."""
@@ -395,6 +421,14 @@ class CapCmim(_Record):
         return area + perimeter
 
     def _check(self) -> None:
+        for name in ("width", "length"):
+            side = getattr(self, name)
+            if _below(side, CMIM_MIN_SIDE_UM):
+                raise DesignError(
+                    name,
+                    f"{_num(side)} um is below {_num(CMIM_MIN_SIDE_UM)} um, where the kit's PCell draws a"
+                    f" {_num(cmim_plate(side))} um TopMetal1 plate, under TM1.a ({_num(TM1_MIN_WIDTH_UM)} um)",
+                )
         c = self.capacitance_ff
         if _below(CMIM_MAX_CAPACITANCE_FF, c):
             raise DesignError(
@@ -448,12 +482,44 @@ _SPIRAL_GRID = _Grid(SPIRAL_GRID_UM, "the spiral PCell's")
 
 @dc.dataclass(frozen=True)
 class _Spiral(_Record):
-    # inductors_code.py: Wmin = 2u, Smin = 2.1u; no maxima, so 30 um, 20 um and d <= 400 um are practical.
-    width: Annotated[Micrometres, _kit_practical(2.0, 30.0), _SPIRAL_GRID]
-    spacing: Annotated[Micrometres, _kit_practical(2.1, 20.0)]
-    diameter: Annotated[Micrometres, _Range(None, 400.0, high_source="practical"), _SPIRAL_GRID]
+    # inductors_code.py: Wmin = 2u, Smin = 2.1u, and no maxima. A TopMetal2 track of 30 um needs slits
+    # (Slt.c), and the kit's DRC flags the corners of a 30 um spiral already, so 29.99 um is the widest.
+    # GFil.i bounds the diameter through nofill_size.
+    width: Annotated[Micrometres, _kit(2.0, 29.99), _SPIRAL_GRID]
+    # The PCells halve the spacing in the crossings and leads, so a spacing off the 0.01 um grid draws
+    # TopMetal2 and TopVia2 off the kit's 5 nm grid. 10 um is practical: from 11 um a one-turn
+    # inductor2 of 2 um width has a TopMetal2 notch under TM2.b.
+    spacing: Annotated[Micrometres, _kit_practical(2.1, 10.0), _SPIRAL_GRID]
+    diameter: Annotated[Micrometres, _SPIRAL_GRID]
+
+    @property
+    def nofill_size(self) -> float:
+        """Size (um) of the spiral's nofill octagon across its flats, which is also its outline."""
+        # inductors_code.py widens d by 2 (s + w + 0.01) for each turn, then takes 2 s off and
+        # adds the keep-out on both sides.
+        turns = self.turns  # type: ignore[attr-defined]
+        outer = self.diameter + 2 * turns * (self.spacing + self.width + SPIRAL_GRID_UM)
+        return round(outer - 2 * self.spacing + 2 * SPIRAL_KEEPOUT_UM, 9)
+
+    @property
+    def crossing_slack(self) -> float | None:
+        """Room (um) that the TopVia2 columns of a crossing leave beside their 0.5 um enclosure, or
+        None for a spiral without crossings."""
+        # inductors_code.py puts round((w + 0.06) / 1.96 - 0.5) vias of 0.9 um at a 1.06 um gap across
+        # each crossing, 0.5 um in from each side.
+        if self.model == "inductor2" and self.turns == 1:  # type: ignore[attr-defined]
+            return None
+        columns = round((self.width + 0.06) / 1.96 - 0.5)
+        return round((self.width + 0.06 - 1.96 * columns) / 2, 9)
 
     def _check(self) -> None:
+        slack = self.crossing_slack
+        if slack is not None and _below(slack, SPIRAL_LEAST_CROSSING_SLACK_UM):
+            raise DesignError(
+                "width",
+                f"{_num(self.width)} um leaves {_num(slack)} um beside the TopVia2 columns of each crossing,"
+                f" under {_num(SPIRAL_LEAST_CROSSING_SLACK_UM)} um, where the kit's PCell breaks TV2.c",
+            )
         d_min = min_spiral_diameter(self.width, self.spacing, self.turns)  # type: ignore[attr-defined]
         if _below(self.diameter, d_min):
             raise DesignError(
@@ -461,6 +527,13 @@ class _Spiral(_Record):
                 f"{_num(self.diameter)} um is below the kit's minimum of {_num(d_min)} um for width "
                 f"{_num(self.width)} um, spacing {_num(self.spacing)} um and {self.turns} turns"  # type: ignore[attr-defined]
                 " (inductor_minD)",
+            )
+        if _below(SPIRAL_MAX_NOFILL_UM, self.nofill_size):
+            raise DesignError(
+                "diameter",
+                f"{_num(self.diameter)} um with width {_num(self.width)} um, spacing {_num(self.spacing)} um"
+                f" and {self.turns} turns gives a {_num(self.nofill_size)} um nofill octagon, over the"  # type: ignore[attr-defined]
+                f" kit's GFil.i maximum of {_num(SPIRAL_MAX_NOFILL_UM)} um",
             )
 
 

@@ -142,11 +142,13 @@ LIMITS = [
     ("lmv_core.varactor.width", "finger width 10.005 um", {"lmv_core.varactor.width": "360.18"},
      {"lmv_core.varactor.width": "360.0"}),
     # the fixed tank capacitor, a cap_cmim
-    ("lmv_core.c_fixed.width", "below", {"lmv_core.c_fixed.width": "1.135"}, {"lmv_core.c_fixed.width": "1.14"}),
+    ("lmv_core.c_fixed.width", "below 2.4 um", {"lmv_core.c_fixed.width": "2.395"}, {"lmv_core.c_fixed.width": "2.4"}),
     # cap_cmim (C_ex is 25.8 um square), Cmax on C_IF, and the 5 nm grid
-    ("lmv_gm.c_ex.width", "below", {"lmv_gm.c_ex.width": "1.135"}, {"lmv_gm.c_ex.width": "1.14"}),
+    ("lmv_gm.c_ex.width", "1.26 um TopMetal1 plate", {"lmv_gm.c_ex.width": "2.395"}, {"lmv_gm.c_ex.width": "2.4"}),
     ("lmv_gm.c_ex.width", "above", {"lmv_gm.c_ex.width": "100.005"}, {"lmv_gm.c_ex.width": "100.0"}),
-    ("lmv_gm.c_ex.length", "below", {"lmv_gm.c_ex.length": "1.135"}, {"lmv_gm.c_ex.length": "1.14"}),
+    ("lmv_gm.c_ex.length", "1.26 um TopMetal1 plate", {"lmv_gm.c_ex.length": "2.395"}, {"lmv_gm.c_ex.length": "2.4"}),
+    ("lmv_gm.c_ex.length", "below the kit's minimum of 1.14 um", {"lmv_gm.c_ex.length": "1.135"},
+     {"lmv_gm.c_ex.length": "2.4"}),
     ("lmv_gm.c_ex.length", "above", {"lmv_gm.c_ex.length": "100.005"}, {"lmv_gm.c_ex.length": "100.0"}),
     ("lmv_core.c_if", "Cmax of 8 pF", {"lmv_core.c_if.length": "73.95"}, {"lmv_core.c_if.length": "73.945"}),
     ("lmv_core.c_if", "Cmax of 8 pF", {"lmv_core.c_if.width": "73.95"}, {"lmv_core.c_if.width": "73.945"}),
@@ -161,28 +163,39 @@ LIMITS = [
      {"lmv_gm.r_base.length": "9.505"}),
     # inductor2 (Ls: w 5, s 2.1, d 75, 2 turns)
     ("lmv_gm.ls.width", "below", {"lmv_gm.ls.width": "1.99"}, {"lmv_gm.ls.width": "2.0"}),
-    ("lmv_gm.ls.width", "above", {"lmv_gm.ls.width": "30.01", "lmv_gm.ls.diameter": "400.0"},
-     {"lmv_gm.ls.width": "30.0", "lmv_gm.ls.diameter": "400.0"}),
+    ("lmv_gm.ls.width", "above the kit's maximum of 29.99 um",
+     {"lmv_gm.ls.width": "30.0", "lmv_gm.ls.diameter": "150.02", "lmv_gm.ls.turns": "1"},
+     {"lmv_gm.ls.width": "29.99", "lmv_gm.ls.diameter": "150.02", "lmv_gm.ls.turns": "1"}),
     ("lmv_gm.ls.width", "not on the spiral PCell's 0.01 um grid", {"lmv_gm.ls.width": "5.005"},
      {"lmv_gm.ls.width": "5.01"}),
     ("lmv_gm.ls.spacing", "below", {"lmv_gm.ls.spacing": "2.095"}, {"lmv_gm.ls.spacing": "2.1"}),
-    ("lmv_gm.ls.spacing", "above", {"lmv_gm.ls.spacing": "20.005", "lmv_gm.ls.diameter": "400.0"},
-     {"lmv_gm.ls.spacing": "20.0", "lmv_gm.ls.diameter": "400.0"}),
-    ("lmv_gm.ls.diameter", "above", {"lmv_gm.ls.diameter": "400.01"}, {"lmv_gm.ls.diameter": "400.0"}),
+    ("lmv_gm.ls.spacing", "not on the spiral PCell's 0.01 um grid", {"lmv_gm.ls.spacing": "2.665"},
+     {"lmv_gm.ls.spacing": "2.67"}),
+    ("lmv_gm.ls.spacing", "above",
+     {"lmv_gm.ls.spacing": "10.01", "lmv_gm.ls.width": "2.0", "lmv_gm.ls.diameter": "58.0", "lmv_gm.ls.turns": "1"},
+     {"lmv_gm.ls.spacing": "10.0", "lmv_gm.ls.width": "2.0", "lmv_gm.ls.diameter": "58.0", "lmv_gm.ls.turns": "1"}),
+    ("lmv_gm.ls.width", "leaves 0.015 um beside the TopVia2 columns", {"lmv_gm.ls.width": "7.81"},
+     {"lmv_gm.ls.width": "7.85"}),
+    ("lmv_core.tank.width", "leaves 0.01 um beside the TopVia2 columns", {"lmv_core.tank.width": "11.72",
+     "lmv_core.tank.turns": "2"}, {"lmv_core.tank.width": "11.74", "lmv_core.tank.turns": "2"}),
+    ("lmv_gm.ls.diameter", "315.77 um with width 5 um, spacing 2.1 um and 2 turns gives a 400.01 um nofill",
+     {"lmv_gm.ls.diameter": "315.77"}, {"lmv_gm.ls.diameter": "315.76"}),
     ("lmv_gm.ls.diameter", "not on the spiral PCell's 0.01 um grid", {"lmv_gm.ls.diameter": "75.005"},
      {"lmv_gm.ls.diameter": "75.01"}),
     ("lmv_gm.ls.diameter", "minimum of 50.585 um", {"lmv_gm.ls.diameter": "50.58"}, {"lmv_gm.ls.diameter": "50.59"}),
     ("lmv_gm.ls.diameter", "minimum of 29.25 um",
      {"lmv_gm.ls.diameter": "29.24", "lmv_gm.ls.turns": "1"}, {"lmv_gm.ls.diameter": "29.25", "lmv_gm.ls.turns": "1"}),
     ("lmv_gm.ls.turns", "below", {"lmv_gm.ls.turns": "0"}, {"lmv_gm.ls.turns": "1"}),
-    ("lmv_gm.ls.turns", "above", {"lmv_gm.ls.turns": "7", "lmv_gm.ls.diameter": "400.0"},
-     {"lmv_gm.ls.turns": "6", "lmv_gm.ls.diameter": "400.0"}),
+    ("lmv_gm.ls.turns", "above", {"lmv_gm.ls.turns": "7", "lmv_gm.ls.diameter": "84.76"},
+     {"lmv_gm.ls.turns": "6", "lmv_gm.ls.diameter": "84.76"}),
     # inductor3 (tank: w 6, s 2.1, d 98, 4 turns)
     ("lmv_core.tank.turns", "below", {"lmv_core.tank.turns": "1"}, {"lmv_core.tank.turns": "2"}),
     ("lmv_core.tank.turns", "is odd", {"lmv_core.tank.turns": "5"}, {"lmv_core.tank.turns": "4"}),
     ("lmv_core.tank.turns", "above", {"lmv_core.tank.turns": "7"}, {"lmv_core.tank.turns": "6"}),
     ("lmv_core.tank.diameter", "minimum of 97.82 um", {"lmv_core.tank.diameter": "97.81"},
      {"lmv_core.tank.diameter": "97.82"}),
+    ("lmv_core.tank.diameter", "GFil.i maximum of 400 um", {"lmv_core.tank.diameter": "246.89"},
+     {"lmv_core.tank.diameter": "246.88"}),
 ]
 
 
@@ -209,10 +222,13 @@ def test_limit_messages_read_clearly():
         loads(patched({"lmv_core.cross.length": "0.4"}))
     assert str(err.value) == "lmv_core.cross.length: 0.4 um is below the kit's minimum of 0.45 um"
     with pytest.raises(DesignError) as err:
-        loads(patched({"lmv_gm.ls.width": "31.0", "lmv_gm.ls.diameter": "400.0"}))
+        loads(patched({"lmv_gm.ls.spacing": "21.0"}))
     assert str(err.value) == (
-        "lmv_gm.ls.width: 31 um is above mamlog's practical maximum of 30 um (the kit gives none)"
+        "lmv_gm.ls.spacing: 21 um is above mamlog's practical maximum of 10 um (the kit gives none)"
     )
+    with pytest.raises(DesignError) as err:
+        loads(patched({"lmv_gm.ls.width": "31.0"}))
+    assert str(err.value) == "lmv_gm.ls.width: 31 um is above the kit's maximum of 29.99 um"
     with pytest.raises(DesignError) as err:
         loads(patched({"lmv_core.c_if.width": "100.0", "lmv_core.c_if.length": "100.0"}))
     assert str(err.value) == (

@@ -6,7 +6,7 @@ import pytest
 
 from mamlog import layout
 from mamlog.cli import main
-from mamlog.design import DesignError, load
+from mamlog.design import DesignError, Inductor2, Inductor3, load, loads
 from mamlog.kit import KitError, kit_root
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -107,17 +107,8 @@ def resized(field, **values):
 
 
 FLOORPLAN = [
-    ("c_lo", {"width": 5.995}, {"width": 6.0}),
-    ("c_tune", {"width": 2.395}, {"width": 2.4}),
-    ("c_fixed", {"width": 21.605}, {"width": 21.6}),
-    ("c_fixed", {"length": 2.395}, {"length": 2.4}),
-    ("r_lo", {"length": 21.125}, {"length": 21.12}),
-    ("r_tune", {"length": 70.375}, {"length": 70.37}),
-    ("varactor", {"width": 35.82}, {"width": 36.0}),
-    ("cross", {"width": 190.0, "fingers": 19}, {"width": 200.0, "fingers": 20}),
-    ("switch", {"width": 35.0, "fingers": 7}, {"width": 40.0, "fingers": 8}),
-    ("switch", {"width": 165.0, "fingers": 33}, {"width": 160.0, "fingers": 32}),
-    ("c_if", {"width": 44.95}, {"width": 45.0}),
+    ("varactor", {"width": 29.7}, {"width": 29.88}),
+    ("varactor", {"width": 0.825, "fingers": 1}, {"width": 0.83, "fingers": 1}),
 ]
 
 
@@ -129,19 +120,116 @@ def test_a_part_past_the_floorplan_is_refused_by_name(field, outside, inside):
     layout.draw(resized(field, **inside))
 
 
+# Each was once drawn broken, or refused by a bound that the floorplan no longer has.
 GROWN = [
-    ("c_lo", {"width": 60.0, "length": 60.0}),
-    ("c_tune", {"width": 73.0, "length": 73.0}),
-    ("c_fixed", {"width": 21.6, "length": 40.0}),
-    ("varactor", {"width": 1000.0, "fingers": 100, "length": 2.0}),
-    ("varactor", {"width": 1.0, "fingers": 1}),
+    ("lmv_gm", "c_ex", {"length": 8.0}),
+    ("lmv_gm", "c_ex", {"width": 100.0, "length": 53.235}),
+    ("lmv_gm", "r_base", {"length": 100.0}),
+    ("lmv_gm", "r_base", {"width": 10.0, "length": 500.0}),
+    ("lmv_gm", "ls", {"width": 25.0, "spacing": 2.1, "diameter": 125.82, "turns": 1}),
+    ("lmv_core", "r_lo", {"length": 200.0}),
+    ("lmv_core", "r_lo", {"width": 10.0, "length": 500.0}),
+    ("lmv_core", "r_tune", {"length": 500.0}),
+    ("lmv_core", "r_load", {"length": 500.0}),
+    ("lmv_core", "c_lo", {"width": 2.4, "length": 2.4}),
+    ("lmv_core", "c_lo", {"width": 60.0, "length": 60.0}),
+    ("lmv_core", "c_tune", {"width": 100.0, "length": 2.4}),
+    ("lmv_core", "c_tune", {"width": 72.965, "length": 72.965}),
+    ("lmv_core", "c_if", {"width": 2.4, "length": 2.4}),
+    ("lmv_core", "c_fixed", {"width": 21.6, "length": 40.0}),
+    ("lmv_core", "varactor", {"width": 1000.0, "fingers": 100, "length": 2.0}),
+    ("lmv_core", "varactor", {"width": 1.0, "fingers": 1}),
+    ("lmv_core", "switch", {"width": 0.15, "fingers": 1}),
+    ("lmv_core", "switch", {"width": 35.0, "fingers": 7}),
+    ("lmv_core", "switch", {"width": 165.0, "fingers": 33}),
+    ("lmv_core", "switch", {"width": 80.0, "fingers": 8, "length": 10.0}),
+    ("lmv_core", "cross", {"width": 190.0, "fingers": 19}),
+    ("lmv_core", "cross", {"width": 0.3, "fingers": 1}),
+    ("lmv_core", "cross", {"width": 210.0, "fingers": 21, "length": 10.0}),
+    ("lmv_core", "c_fixed", {"width": 30.0, "length": 30.0}),
+    ("lmv_core", "c_fixed", {"width": 100.0, "length": 53.235}),
 ]
 
 
-@pytest.mark.parametrize("field, values", GROWN, ids=[f"{case[0]}-{case[1]}" for case in GROWN])
-def test_the_floorplan_grows_with_the_size(field, values):
-    _, drawn = layout.draw(resized(field, **values))
+@pytest.mark.parametrize("cell, field, values", GROWN, ids=[f"{case[1]}-{case[2]}" for case in GROWN])
+def test_the_floorplan_grows_with_the_size(cell, field, values):
+    design = load(LMV)
+    part = getattr(design, cell)
+    part = dataclasses.replace(part, **{field: dataclasses.replace(getattr(part, field), **values)})
+    _, drawn = layout.draw(dataclasses.replace(design, **{cell: part}))
     assert sorted(drawn) == ["lmv_core", "lmv_gm"]
+
+
+def test_the_first_failing_sizes_are_signed_off_or_refused():
+    """The four sizes once drawn broken are in a sizing that make edges signs off, or refused
+    by name."""
+    sizing = load(ROOT / "tests" / "cases" / "layout" / "long.toml")
+    assert sizing.lmv_gm.c_ex.length == 8.0
+    assert sizing.lmv_core.r_lo.length == 200.0
+    assert sizing.lmv_gm.r_base.length == 100.0
+    assert "long" in edge_sizings()
+    text = LMV.read_text().replace("[lmv_core.c_lo]  # cap_cmim\nwidth = 18.3", "[lmv_core.c_lo]  # cap_cmim\nwidth = 1.5")
+    assert "width = 1.5" in text
+    with pytest.raises(DesignError, match=r"^lmv_core\.c_lo\.width: 1\.5 um is below 2\.4 um, where the kit's PCell"):
+        loads(text)
+
+
+def edge_sizings():
+    """The sizings that the Makefile's edges target signs off, in its order."""
+    for line in (ROOT / "Makefile").read_text().splitlines():
+        if line.startswith("EDGES = "):
+            return line.split("=", 1)[1].split()
+    pytest.fail("the Makefile has no EDGES list")
+
+
+def test_every_edge_sizing_exists_and_draws():
+    names = edge_sizings()
+    assert len(names) == len(set(names)) and names
+    for name in names:
+        _, drawn = layout.draw(load(ROOT / "tests" / "cases" / "layout" / f"{name}.toml"))
+        assert sorted(drawn) == ["lmv_core", "lmv_gm"], name
+
+
+# THE KIT'S PCELLS AGAINST THE DEVICE RECORDS
+
+def pcell_layout():
+    from mamlog.layout.draw import Canvas
+
+    drawn = db.Layout()
+    drawn.dbu = 0.001
+    return Canvas(drawn, "probe")
+
+
+@pytest.mark.parametrize("side", [2.395, 2.4, 3.0, 3.6, 7.777, 25.8])
+def test_cmim_plate_matches_the_pcell(side):
+    from mamlog.design import cmim_plate
+
+    canvas = pcell_layout()
+    cell = canvas.pcell("cmim", w=f"{side}u", l=f"{side}u")
+    plate = canvas.local(cell, (126, 0))
+    assert len(plate) == 1
+    assert plate[0].width() == pytest.approx(cmim_plate(side), abs=1e-6)
+    assert plate[0].height() == pytest.approx(cmim_plate(side), abs=1e-6)
+    assert (cmim_plate(side) >= 1.64) == (side >= 2.4)
+
+
+@pytest.mark.parametrize("record", [
+    Inductor2(width=5.0, spacing=2.1, diameter=75.0, turns=2),
+    Inductor2(width=2.0, spacing=2.1, diameter=14.76, turns=1),
+    Inductor2(width=5.0, spacing=2.1, diameter=315.76, turns=2),
+    Inductor3(width=6.0, spacing=2.1, diameter=110.0, turns=6),
+    Inductor3(width=2.0, spacing=2.1, diameter=25.84, turns=2),
+    Inductor3(width=10.0, spacing=4.2, diameter=180.0, turns=4),
+], ids=lambda record: f"{record.model}-{record.width}-{record.diameter}-{record.turns}")
+def test_spiral_nofill_matches_the_pcell(record):
+    from mamlog.layout import devices
+
+    canvas = pcell_layout()
+    cell = devices.spiral_cell(canvas, record.pcell, record)
+    nofill = canvas.local(cell, (5, 23))  # GatPoly:nofill, the layer of GFil.i
+    assert len(nofill) == 1
+    assert nofill[0].width() == pytest.approx(record.nofill_size, abs=0.002)
+    assert nofill[0].height() == pytest.approx(record.nofill_size, abs=0.002)
 
 
 @pytest.mark.parametrize("sizing", ["varied", "small", "large", "edge"])

@@ -1,3 +1,5 @@
+import math
+
 import klayout.db as db
 
 from mamlog.design import DesignError
@@ -12,48 +14,64 @@ def leads_of(canvas, cell):
 # LMV_GM
 
 def lmv_gm(layout, cell):
-    """Q1 in its ring, Ls above it, C_ex on the left and the base bias resistor below
-    the base node."""
+    """Q1 in its ring with C_ex left of it and the base bias resistor left of C_ex, both
+    growing up from the base row, and Ls above all of them. In lmv_core the cell is flipped,
+    so everything that grows here grows away from the quad."""
     canvas = Canvas(layout, "lmv_gm")
     q1 = devices.npn(canvas, cell.q1, 0.0, 0.0)
     ring, emitter, base, collector = q1["ring"], q1["e"], q1["b"], q1["c"]
     centre = emitter.center().x
+    stack = ring.top + 1.5
+    base_y = base.center().y
+    column = ring.left - 3.0
+
+    # C_EX, BOTTOM ON THE BASE ROW, LEFT OF THE LS LEAD THAT COMES DOWN ON THE EMITTER COLUMN
+    ls_cell = devices.spiral_cell(canvas, "inductor2", cell.ls)
+    ls_lead = leads_of(canvas, ls_cell)[0]
+    ls_x = centre - ls_lead.center().x
+    width, length = cell.c_ex.width, cell.c_ex.length
+    c_ex_right = min(ring.left - 6.0, ls_x + ls_lead.left - 2.0 - PLATE)
+    c_ex = devices.cmim(canvas, cell.c_ex, c_ex_right - width, base_y - 3.0)
+    top, bottom = c_ex["top"], c_ex["bottom"]
+
+    # BASE TO THE TOP PLATE
+    canvas.rect("Metal3", box(column - 0.5, base.bottom, base.left + 0.5, base.top))
+    canvas.rect("Metal3", box(column - 1.5, base_y - 0.5, ring.left, base_y + 0.5))
+    canvas.via("Metal3", "TopMetal1", box(column - 1.5, base_y - 1.5, column + 1.5, base_y + 1.5))
+    canvas.rect("TopMetal1", box(top.right - 1.64, base_y - 1.5, column + 1.5, base_y + 1.5))
+
+    # BASE BIAS RESISTOR, LEFT OF C_EX
+    r_base = cell.r_base
+    r_base_cell = devices.rppd_cell(canvas, r_base)
+    r_base_x = bottom.left - 1.5 - r_base.width
+    r_base_y = base_y + 1.0
+    r_base_top = r_base_y + r_base.length + 0.43
+    ls_left = ls_x + ls_cell.dbbox().left
+    ls_y = max(ring.top + 8.0, bottom.top + 2.0)
+    if r_base_top + 2.0 > ls_y:
+        r_base_x = min(r_base_x, ls_left - 2.0 - r_base.width)
+    placed = devices.rppd(canvas, r_base, r_base_x, r_base_y, cell=r_base_cell)
+    lower, upper = placed["a"], placed["b"]
+    canvas.rect("Metal1", box(lower.left, base_y - 0.5, lower.right, lower.top))
+    canvas.via("Metal1", "Metal3", box(lower.left, base_y - 0.5, lower.right, base_y + 0.5))
+    canvas.rect("Metal3", box(lower.left, base_y - 0.5, column, base_y + 0.5))
 
     # LS ABOVE, LEAD A ON THE EMITTER COLUMN
-    ls_cell = devices.spiral_cell(canvas, "inductor2", cell.ls)
-    ls_y = ring.top + 8.0
-    ls = devices.spiral(canvas, "inductor2", cell.ls, centre - leads_of(canvas, ls_cell)[0].center().x, ls_y)
+    ls = devices.spiral(canvas, "inductor2", cell.ls, ls_x, ls_y)
     la, lb = ls["la"], ls["lb"]
-    stack = ring.top + 1.5
-
     canvas.vwire("Metal4", centre, emitter.bottom, stack + 3.0, 2.0)
     canvas.via("Metal4", "TopMetal1", box(la.left, stack, la.right, stack + 3.0))
     canvas.rect("TopMetal1", box(la.left, stack + 2.5, la.right, la.top))
 
     # LS RETURN TO THE RING
-    canvas.rect("Metal1", box(lb.left, ring.top - 0.8, lb.right, stack + 3.0))
+    canvas.rect("Metal1", box(min(lb.left, ring.right - 0.8), ring.top - 0.8, lb.right, stack + 3.0))
     canvas.via("Metal1", "TopMetal1", box(lb.left, stack, lb.right, stack + 3.0))
     canvas.rect("TopMetal1", box(lb.left, stack + 2.5, lb.right, lb.top))
 
-    # C_EX, TOP PLATE ON THE BASE
-    width, length = cell.c_ex.width, cell.c_ex.length
-    c_ex = devices.cmim(canvas, cell.c_ex, ring.left - 6.0 - width, stack + 3.0 - length)
-    canvas.rect("Metal5", box(c_ex["bottom"].right - 1.0, stack, la.left + 1.0, stack + 3.0))
-
-    base_y = base.center().y
-    column = ring.left - 3.0
-    canvas.rect("Metal3", box(column - 0.5, base.bottom, base.left + 0.5, base.top))
-    canvas.rect("Metal3", box(column - 1.5, base_y - 0.5, ring.left, base_y + 0.5))
-    canvas.via("Metal3", "TopMetal1", box(column - 1.5, base_y - 1.5, column + 1.5, base_y + 1.5))
-    canvas.rect("TopMetal1", box(c_ex["top"].right - 1.0, base_y - 1.5, column + 1.5, base_y + 1.5))
-
-    # BASE BIAS RESISTOR
-    r_base = devices.rppd(canvas, cell.r_base, column - cell.r_base.width / 2, base_y - 4.0 - cell.r_base.length)
-    upper, lower = r_base["b"], r_base["a"]
-    canvas.rect("Metal1", box(upper.left, upper.bottom, upper.right, base_y - 2.5))
-    canvas.via("Metal1", "Metal3", box(column - 0.5, base_y - 3.0, column + 0.5, base_y - 2.0))
-    canvas.rect("Metal3", box(column - 0.5, base_y - 3.0, column + 0.5, base_y))
-    canvas.rect("Metal1", box(lower.left, lower.bottom - 2.0, lower.right, lower.top))
+    # BOTTOM PLATE TO THE EMITTER, WITH A SPUR WHERE C_EX ENDS BELOW THE ROW
+    canvas.rect("Metal5", box(bottom.right - 1.0, stack, la.left + 1.0, stack + 3.0))
+    if bottom.top < stack + 3.0:
+        canvas.rect("Metal5", box(bottom.right - 1.0, bottom.top - 1.0, bottom.right, stack + 3.0))
 
     # COLLECTOR OUT TO THE RIGHT
     canvas.rect("Metal3", box(collector.right - 0.5, collector.bottom, ring.right + 3.0, collector.top))
@@ -62,9 +80,10 @@ def lmv_gm(layout, cell):
     ports = {
         "rf": ("Metal3", box(column - 0.5, base_y - 0.5, column + 0.5, base_y + 0.5)),
         "com": ("Metal3", box(ring.right + 2.0, collector.bottom, ring.right + 3.0, collector.top)),
-        "vbb": ("Metal1", box(lower.left, lower.bottom - 2.0, lower.right, lower.bottom - 1.0)),
+        "vbb": ("Metal1", box(upper.left, upper.bottom, upper.right, upper.top + 1.0)),
         "vss": ("Metal1", box(ring.left + 2.0, ring.bottom, ring.left + 3.0, ring.bottom + 0.8)),
     }
+    canvas.rect("Metal1", ports["vbb"][1])
     for net, (metal, area) in ports.items():
         canvas.label(net, metal, area.center().x, area.center().y)
     return canvas.cell, ports
@@ -73,18 +92,13 @@ def lmv_gm(layout, cell):
 # LMV_CORE
 
 SWITCH_Y = 10.0
-CROSS_Y = 21.0
 AXIS_GAP = 1.5
-QUAD_TOP = 41.0  # top of the cross-coupled gate routes
 BUS_HEIGHT = 6.0  # tank node buses on TopMetal1
-VLO_BUS = (-7.6, -5.4)  # switch gate bias on TopMetal2
-IF_Y = (17.5, 18.5)
+VLO_BUS = (-7.6, -5.4)  # switch gate bias on TopMetal2, where r_lo is short enough
 IF_LOW_Y = (11.5, 12.5)  # IF runs below the right-hand c_tune
-LO_Y = 22.0  # bottom of the LO coupling capacitors
-R_LO_X = 80.0
 VARACTOR_GAP = 1.23  # each varactor's active area starts this far from the axis
 PLATE = 0.6  # Metal5 bottom plate beyond the MIM
-DRAIN_COLUMN = 12.0  # inner edge of the Metal5 columns from the cross drains to the buses
+DRAIN_COLUMN = 12.0  # least inner edge of the Metal5 columns from the cross drains to the buses
 
 
 def _fits(condition, field, message):
@@ -92,11 +106,25 @@ def _fits(condition, field, message):
         raise DesignError(f"lmv_core.{field}", f"{message}; the floorplan of lmv_core does not hold it")
 
 
+def extent(layout, cell, transform, area):
+    """Box of every shape of a cell (and its subcells), placed by transform, inside area."""
+    found = db.DBox()
+    clip = db.Region(area.to_itype(layout.dbu))
+    for index in layout.layer_indexes():
+        region = db.Region(cell.begin_shapes_rec(index))
+        if region.is_empty():
+            continue
+        region.transform(transform.to_itrans(layout.dbu))
+        found += (region & clip).bbox().to_dtype(layout.dbu)
+    return found
+
+
 def lmv_core(layout, cell, gm, gm_ports):
     """The quad about x = 0, the varactor pair above it on the axis under the tank buses, and
     the tank above them. lmv_gm sits below, flipped so that its Ls points away from the quad.
     Each side holds its LO coupling capacitor beside the quad and its varactor coupling
-    capacitor beside the varactor, both hanging from the bus."""
+    capacitor beside the varactor, both hanging from the bus, and the LO gate bias resistor
+    outside everything below the quad."""
     canvas = Canvas(layout, "lmv_core")
 
     # LMV_GM, FLIPPED ABOUT THE X AXIS
@@ -105,32 +133,42 @@ def lmv_core(layout, cell, gm, gm_ports):
     canvas.cell.insert(db.DCellInstArray(gm.cell_index(), flip))
     gm_box = {net: area.transformed(flip) for net, (metal, area) in gm_ports.items()}
     gm_outline = gm.dbbox().transformed(flip)
+    ls = next(instance for instance in gm.each_inst() if layout.cell(instance.cell_index).name.startswith("inductor2"))
+    ls_top = ls.dbbox().transformed(flip).top
 
     # QUAD
     switch_width = max(shape.right for shape in canvas.local(devices.mos_cell(canvas, "nmos", cell.switch), (1, 0)))
     cross_width = max(shape.right for shape in canvas.local(devices.mos_cell(canvas, "nmosHV", cell.cross), (1, 0)))
-    _fits(cross_width >= 16.5, "cross", f"the cross pair is {cross_width:g} um wide, under the 16.5 um its columns need")
-    _fits(switch_width >= 4.0, "switch", f"the switching pair is {switch_width:g} um wide, under the 4 um its columns need")
-    _fits(switch_width <= cross_width, "switch", f"the switching pair ({switch_width:g} um) is wider than the cross pair ({cross_width:g} um)")
+    drain_column = max(DRAIN_COLUMN, math.ceil((cell.c_fixed.width / 2 + 0.6 + PLATE) / 0.05) * 0.05)
     m2 = devices.mos(canvas, "nmos", cell.switch, -AXIS_GAP - switch_width, SWITCH_Y)
     m3 = devices.mos(canvas, "nmos", cell.switch, AXIS_GAP + switch_width, SWITCH_Y, mirror=True)
-    m4 = devices.mos(canvas, "nmosHV", cell.cross, -AXIS_GAP - cross_width, CROSS_Y)
-    m5 = devices.mos(canvas, "nmosHV", cell.cross, AXIS_GAP + cross_width, CROSS_Y, mirror=True)
+    if_y = (m2["g"].top + 0.95, m2["g"].top + 1.95)  # IF runs above the switch gates
+    cross_y = if_y[1] + 2.5
+    m4 = devices.mos(canvas, "nmosHV", cell.cross, -AXIS_GAP - cross_width, cross_y)
+    m5 = devices.mos(canvas, "nmosHV", cell.cross, AXIS_GAP + cross_width, cross_y, mirror=True)
+    routes = m4["g"].top + 3.45  # cross-coupled gate routes, Metal4 and then Metal3 above it
+    quad_top = routes + 5.0
 
     # FLOORPLAN ABOVE THE QUAD
-    reach = AXIS_GAP + cross_width + 2.8  # outer edge of the quad's substrate ties
-    lo_inner = reach + 2.0
-    _fits(cell.c_lo.width >= 6.0, "c_lo", f"c_lo is {cell.c_lo.width:g} um wide, under the 6 um its plate column needs")
-    lo_top = LO_Y + cell.c_lo.length + PLATE
+    reach = AXIS_GAP + max(cross_width, switch_width) + 2.8  # outer edge of the quad's substrate ties
+    lo_inner = max(reach, drain_column + 7.0) + 2.0
+    lo_y = cross_y + 1.0  # bottom of the LO coupling capacitors
+    lo_top = lo_y + cell.c_lo.length + PLATE
     varactor_active = canvas.local(devices.mos_cell(canvas, "nmosHV", cell.varactor), (1, 0))
     varactor_width = max(shape.right for shape in varactor_active)
     finger = cell.varactor.width / cell.varactor.fingers
-    _fits(finger >= 1.0, "varactor", f"the varactor's fingers are {finger:g} um wide, under the 1 um its strap vias need")
-    varactor_y = max(QUAD_TOP + 4.0, lo_top + 3.0)  # active bottom, clear of the quad and of c_lo
+    least_finger = 0.6 + 0.19 + 2 * 0.02  # strap vias over the channel, 0.3 um in from each end
+    _fits(finger >= least_finger - 1e-9, "varactor",
+          f"the varactor's fingers are {finger:g} um wide, under the {least_finger:g} um its strap vias need")
+    varactor_y = max(quad_top + 4.0, lo_top + 3.0)  # active bottom, clear of the quad and of c_lo
     fixed_y = varactor_y + max(shape.top for shape in varactor_active) + 3.5
+    floor = max(if_y[1] + 1.5, gm_outline.top + 1.0)  # lowest point of c_tune and r_tune
+    # vvar runs 11.7 um above the bus bottom and r_tune hangs 1.5 um below it
+    r_tune_reach = cell.r_tune.length + 1.5 + 0.61 - (BUS_HEIGHT + 5.7)
     bus_bottom = max(
         fixed_y + cell.c_fixed.length + 2.5,
-        gm_outline.top + 1.0 + PLATE + cell.c_tune.length + 1.0,  # c_tune clear of lmv_gm
+        floor + PLATE + cell.c_tune.length + 1.0,
+        floor + 1.0 + r_tune_reach,
     )
     bus = (bus_bottom, bus_bottom + BUS_HEIGHT)
 
@@ -158,13 +196,10 @@ def lmv_core(layout, cell, gm, gm_ports):
     # COUPLING CAPACITORS AND BIAS RESISTORS OUTSIDE THE VARACTORS' GATE STACKS AND C_LO
     tune_inner = max(right.outline.right + 1.5, lo_inner + cell.c_lo.width + PLATE + 1.5) + PLATE
     tune_outer = tune_inner + cell.c_tune.width
-    r_tune_x = tune_outer + PLATE + 2.5
+    r_tune_x = tune_outer + PLATE + 2.0 + cell.r_tune.width / 2
 
     # FIXED CAPACITOR ON THE AXIS, BETWEEN THE DRAIN COLUMNS
     fixed = devices.cmim(canvas, cell.c_fixed, -cell.c_fixed.width / 2, fixed_y)
-    widest = 2 * (DRAIN_COLUMN - 0.6 - PLATE)  # M5.f, wide Metal5
-    _fits(cell.c_fixed.width <= widest + 1e-9, "c_fixed",
-          f"c_fixed is {cell.c_fixed.width:g} um wide, more than the {widest:g} um that the drain columns leave")
 
     # TANK
     tune_wire = (bus[1] + 1.5, bus[1] + 3.7)  # vtune and vvar on TopMetal2 between the buses and the tank
@@ -176,57 +211,87 @@ def lmv_core(layout, cell, gm, gm_ports):
     for sign, lead, drain in ((-1, tank["la"], m4["d"]), (1, tank["lb"], m5["d"])):
         # tank node bus and the drain column under it
         canvas.rect("TopMetal1", box(lead.left, bus[0], lead.right, lead.top))
-        inner = min(abs(lead.right if sign < 0 else lead.left), DRAIN_COLUMN)
+        inner = min(abs(lead.right if sign < 0 else lead.left), drain_column)
         canvas.rect("TopMetal1", box(sign * tune_outer, bus[0], sign * inner, bus[1]))
-        column = box(sign * (DRAIN_COLUMN + 6.0), drain.bottom, sign * DRAIN_COLUMN, bus[1] - 2.0)
+        column = box(sign * (drain_column + 6.0), drain.bottom, sign * drain_column, bus[1] - 2.0)
+        inner_end = min(abs(drain.left), abs(drain.right))
+        canvas.rect("Metal2", box(sign * min(inner_end, drain_column), drain.bottom, sign * (drain_column + 6.0), drain.top))
         canvas.via("Metal2", "Metal5", box(column.left, drain.bottom, column.right, drain.top))
         canvas.rect("Metal5", column)
-        canvas.via("Metal5", "TopMetal1", box(sign * (DRAIN_COLUMN + 6.0), bus[0] + 0.5, sign * (DRAIN_COLUMN + 2.5), bus[1] - 2.0))
+        canvas.via("Metal5", "TopMetal1", box(sign * (drain_column + 6.0), bus[0] + 0.5, sign * (drain_column + 2.5), bus[1] - 2.0))
 
     # FIXED CAPACITOR, TOP PLATE TO THE TKP COLUMN AND BOTTOM PLATE TO THE TKN COLUMN
     plate = fixed["top"]
-    _fits(plate.height() >= 1.64, "c_fixed", f"c_fixed is {cell.c_fixed.length:g} um long, too short for a TopMetal1 lead to tkp")
-    canvas.rect("TopMetal1", box(-DRAIN_COLUMN - 1.0, plate.bottom, plate.left + 0.5, plate.top))
-    canvas.via("Metal5", "TopMetal1", box(-DRAIN_COLUMN - 5.5, plate.bottom, -DRAIN_COLUMN - 0.5, plate.top))
+    canvas.rect("TopMetal1", box(-drain_column - 1.0, plate.bottom, plate.left + 0.5, plate.top))
+    canvas.via("Metal5", "TopMetal1", box(-drain_column - 5.5, plate.bottom, -drain_column - 0.5, plate.top))
     bottom_plate = fixed["bottom"]
-    canvas.rect("Metal5", box(bottom_plate.right - 0.5, bottom_plate.bottom, DRAIN_COLUMN + 0.5, bottom_plate.top))
+    canvas.rect("Metal5", box(bottom_plate.right - 0.5, bottom_plate.bottom, drain_column + 0.5, bottom_plate.top))
 
     # VTUNE, FED AT THE STRAP'S MIDPOINT
     canvas.rect("Metal4", box(-1.0, strap.bottom, 1.0, tune_wire[1]))
     canvas.via("Metal4", "TopMetal2", box(-1.1, tune_wire[0], 1.1, tune_wire[1]))
     canvas.rect("TopMetal2", box(-tune_outer, tune_wire[0], tune_outer, tune_wire[1]))
 
-    # CROSS-COUPLED GATES
+    # CROSS-COUPLED GATES, EACH TO THE OTHER SIDE'S DRAIN COLUMN
     gate = m4["g"]
-    canvas.via("Metal1", "Metal4", box(-10.0, gate.bottom, -8.0, gate.top))
-    canvas.rect("Metal4", box(-10.0, gate.bottom, -8.0, 37.5))
-    canvas.rect("Metal4", box(-10.0, 36.0, 17.0, 37.5))
-    canvas.via("Metal4", "Metal5", box(13.0, 36.0, 17.0, 37.5))
+    tap = min(10.0, abs(gate.left))  # outer edge of each gate's tap, on its gate bar
+    canvas.via("Metal1", "Metal4", box(-tap, gate.bottom, -tap + 2.0, gate.top))
+    canvas.rect("Metal4", box(-tap, gate.bottom, -tap + 2.0, routes + 1.5))
+    canvas.rect("Metal4", box(-tap, routes, drain_column + 5.0, routes + 1.5))
+    canvas.via("Metal4", "Metal5", box(drain_column + 1.0, routes, drain_column + 5.0, routes + 1.5))
     gate = m5["g"]
-    canvas.via("Metal1", "Metal3", box(8.0, gate.bottom, 10.0, gate.top))
-    canvas.rect("Metal3", box(8.0, gate.bottom, 10.0, 41.0))
-    canvas.rect("Metal3", box(-17.0, 39.5, 10.0, 41.0))
-    canvas.via("Metal3", "Metal5", box(-17.0, 39.5, -13.0, 41.0))
+    canvas.via("Metal1", "Metal3", box(tap - 2.0, gate.bottom, tap, gate.top))
+    canvas.rect("Metal3", box(tap - 2.0, gate.bottom, tap, quad_top))
+    canvas.rect("Metal3", box(-drain_column - 5.0, quad_top - 1.5, tap, quad_top))
+    canvas.via("Metal3", "Metal5", box(-drain_column - 5.0, quad_top - 1.5, -drain_column - 1.0, quad_top))
 
     # IF NODES, SWITCH DRAINS TO CROSS SOURCES
+    # Each column starts at the inner end of its bar, which a long channel moves out, and the two
+    # halves meet at the IF runs.
+    if_columns = {}
     for sign, switch, cross, net in ((-1, m2, m4, "ifa"), (1, m3, m5, "ifb")):
-        column = box(sign * 4.5, switch["d"].bottom, sign * 3.0, cross["s"].top)
-        canvas.via("Metal2", "Metal3", box(column.left, switch["d"].bottom, column.right, switch["d"].top))
-        canvas.via("Metal2", "Metal3", box(column.left, cross["s"].bottom, column.right, cross["s"].top))
-        canvas.rect("Metal3", column)
-        canvas.label(net, "Metal3", column.center().x, (switch["d"].top + cross["s"].bottom) / 2)
+        lower = max(3.0, min(abs(switch["d"].left), abs(switch["d"].right)))
+        upper = max(3.0, min(abs(cross["s"].left), abs(cross["s"].right)))
+        for bar, column in ((switch["d"], lower), (cross["s"], upper)):
+            inner_end = min(abs(bar.left), abs(bar.right))
+            canvas.rect("Metal2", box(sign * min(inner_end, column), bar.bottom, sign * max(inner_end, column + 1.5), bar.top))
+        canvas.via("Metal2", "Metal3", box(sign * lower, switch["d"].bottom, sign * (lower + 1.5), switch["d"].top))
+        canvas.rect("Metal3", box(sign * lower, switch["d"].bottom, sign * (lower + 1.5), if_y[1]))
+        canvas.rect("Metal3", box(sign * min(lower, upper), if_y[0], sign * (max(lower, upper) + 1.5), if_y[1]))
+        canvas.rect("Metal3", box(sign * upper, if_y[0], sign * (upper + 1.5), cross["s"].top))
+        canvas.via("Metal2", "Metal3", box(sign * upper, cross["s"].bottom, sign * (upper + 1.5), cross["s"].top))
+        canvas.label(net, "Metal3", sign * (lower + 0.75), (switch["d"].top + if_y[0]) / 2)
+        if_columns[net] = lower
+
+    # LO GATE BIAS: R_LO BELOW THE SWITCH GATE WIRE, OUTSIDE THE QUAD AND LMV_GM
+    r_lo = cell.r_lo
+    half = max(2.0, r_lo.width / 2 + 0.2)  # half width of the r_lo via stacks
+    lo_body_top = m2["g"].top - 1.0
+    head_bottom = lo_body_top - r_lo.length - 0.43
+    if head_bottom - 0.4 >= VLO_BUS[1]:
+        vlo_bus = VLO_BUS
+    elif head_bottom - 2.6 - 2.2 >= ls_top + 3.5:  # clear of the Ls leads, which stand 1 um out
+        vlo_bus = (head_bottom - 2.6 - 2.2, head_bottom - 2.6)
+    else:
+        vlo_bus = (gm_outline.bottom - 6.2, gm_outline.bottom - 4.0)
+    below = extent(layout, gm, flip, box(gm_outline.left - 1.0, vlo_bus[0] - 1.0, gm_outline.right + 1.0, gm_outline.top + 1.0))
+    r_lo_x = max(reach + 2.0, -below.left if not below.empty() else 0.0, below.right if not below.empty() else 0.0) + half + 2.0
+    r_lo_x = math.ceil(r_lo_x / 0.05) * 0.05
 
     # EACH SIDE: LO COUPLING, VARACTOR COUPLING AND THEIR BIAS
-    places = {"lo_inner": lo_inner, "tune_inner": tune_inner, "r_tune_x": r_tune_x, "bus": bus, "vvar": vvar_wire}
+    places = {"lo_inner": lo_inner, "tune_inner": tune_inner, "r_tune_x": r_tune_x, "bus": bus, "vvar": vvar_wire,
+              "r_lo_x": r_lo_x, "lo_body_top": lo_body_top, "vlo_bus": vlo_bus, "half": half, "lo_y": lo_y}
     for sign, switch, varactor in ((-1, m2, left), (1, m3, right)):
         _side(canvas, cell, sign, switch["g"], varactor["g"], places)
 
     # IF LOAD
-    _if_load(canvas, cell, max(70.0, gm_outline.right + 10.0), lo_inner + cell.c_lo.width + PLATE + 0.75)
+    load_x = max(r_lo_x + half + 3.0, gm_outline.right + 5.0)
+    _if_load(canvas, cell, load_x, lo_inner + cell.c_lo.width + PLATE + 0.75, if_y, if_columns)
 
     # BIAS BUSES
-    canvas.rect("TopMetal2", box(-r_tune_x - 2.0, vvar_wire[0], r_tune_x + 2.0, vvar_wire[1]))
-    canvas.rect("TopMetal2", box(-R_LO_X - 2.0, VLO_BUS[0], R_LO_X + 2.0, VLO_BUS[1]))
+    r_tune_half = max(2.0, cell.r_tune.width / 2 + 0.2)
+    canvas.rect("TopMetal2", box(-r_tune_x - r_tune_half, vvar_wire[0], r_tune_x + r_tune_half, vvar_wire[1]))
+    canvas.rect("TopMetal2", box(-r_lo_x - half, vlo_bus[0], r_lo_x + half, vlo_bus[1]))
 
     # PORTS
     for net, metal in (("rf", "Metal3"), ("vbb", "Metal1")):
@@ -237,7 +302,7 @@ def lmv_core(layout, cell, gm, gm_ports):
     canvas.label("vdd", "TopMetal2", 0.0, tank["lc"].bottom - 0.5)
     canvas.label("vtune", "TopMetal2", 0.0, sum(tune_wire) / 2)
     canvas.label("vvar", "TopMetal2", 0.0, sum(vvar_wire) / 2)
-    canvas.label("vlo", "TopMetal2", 0.0, sum(VLO_BUS) / 2)
+    canvas.label("vlo", "TopMetal2", 0.0, sum(vlo_bus) / 2)
     return canvas.cell
 
 
@@ -249,26 +314,36 @@ def _side(canvas, cell, sign, switch_gate, varactor_gate, places):
     def mirrored(x1, y1, x2, y2):
         return box(sign * x1, y1, sign * x2, y2)
 
-    # LO COUPLING AND SWITCH GATE BIAS
+    # LO COUPLING
     c_lo = cell.c_lo
     lo_inner = places["lo_inner"]
-    lo = devices.cmim(canvas, c_lo, -lo_inner - c_lo.width if sign < 0 else lo_inner, LO_Y)
+    lo = devices.cmim(canvas, c_lo, -lo_inner - c_lo.width if sign < 0 else lo_inner, places["lo_y"])
     half = min(3.0, lo["top"].width() / 2)
     canvas.rect("TopMetal1", box(lo["top"].center().x - half, lo["top"].top - 1.0, lo["top"].center().x + half, bus[0] + 0.5))
-    plate_column = (lo_inner + 0.5, lo_inner + 3.5)
+    plate_column = (lo_inner + 0.5, lo_inner + min(3.5, c_lo.width + 0.1))
     canvas.via("Metal2", "Metal5", mirrored(plate_column[0], lo["bottom"].bottom, plate_column[1], lo["bottom"].bottom + 2.0))
     canvas.rect("Metal2", mirrored(plate_column[0], switch_gate.bottom, plate_column[1], lo["bottom"].bottom + 2.0))
+
+    # SWITCH GATE WIRE OUT TO R_LO
+    r_lo, r_lo_x, stack = cell.r_lo, places["r_lo_x"], places["half"]
     inner = switch_gate.left if sign < 0 else switch_gate.right
     canvas.via("Metal1", "Metal2", box(inner, switch_gate.bottom, inner - sign * 0.94, switch_gate.top))
-    canvas.rect("Metal2", box(sign * (R_LO_X + 1.0), switch_gate.bottom, inner - sign * 0.6, switch_gate.top))
+    canvas.rect("Metal2", box(sign * (r_lo_x + stack), switch_gate.bottom, inner - sign * 0.6, switch_gate.top))
 
-    r_lo = devices.rppd(canvas, cell.r_lo, sign * R_LO_X - cell.r_lo.width / 2, VLO_BUS[1] + 0.4)
-    upper, lower = r_lo["b"], r_lo["a"]
-    _fits(upper.top <= switch_gate.top, "r_lo", f"r_lo is {cell.r_lo.length:g} um long and reaches past the switch gate wire")
-    canvas.rect("Metal1", box(upper.left, min(upper.bottom, switch_gate.top - 0.65), upper.right, switch_gate.top))
+    # R_LO, HANGING FROM THE GATE WIRE DOWN TO THE VLO BUS
+    placed = devices.rppd(canvas, r_lo, sign * r_lo_x - r_lo.width / 2, places["lo_body_top"] - r_lo.length)
+    upper, lower = placed["b"], placed["a"]
+    canvas.rect("Metal1", box(upper.left, upper.bottom, upper.right, switch_gate.top))
     canvas.via("Metal1", "Metal2", box(upper.center().x - 0.5, switch_gate.top - 0.65, upper.center().x + 0.5, switch_gate.top))
-    canvas.rect("Metal1", box(lower.left, VLO_BUS[0], lower.right, lower.top))
-    canvas.via("Metal1", "TopMetal2", box(sign * (R_LO_X - 2.0), VLO_BUS[0], sign * (R_LO_X + 2.0), VLO_BUS[1]))
+    vlo_bus = places["vlo_bus"]
+    # the via lands at the head, clear of the IF runs, and TopMetal2 drops to the bus
+    top = lower.top
+    if top > IF_LOW_Y[0] - 0.5 and top - 2.2 < IF_LOW_Y[1] + 0.5:
+        top = IF_LOW_Y[0] - 0.5
+    landing = (top - 2.2, top) if top - 2.2 > vlo_bus[1] else vlo_bus
+    canvas.rect("Metal1", box(lower.left, landing[0], lower.right, lower.top))
+    canvas.via("Metal1", "TopMetal2", box(sign * r_lo_x - stack, landing[0], sign * r_lo_x + stack, landing[1]))
+    canvas.rect("TopMetal2", box(sign * r_lo_x - stack, vlo_bus[0], sign * r_lo_x + stack, landing[1]))
 
     # VARACTOR COUPLING, HANGING FROM THE BUS
     c_tune = cell.c_tune
@@ -276,61 +351,68 @@ def _side(canvas, cell, sign, switch_gate, varactor_gate, places):
     tune_y = bus[0] - 1.0 - c_tune.length
     tune = devices.cmim(canvas, c_tune, -tune_inner - c_tune.width if sign < 0 else tune_inner, tune_y)
     plate = tune["top"]
-    _fits(plate.width() >= 1.64, "c_tune", f"c_tune is {c_tune.width:g} um wide, too narrow for its TopMetal1 lead to the bus")
     canvas.rect("TopMetal1", box(plate.left, plate.top - 1.0, plate.right, bus[0] + 0.5))
     # Metal4 under the drain columns, up to Metal5 inside the bottom plate
     inner_plate = tune["bottom"].right if sign < 0 else tune["bottom"].left
     reach = min(3.0, tune["bottom"].width() / 2)
     gate_top = max(varactor_gate.top, tune["bottom"].bottom + 2.0)
     canvas.rect("Metal4", box(varactor_gate.left if sign < 0 else varactor_gate.right, varactor_gate.bottom,
-                              inner_plate + sign * reach, gate_top))
+                              inner_plate + sign * reach, varactor_gate.top))
+    canvas.rect("Metal4", box(inner_plate + sign * 0.3, varactor_gate.bottom, inner_plate + sign * reach, gate_top))
     canvas.via("Metal4", "Metal5", box(inner_plate + sign * 0.3, max(varactor_gate.bottom, tune["bottom"].bottom + 0.3),
                                        inner_plate + sign * reach, gate_top))
 
     # VARACTOR GATE BIAS, HANGING FROM THE VVAR WIRE BESIDE C_TUNE
     bottom_plate = tune["bottom"]
     vvar = places["vvar"]
+    r_tune = cell.r_tune
     r_tune_x = sign * places["r_tune_x"]
-    r_tune = devices.rppd(canvas, cell.r_tune, r_tune_x - cell.r_tune.width / 2, vvar[0] - 1.5 - cell.r_tune.length)
-    upper, lower = r_tune["b"], r_tune["a"]
-    _fits(lower.bottom >= bottom_plate.bottom + 1.0, "r_tune",
-          f"r_tune is {cell.r_tune.length:g} um long and reaches below its coupling capacitor")
+    r_tune_half = max(2.0, r_tune.width / 2 + 0.2)
+    placed = devices.rppd(canvas, r_tune, r_tune_x - r_tune.width / 2, vvar[0] - 1.5 - r_tune.length)
+    upper, lower = placed["b"], placed["a"]
     canvas.rect("Metal1", box(upper.left, upper.bottom, upper.right, vvar[1]))
-    canvas.via("Metal1", "TopMetal2", box(r_tune_x - 2.0, vvar[0], r_tune_x + 2.0, vvar[1]))
+    canvas.via("Metal1", "TopMetal2", box(r_tune_x - r_tune_half, vvar[0], r_tune_x + r_tune_half, vvar[1]))
     head = min(lower.bottom, bottom_plate.top - 3.0)
     canvas.rect("Metal1", box(lower.left, head, lower.right, lower.top))
     outer_plate = bottom_plate.left if sign < 0 else bottom_plate.right
-    canvas.via("Metal1", "Metal5", box(outer_plate - sign * 0.5, head, r_tune_x + sign * 0.45, head + 2.0))
+    canvas.via("Metal1", "Metal5", box(outer_plate - sign * 0.5, head, lower.right if sign < 0 else lower.left, head + 2.0))
+    if head + 2.0 < bottom_plate.bottom + 1.0:  # r_tune longer than c_tune: a Metal5 spur up to the plate
+        canvas.rect("Metal5", box(outer_plate - sign * 1.0, head, outer_plate, bottom_plate.bottom + 1.0))
 
 
-def _if_load(canvas, cell, left, jog):
-    """C_IF and R_L right of the quad, below the bias buses, with the IF nodes brought down
-    on Metal4 (ifa, to the top plate) and Metal3 (ifb, to the bottom plate). The IF runs
-    drop below the right-hand c_tune at ``jog``."""
-    _fits(cell.c_if.width >= 45.0, "c_if", f"c_if is {cell.c_if.width:g} um wide, under the 45 um that its columns need")
-    c_if = devices.cmim(canvas, cell.c_if, left, -20.0 - cell.c_if.length)
-    right = left + cell.c_if.width
-    ifa, ifb, load = right - 26.0, right - 12.0, right - 42.0
+def _if_load(canvas, cell, left, jog, if_y, columns):
+    """R_L and C_IF right of everything below the quad, R_L beside C_IF and both growing
+    down. ifa comes down on Metal4 to the top plate and to R_L's upper head, ifb on Metal3
+    to the bottom plate and to R_L's lower head. The IF runs drop below the right-hand
+    c_tune at ``jog``."""
+    r_load, c_if = cell.r_load, cell.c_if
+    load_top = -10.0
+    r_l = devices.rppd(canvas, r_load, left, load_top - r_load.length)
+    upper, lower = r_l["b"], r_l["a"]
+    ifb = left + r_load.width + 3.0  # ifb column, between R_L and C_IF
+    c_if_left = ifb + 4.0
+    placed = devices.cmim(canvas, c_if, c_if_left, -20.0 - c_if.length)
+    top, bottom = placed["top"], placed["bottom"]
+    ifa = top.center().x - 1.0  # ifa column, over the top plate
 
-    canvas.via("Metal3", "Metal4", box(-4.5, IF_Y[0], -3.0, IF_Y[1]))
-    canvas.rect("Metal4", box(-4.5, IF_Y[0], jog + 1.0, IF_Y[1]))
-    canvas.rect("Metal4", box(jog, IF_LOW_Y[0], jog + 1.0, IF_Y[1]))
+    # IFA ON METAL4
+    canvas.via("Metal3", "Metal4", box(-columns["ifa"] - 1.5, if_y[0], -columns["ifa"], if_y[1]))
+    canvas.rect("Metal4", box(-columns["ifa"] - 1.5, if_y[0], jog + 1.0, if_y[1]))
+    canvas.rect("Metal4", box(jog, IF_LOW_Y[0], jog + 1.0, if_y[1]))
     canvas.rect("Metal4", box(jog, IF_LOW_Y[0], ifa + 2.0, IF_LOW_Y[1]))
     canvas.rect("Metal4", box(ifa, -14.0, ifa + 2.0, IF_LOW_Y[1]))
-    canvas.via("Metal4", "TopMetal1", box(ifa - 1.0, -18.0, ifa + 3.0, -14.0))
-    canvas.rect("TopMetal1", box(ifa - 1.0, c_if["top"].top - 1.0, ifa + 3.0, -14.0))
+    riser = min(2.0, top.width() / 2)
+    canvas.via("Metal4", "TopMetal1", box(ifa + 1.0 - riser, -18.0, ifa + 1.0 + riser, -14.0))
+    canvas.rect("TopMetal1", box(ifa + 1.0 - riser, top.top - 1.0, ifa + 1.0 + riser, -14.0))
+    canvas.via("Metal1", "Metal4", box(left, upper.bottom, left + max(1.0, r_load.width), upper.bottom + 2.0))
+    canvas.rect("Metal4", box(left, upper.bottom, ifa + 2.0, upper.bottom + 2.0))
 
-    canvas.rect("Metal3", box(3.0, IF_Y[0], jog + 1.0, IF_Y[1]))
-    canvas.rect("Metal3", box(jog, IF_LOW_Y[0], jog + 1.0, IF_Y[1]))
-    canvas.rect("Metal3", box(jog, IF_LOW_Y[0], ifb + 2.0, IF_LOW_Y[1]))
-    canvas.rect("Metal3", box(ifb, -19.5, ifb + 2.0, IF_LOW_Y[1]))
-    canvas.via("Metal3", "Metal5", box(ifb - 0.5, c_if["bottom"].top - 1.5, ifb + 2.5, c_if["bottom"].top + 0.5))
-
-    r_load = devices.rppd(canvas, cell.r_load, load, -14.0)
-    upper, lower = r_load["b"], r_load["a"]
-    canvas.rect("Metal1", box(upper.left, upper.bottom, upper.right, -9.0))
-    canvas.via("Metal1", "Metal4", box(load, -11.0, load + 3.0, -9.0))
-    canvas.rect("Metal4", box(load, -11.0, ifa + 2.0, -9.0))
-    canvas.rect("Metal1", box(lower.left, -18.4, lower.right, lower.top))
-    canvas.via("Metal1", "Metal3", box(load, -18.4, load + 3.0, -16.4))
-    canvas.rect("Metal3", box(load, -18.4, ifb + 2.0, -16.4))
+    # IFB ON METAL3
+    canvas.rect("Metal3", box(columns["ifb"], if_y[0], jog + 1.0, if_y[1]))
+    canvas.rect("Metal3", box(jog, IF_LOW_Y[0], jog + 1.0, if_y[1]))
+    canvas.rect("Metal3", box(jog, IF_LOW_Y[0], ifb + 1.0, IF_LOW_Y[1]))
+    low = min(bottom.top - 3.0, lower.top - 1.5)
+    canvas.rect("Metal3", box(ifb - 1.0, low, ifb + 1.0, IF_LOW_Y[1]))
+    canvas.via("Metal3", "Metal5", box(ifb - 1.0, bottom.top - 3.0, c_if_left + 1.0, bottom.top - 1.0))
+    canvas.via("Metal1", "Metal3", box(left, lower.top - 2.0, left + max(1.0, r_load.width), lower.top))
+    canvas.rect("Metal3", box(left, lower.top - 2.0, ifb + 1.0, lower.top))

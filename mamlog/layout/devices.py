@@ -71,7 +71,7 @@ def fingers(canvas, pcell_name, record, x, y, mirror=False):
     active = placed.shapes((1, 0))
     area = box(min(shape.left for shape in active), min(shape.bottom for shape in active),
                max(shape.right for shape in active), max(shape.top for shape in active))
-    strips = sorted((shape for shape in placed.shapes((8, 0)) if shape.height() >= area.height() - 1e-6),
+    strips = sorted((shape for shape in placed.shapes((8, 0)) if shape.height() >= 0.8 * area.height()),
                     key=lambda shape: shape.left)
     gates = sorted(placed.shapes((5, 0)), key=lambda shape: shape.left)
     if len(strips) != record.fingers + 1 or len(gates) != record.fingers:
@@ -101,7 +101,9 @@ def mos(canvas, pcell_name, record, x, y, mirror=False):
 
     for gate in gates:
         canvas.rect("GatPoly", box(gate.left, gate.top - 0.05, gate.right, top + 1.35))
-    gate_bar = box(gates[0].left, top + 1.15, gates[-1].right, top + 1.55)
+    # one short finger gets a bar wide enough for its contact
+    middle = (gates[0].left + gates[-1].right) / 2
+    gate_bar = box(min(gates[0].left, middle - 0.25), top + 1.15, max(gates[-1].right, middle + 0.25), top + 1.55)
     canvas.contact("GatPoly", gate_bar)
     outline = placed.bbox() + source_bar + drain_bar + gate_bar
     return Terminals({"d": drain_bar, "g": gate_bar, "s": source_bar}, outline)
@@ -143,9 +145,14 @@ def cmim(canvas, record, x, y):
     return Terminals({"top": top, "bottom": bottom}, placed.bbox())
 
 
-def rppd(canvas, record, x, y, rotation=0):
-    """rppd with its two Metal1 heads; 'a' is the head at the PCell's origin side."""
-    cell = canvas.pcell("rppd", w=micron(record.width), l=micron(record.length))
+def rppd_cell(canvas, record):
+    return canvas.pcell("rppd", w=micron(record.width), l=micron(record.length))
+
+
+def rppd(canvas, record, x, y, rotation=0, cell=None):
+    """rppd with its two Metal1 heads; 'a' is the head at the PCell's origin side. The body
+    starts at (x, y), and each head reaches 0.43 um beyond it."""
+    cell = cell or rppd_cell(canvas, record)
     placed = canvas.place(cell, x, y, rotation)
     heads = placed.pins("Metal1")
     if len(heads) != 2:

@@ -1,4 +1,4 @@
-# lmv_core at the floorplan's bounds: R_lo 21.12 um, R_tune 70.37 um, C_fixed 21.6 um by 2.4 um, C_tune 2.4 um wide.
+# lmv_core at the edges of its floorplan with the default quad: C_fixed 22.4 um by 2.4 um, the widest that the drain columns of a 16.9 um cross pair hold, C_tune 2.4 um wide, R_tune 70.37 um and R_lo 21.12 um.
 kit = "ihp-sg13g2"
 
 [lmv_gm.q1]  # npn13G2
@@ -35,7 +35,7 @@ diameter = 110.0  # um
 turns = 6  # count
 
 [lmv_core.c_fixed]  # cap_cmim
-width = 21.6  # um
+width = 22.4  # um
 length = 2.4  # um
 
 [lmv_core.varactor]  # sg13_hv_nmos

@@ -1,4 +1,4 @@
-# Large lmv_core parts: C_lo 60 um, C_tune 73 um, C_fixed 21.6 um by 40 um, varactors of 1000 um in 100 fingers at L = 2 um, R_lo and R_tune at their longest.
+# Large lmv_core parts: C_lo 60 um, C_tune 72.965 um (the largest square under 8 pF), C_fixed 21.6 um by 40 um, varactors of 1000 um in 100 fingers at L = 2 um, R_lo 21.12 um and R_tune 70.37 um.
 kit = "ihp-sg13g2"
 
 [lmv_gm.q1]  # npn13G2
@@ -44,8 +44,8 @@ length = 2.0  # um
 fingers = 100  # count
 
 [lmv_core.c_tune]  # cap_cmim
-width = 73.0  # um
-length = 73.0  # um
+width = 72.965  # um
+length = 72.965  # um
 
 [lmv_core.r_tune]  # rppd
 width = 0.5  # um

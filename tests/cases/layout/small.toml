@@ -1,4 +1,4 @@
-# The smallest lmv_core parts the floorplan draws: C_lo 6 um, C_tune 2.4 um by 1.14 um, C_fixed 2.4 um, a varactor of one 1 um finger, bias resistors 0.5 um long.
+# Small lmv_core parts: C_lo 6 um, C_tune and C_fixed 2.4 um square, a varactor of one 1 um finger, bias resistors 0.5 um long.
 kit = "ihp-sg13g2"
 
 [lmv_gm.q1]  # npn13G2
@@ -45,7 +45,7 @@ fingers = 1  # count
 
 [lmv_core.c_tune]  # cap_cmim
 width = 2.4  # um
-length = 1.14  # um
+length = 2.4  # um
 
 [lmv_core.r_tune]  # rppd
 width = 0.5  # um

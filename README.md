@@ -40,7 +40,9 @@ A sized instance (`designs/lmv.toml`, read by `mamlog.design`) is the only input
 | `mamlog netlist` | the schematics alone (`make views` rewrites the committed `cells/`) |
 | `mamlog layout` | the layouts alone |
 
-The schematics in `cells/` are generated files and are committed. Sign-off holds them equal to a fresh build. GDS files are never committed.
+The schematics in `cells/` are generated files and are committed. Sign-off holds them equal to a fresh build. GDS files are never committed. Each netlist's first line names the design by its path from the project root (the nearest folder above the design whose `pyproject.toml` is mamlog's), so `designs/lmv.toml`, `./designs/lmv.toml` and `../designs/lmv.toml` from `tests/` give the same file.
+
+A build draws every layout and formats every file in memory before it writes any. Each file is then written under a hidden temporary name in its folder and renamed into place. A failure at any point, KLayout's included, puts back what was there, removes the folders that the run made, and ends in one `mamlog: ...` line with a non-zero exit. The kit's PCell library is imported with a temporary folder of the process's own, because its loader writes fixed file names into the temporary folder and builds side by side would otherwise collide.
 
 ## Cells
 
@@ -70,21 +72,39 @@ The RF devices use the kit's RF model card, selected in the schematic by `rfmode
 
 The quad sits on the vertical axis of `lmv_core` with `lmv_gm` below it, flipped so that Ls points away from the quad. Above the quad the two varactors sit back to back on the axis. Their sources and drains share one strap on Metal2 to Metal4 across both devices, and `vtune` is fed at its midpoint and labelled there on TopMetal2. The RF currents of the two varactors are in antiphase, so they close on the strap rather than through the `vtune` wiring. Each gate is contacted at both ends of every finger and runs out on Metal4, under the drain columns, to its coupling capacitor. The fixed capacitor sits on the axis above the varactors, between the Metal5 drain columns that carry the tank nodes up to the TopMetal1 buses. Each coupling capacitor hangs from its bus beside its varactor, and each LO coupling capacitor sits beside the quad, close to its switch gate. The tank spiral sits above the buses.
 
-Every part is placed from its size, and the buses and the tank move up as C_tune, C_lo, C_fixed and the varactors grow. A few bounds remain where the drawing can't grow yet. Each is computed from the drawing, and a design past one is refused with the field's name before any file is written:
+Every part is placed from its size, and the floorplans grow with the parts:
 
-| Field | Bound | Why |
+- In `lmv_gm`, C_ex and the base resistor grow from the base row away from the quad, with the resistor left of C_ex, or left of Ls once it is long enough to reach Ls. Ls moves up to clear C_ex.
+- The quad's rows are stacked from the drawn heights of the switching and cross pairs. The drain columns move out when C_fixed is wider than they leave room for, and every bar is extended to its column, so a pair of any width and channel length is joined.
+- The buses and the tank move up as C_tune, R_tune, C_lo, C_fixed and the varactors grow. R_tune may be longer than C_tune, and then a Metal5 spur joins its lower head to the plate.
+- R_lo hangs from the switch gate wire outside the quad and everything of `lmv_gm` beside it. Its `vlo` bus sits below it, above Ls, or below the whole of `lmv_gm` when R_lo is long enough to reach Ls.
+- R_L and C_IF sit right of R_lo and of `lmv_gm`, both growing down.
+
+The kit itself bounds some sizes, and a design past one is refused by `mamlog.design` with the field's name before anything is drawn:
+
+| Device | Bound | Why |
 |---|---|---|
-| `c_lo.width` | at least 6 um | the plate column to the switch gate |
-| `c_tune.width` | at least 2.4 um | a TopMetal1 lead of 1.64 um to the bus |
-| `c_fixed.width` | at most 21.6 um | the space between the drain columns (M5.f) |
-| `c_fixed.length` | at least 2.4 um | a TopMetal1 lead of 1.64 um to tkp |
-| `varactor` | fingers of at least 1 um | the vias of the strap |
-| `r_lo.length` | at most 21.12 um (default sizes) | its head must stay below the switch gate wire |
-| `r_tune.length` | at most 70.37 um (default sizes) | it must end beside its coupling capacitor |
-| `cross`, `switch` | cross pair at least 16.5 um wide, switching pair at least 4 um and no wider than the cross pair | the IF and drain columns |
-| `c_if.width` | at least 45 um | its columns |
+| cap_cmim | each side at least 2.4 um | below it the PCell fits one TopVia1 column and draws a 1.26 um TopMetal1 plate, under TM1.a (1.64 um) |
+| cap_cmim | at most 8 pF by the kit's formula | the PCell's Cmax, with the area and perimeter terms and lwd |
+| inductor2, inductor3 | width at most 29.99 um | TopMetal2 of 30 um needs slits (Slt.c), and the kit's DRC flags the corners of a 30 um spiral |
+| inductor2, inductor3 | spacing on the 0.01 um grid | the PCells halve it in the crossings and leads, and an odd 5 nm step draws TopMetal2 and TopVia2 off the kit's grid |
+| inductor2, inductor3 | spacing at most 10 um | practical; from 11 um a one-turn inductor2 of 2 um width has a TopMetal2 notch (TM2.b) |
+| inductor2, inductor3 | nofill octagon at most 400 um across | GFil.i; the octagon is the outer turn plus 30 um on each side |
+| inductor2 of two turns or more, inductor3 | at least 0.02 um beside the TopVia2 columns of each crossing | the PCell fits round((w + 0.06) / 1.96 - 0.5) vias across a crossing, and the kit's DRC flagged TV2.c at 0 um and 0.015 um and passed from 0.02 um |
 
-`tests/test_layout.py` holds a case just past and just inside each bound, and sizings that grow the floorplan. Outside CI, one run of `signoff run --only drc,lvs` on each of five sizings was clean: `designs/lmv.toml` and `varied.toml`, `small.toml`, `large.toml` and `edge.toml` in `tests/cases/layout/`, whose first lines say what each changes. CI draws the four test sizings but signs off only the default.
+One bound of the floorplan remains. A varactor finger must be at least 0.83 um wide, because the strap's vias sit over the channel between the gate fingers, 0.3 um in from each end. A design past it is refused by `mamlog.layout` with the field's name before any file is written.
+
+`tests/test_layout.py` draws a sizing for each size that once broke the layout or was refused by a bound that is gone, and holds a case just past and just inside each bound. `make edges`, which `make test` runs after the sign-off of the default design, builds each sizing of its `EDGES` list from `tests/cases/layout/` into `build/edges/NAME` and runs `signoff run signoff/lmv.toml --only drc,lvs` on it as `lmv-NAME`, with `[vars]` pointing the layouts and schematics at that folder. A failure of either check fails CI. Each sizing's first lines say what it changes:
+
+| Sizing | Parts at the edge |
+|---|---|
+| `least` | every part at its least size: cap_cmim 2.4 um, rppd 0.5 um, one emitter, the least spirals, one-finger pairs and varactors |
+| `most` | every part at its largest: cap_cmim at 8 pF, rppd 10 um by 500 um, ten emitters, spirals with a 400 um nofill octagon, 100 fingers of 10 um at L = 10 um |
+| `long` | the sizes that once broke the layout (C_ex 8 um long, R_base 100 um, R_lo 200 um) with R_tune and R_L 200 um and C_IF at 8 pF |
+| `edge` | C_fixed 22.4 um wide, the widest that the default drain columns hold, and C_tune 2.4 um wide |
+| `large`, `small`, `varied` | large and small parts of `lmv_core`, and a second sizing of every cell |
+
+Outside CI, 40 sizings drawn at random within the kit's ranges (seed 11, `/tmp` script, not kept) were built and run through `signoff run --only drc,lvs`. The results are in the closing note of the issue, and they gate nothing.
 
 ### Sizes
 
