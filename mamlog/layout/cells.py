@@ -7,6 +7,9 @@ from mamlog.layout import devices
 from mamlog.layout.draw import Canvas, box
 
 
+PLATE = 0.6  # Metal5 bottom plate beyond the MIM
+
+
 def leads_of(canvas, cell):
     return sorted(canvas.local(cell, (126, 2)) + canvas.local(cell, (134, 2)), key=lambda shape: shape.left)
 
@@ -97,7 +100,6 @@ BUS_HEIGHT = 6.0  # tank node buses on TopMetal1
 VLO_BUS = (-7.6, -5.4)  # switch gate bias on TopMetal2, where r_lo is short enough
 IF_LOW_Y = (11.5, 12.5)  # IF runs below the right-hand c_tune
 VARACTOR_GAP = 1.23  # each varactor's active area starts this far from the axis
-PLATE = 0.6  # Metal5 bottom plate beyond the MIM
 DRAIN_COLUMN = 12.0  # least inner edge of the Metal5 columns from the cross drains to the buses
 
 
@@ -336,10 +338,8 @@ def _side(canvas, cell, sign, switch_gate, varactor_gate, places):
     canvas.rect("Metal1", box(upper.left, upper.bottom, upper.right, switch_gate.top))
     canvas.via("Metal1", "Metal2", box(upper.center().x - 0.5, switch_gate.top - 0.65, upper.center().x + 0.5, switch_gate.top))
     vlo_bus = places["vlo_bus"]
-    # the via lands at the head, clear of the IF runs, and TopMetal2 drops to the bus
-    top = lower.top
-    if top > IF_LOW_Y[0] - 0.5 and top - 2.2 < IF_LOW_Y[1] + 0.5:
-        top = IF_LOW_Y[0] - 0.5
+    # the via lands at the head, or below the IF runs and their jog, and TopMetal2 drops to the bus
+    top = min(lower.top, IF_LOW_Y[0] - 0.5)
     landing = (top - 2.2, top) if top - 2.2 > vlo_bus[1] else vlo_bus
     canvas.rect("Metal1", box(lower.left, landing[0], lower.right, lower.top))
     canvas.via("Metal1", "TopMetal2", box(sign * r_lo_x - stack, landing[0], sign * r_lo_x + stack, landing[1]))
