@@ -104,7 +104,7 @@ One bound of the floorplan remains. A varactor finger must be at least 0.83 um w
 | `edge` | C_fixed 22.4 um wide, the widest that the default drain columns hold, and C_tune 2.4 um wide |
 | `large`, `small`, `varied` | large and small parts of `lmv_core`, and a second sizing of every cell |
 
-Outside CI, 40 sizings drawn at random within the kit's ranges (seed 11, `/tmp` script, not kept) were built and run through `signoff run --only drc,lvs`. The results are in the closing note of the issue, and they gate nothing.
+Outside CI, `tests/random_sizings.py 40 FOLDER --seed 11` wrote 40 sizings drawn at random within the kit's ranges, and each was built and run through `signoff run --only drc,lvs` on commit 80a4e00. 28 were clean in both checks, and 12 were refused by the varactor's finger bound with the field's name. None was drawn broken. A random draw is a score and gates nothing.
 
 ### Sizes
 
@@ -125,6 +125,21 @@ At ss_cold the same bench stops near 1.4 ns at a 5 ps step ("Timestep too small"
 | ss_cold, 20 ns | 2 ps | runs to 20 ns; 1.221 V at 2.650 GHz, 5.7 s of one core |
 
 The figures are those that pytest printed with `-s` in one run on this build.
+
+## Run time
+
+The times below are wall-clock seconds of one clean-clone run of `.ci/run` on commit 80a4e00 on this machine (8 cores), with the edge sizings timed again one by one in the same clone. The kit's DRC and LVS use several cores each.
+
+| Step | Wall time |
+|---|---|
+| `make setup` and `make build` | about 90 s, the whole run less the steps below |
+| `pytest` (202 passed and one listed miss, the simulation tests included) | 70 s |
+| `signoff run signoff/lmv.toml` | 10 s |
+| `make edges`, seven sizings | 142 s |
+| `least`, `long`, `small`, `varied` | 10 s to 11 s each |
+| `edge`, `large` | 13 s and 21 s |
+| `most` | 50 s, most of it the DRC of an `lmv_core` of 3.5 mm² |
+| the whole `.ci/run` | 311 s |
 
 ## Status
 
