@@ -16,7 +16,7 @@ The second runs the unit tests and then the sign-off of the tile:
 make test
 ```
 
-`make test` runs `pytest`, which prints each listed miss (a strict expected failure) with its reason, and then `signoff run signoff/lmv.toml` on what `make build` has just written. Only `SIGNOFF PASS` on the last line of that run is signed off. `SIGNOFF OPEN` means that every failure is an item of `signoff/pending`, which the run prints with its reason.
+`make test` runs `pytest`, which prints each listed miss (a strict expected failure) with its reason, then `signoff run signoff/lmv.toml` on what `make build` has just written, and then `make edges`, the DRC and LVS of the edge sizings described under Floorplan. Only `SIGNOFF PASS` on the last line of that run is signed off. `SIGNOFF OPEN` means that every failure is an item of `signoff/pending`, which the run prints with its reason.
 
 ## Tools
 
