@@ -36,7 +36,13 @@ def write(contents):
     try:
         for folder in missing:
             current = folder
-            folder.mkdir()
+            try:
+                folder.mkdir()
+            except FileExistsError:
+                # another build made it meanwhile, so it is not this run's to remove
+                if not folder.is_dir():
+                    raise
+                continue
             created.append(folder)
         for path, data in targets.items():
             current = path

@@ -110,6 +110,24 @@ def test_a_rebuild_replaces_files_and_leaves_nothing_else(tmp_path, capsys):
 
 # PARALLEL BUILDS
 
+def test_a_folder_made_meanwhile_by_another_build_is_used_and_kept(tmp_path, monkeypatch):
+    from mamlog import files
+
+    shared = tmp_path / "round"
+    shared.mkdir()  # made by another build after this one found it missing
+    monkeypatch.setattr(files, "absent_folders", lambda folder: [shared, folder] if folder != shared else [shared])
+    assert files.write({shared / "build0" / "a.txt": b"a"}) == [shared / "build0" / "a.txt"]
+    assert listing(tmp_path) == ["round", "round/build0", "round/build0/a.txt"]
+
+    def refuse(source, target):
+        raise OSError(errno.EACCES, "refused")
+
+    monkeypatch.setattr(files.os, "replace", refuse)
+    with pytest.raises(files.WriteError):
+        files.write({shared / "build1" / "b.txt": b"b"})
+    assert listing(tmp_path) == ["round", "round/build0", "round/build0/a.txt"]
+
+
 def test_layouts_side_by_side_all_pass(tmp_path):
     shared = tmp_path / "tmp"  # one temp folder for all, as /tmp is on a machine
     shared.mkdir()
