@@ -106,20 +106,6 @@ def resized(field, **values):
     return dataclasses.replace(design, lmv_core=core)
 
 
-FLOORPLAN = [
-    ("varactor", {"width": 29.7}, {"width": 29.88}),
-    ("varactor", {"width": 0.825, "fingers": 1}, {"width": 0.83, "fingers": 1}),
-]
-
-
-@pytest.mark.parametrize("field, outside, inside", FLOORPLAN, ids=[f"{case[0]}-{case[1]}" for case in FLOORPLAN])
-def test_a_part_past_the_floorplan_is_refused_by_name(field, outside, inside):
-    with pytest.raises(DesignError) as error:
-        layout.draw(resized(field, **outside))
-    assert str(error.value).startswith(f"lmv_core.{field}: "), str(error.value)
-    layout.draw(resized(field, **inside))
-
-
 # Each was once drawn broken, or refused by a bound that the floorplan no longer has.
 GROWN = [
     ("lmv_gm", "c_ex", {"length": 8.0}),
@@ -139,6 +125,8 @@ GROWN = [
     ("lmv_core", "c_fixed", {"width": 21.6, "length": 40.0}),
     ("lmv_core", "varactor", {"width": 1000.0, "fingers": 100, "length": 2.0}),
     ("lmv_core", "varactor", {"width": 1.0, "fingers": 1}),
+    ("lmv_core", "varactor", {"width": 0.3, "fingers": 1}),
+    ("lmv_core", "varactor", {"width": 30.0, "fingers": 100, "length": 10.0}),
     ("lmv_core", "switch", {"width": 0.15, "fingers": 1}),
     ("lmv_core", "switch", {"width": 35.0, "fingers": 7}),
     ("lmv_core", "switch", {"width": 165.0, "fingers": 33}),

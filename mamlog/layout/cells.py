@@ -2,7 +2,6 @@ import math
 
 import klayout.db as db
 
-from mamlog.design import DesignError
 from mamlog.layout import devices
 from mamlog.layout.draw import Canvas, box
 
@@ -103,11 +102,6 @@ VARACTOR_GAP = 1.23  # each varactor's active area starts this far from the axis
 DRAIN_COLUMN = 12.0  # least inner edge of the Metal5 columns from the cross drains to the buses
 
 
-def _fits(condition, field, message):
-    if not condition:
-        raise DesignError(f"lmv_core.{field}", f"{message}; the floorplan of lmv_core does not hold it")
-
-
 def extent(layout, cell, transform, area):
     """Box of every shape of a cell (and its subcells), placed by transform, inside area."""
     found = db.DBox()
@@ -158,10 +152,6 @@ def lmv_core(layout, cell, gm, gm_ports):
     lo_top = lo_y + cell.c_lo.length + PLATE
     varactor_active = canvas.local(devices.mos_cell(canvas, "nmosHV", cell.varactor), (1, 0))
     varactor_width = max(shape.right for shape in varactor_active)
-    finger = cell.varactor.width / cell.varactor.fingers
-    least_finger = 0.6 + 0.19 + 2 * 0.02  # strap vias over the channel, 0.3 um in from each end
-    _fits(finger >= least_finger - 1e-9, "varactor",
-          f"the varactor's fingers are {finger:g} um wide, under the {least_finger:g} um its strap vias need")
     varactor_y = max(quad_top + 4.0, lo_top + 3.0)  # active bottom, clear of the quad and of c_lo
     fixed_y = varactor_y + max(shape.top for shape in varactor_active) + 3.5
     floor = max(if_y[1] + 1.5, gm_outline.top + 1.0)  # lowest point of c_tune and r_tune

@@ -172,9 +172,14 @@ def varactor(canvas, record, x, y, mirror=False, stack_width=1.5):
     left, bottom, right, top = area.left, area.bottom, area.right, area.top
 
     # STRIPS TO METAL2
+    # The vias keep 0.3 um off the channel's ends, or less on a narrow finger, down to one row of
+    # cuts with their end enclosure (0.23 um) at the kit's least finger of 0.3 um.
+    inset = min(0.3, (top - bottom - 0.24) / 2)
     for strip in strips:
         centre = strip.center().x
-        canvas.via("Metal1", "Metal2", box(centre - 0.155, bottom + 0.3, centre + 0.155, top - 0.3))
+        canvas.via("Metal1", "Metal2", box(centre - 0.155, bottom + inset, centre + 0.155, top - inset))
+        if (top - bottom - 2 * inset) * 0.31 < 0.095:  # M1.d, 0.09 um2 of Metal1
+            canvas.rect("Metal1", box(centre - 0.2, bottom, centre + 0.2, top))
 
     # GATE BARS AT BOTH ENDS
     for gate in gates:
@@ -195,7 +200,7 @@ def varactor(canvas, record, x, y, mirror=False, stack_width=1.5):
         for bar in bars:
             canvas.rect("Metal1", box(stack.right - 0.1, bar.bottom, bar.left + 0.1, bar.top))
     canvas.via("Metal1", "Metal4", stack)
-    channel = box(strips[0].center().x - 0.155, bottom + 0.3, strips[-1].center().x + 0.155, top - 0.3)
+    channel = box(strips[0].center().x - 0.155, bottom + inset, strips[-1].center().x + 0.155, top - inset)
     return Terminals({"g": stack, "sd": channel, "active": area}, placed.bbox() + stack + bars[0] + bars[1])
 
 

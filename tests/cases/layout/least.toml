@@ -1,6 +1,6 @@
 # Every part at the least size that the kit and the floorplans hold: cap_cmim 2.4 um square, rppd 0.5 um
 # square, one-emitter Q1, one-turn Ls and two-turn tank at their least diameter, a one-finger varactor of
-# 0.83 um, and a quad of one finger each at the kit's least width and length.
+# 0.3 um, and a quad of one finger each at the kit's least width and length.
 kit = "ihp-sg13g2"
 
 [lmv_gm.q1]  # npn13G2
@@ -41,7 +41,7 @@ width = 2.4  # um
 length = 2.4  # um
 
 [lmv_core.varactor]  # sg13_hv_nmos
-width = 0.83  # um
+width = 0.3  # um
 length = 0.45  # um
 fingers = 1  # count
 

@@ -92,13 +92,13 @@ The kit itself bounds some sizes, and a design past one is refused by `mamlog.de
 | inductor2, inductor3 | nofill octagon at most 400 um across | GFil.i; the octagon is the outer turn plus 30 um on each side |
 | inductor2 of two turns or more, inductor3 | at least 0.02 um beside the TopVia2 columns of each crossing | the PCell fits round((w + 0.06) / 1.96 - 0.5) vias across a crossing, and the kit's DRC flagged TV2.c at 0 um and 0.015 um and passed from 0.02 um |
 
-One bound of the floorplan remains. A varactor finger must be at least 0.83 um wide, because the strap's vias sit over the channel between the gate fingers, 0.3 um in from each end. A design past it is refused by `mamlog.layout` with the field's name before any file is written.
+No bound of the floorplan remains. Every size inside the kit's bounds is drawn, down to one varactor finger of 0.3 um, whose strap vias then sit in one row over the channel.
 
-`tests/test_layout.py` draws a sizing for each size that once broke the layout or was refused by a bound that is gone, and holds a case just past and just inside each bound. `make edges`, which `make test` runs after the sign-off of the default design, builds each sizing of its `EDGES` list from `tests/cases/layout/` into `build/edges/NAME` and runs `signoff run signoff/lmv.toml --only drc,lvs` on it as `lmv-NAME`, with `[vars]` pointing the layouts and schematics at that folder. A failure of either check fails CI. Each sizing's first lines say what it changes:
+`tests/test_layout.py` draws a sizing for each size that once broke the layout or was refused by a bound that is gone. `make edges`, which `make test` runs after the sign-off of the default design, builds each sizing of its `EDGES` list from `tests/cases/layout/` into `build/edges/NAME` and runs `signoff run signoff/lmv.toml --only drc,lvs` on it as `lmv-NAME`, with `[vars]` pointing the layouts and schematics at that folder. A failure of either check fails CI. Each sizing's first lines say what it changes:
 
 | Sizing | Parts at the edge |
 |---|---|
-| `least` | every part at its least size: cap_cmim 2.4 um, rppd 0.5 um, one emitter, the least spirals, one-finger pairs and varactors |
+| `least` | every part at its least size: cap_cmim 2.4 um, rppd 0.5 um, one emitter, the least spirals, one finger of the kit's least width in each pair and each varactor |
 | `most` | every part at its largest: cap_cmim at 8 pF, rppd 10 um by 500 um, ten emitters, spirals with a 400 um nofill octagon, 100 fingers of 10 um at L = 10 um |
 | `long` | the sizes that once broke the layout (C_ex 8 um long, R_base 100 um, R_lo 200 um) with R_tune and R_L 200 um and C_IF at 8 pF |
 | `edge` | C_fixed 22.4 um wide, the widest that the default drain columns hold, and C_tune 2.4 um wide |
