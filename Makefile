@@ -6,7 +6,7 @@ DESIGN ?= designs/lmv.toml
 export PDK_ROOT ?= /opt/pdk
 
 # sizings at the edges of the floorplans, each signed off for drc and lvs by make edges
-EDGES = least most long edge large small varied
+EDGES = least most long edge jog large small varied
 
 .PHONY: build setup views test edges lock clean
 

@@ -220,7 +220,7 @@ def test_spiral_nofill_matches_the_pcell(record):
     assert nofill[0].height() == pytest.approx(record.nofill_size, abs=0.002)
 
 
-@pytest.mark.parametrize("sizing", ["varied", "small", "large", "edge"])
+@pytest.mark.parametrize("sizing", ["varied", "small", "large", "edge", "jog"])
 def test_other_sizings_draw_every_cell(sizing):
     _, drawn = layout.draw(load(ROOT / "tests" / "cases" / "layout" / f"{sizing}.toml"))
     assert sorted(drawn) == ["lmv_core", "lmv_gm"]

@@ -276,9 +276,10 @@ def lmv_core(layout, cell, gm, gm_ports):
     for sign, switch, varactor in ((-1, m2, left), (1, m3, right)):
         _side(canvas, cell, sign, switch["g"], varactor["g"], places)
 
-    # IF LOAD
-    load_x = max(r_lo_x + half + 3.0, gm_outline.right + 5.0)
-    _if_load(canvas, cell, load_x, lo_inner + cell.c_lo.width + PLATE + 0.75, if_y, if_columns)
+    # IF LOAD, RIGHT OF WHERE THE IF RUNS DROP BESIDE C_LO
+    jog = lo_inner + cell.c_lo.width + PLATE + 0.75
+    load_x = max(r_lo_x + half + 3.0, gm_outline.right + 5.0, jog + 3.0)
+    _if_load(canvas, cell, load_x, jog, if_y, if_columns)
 
     # BIAS BUSES
     r_tune_half = max(2.0, cell.r_tune.width / 2 + 0.2)

@@ -102,9 +102,10 @@ No bound of the floorplan remains. Every size inside the kit's bounds is drawn, 
 | `most` | every part at its largest: cap_cmim at 8 pF, rppd 10 um by 500 um, ten emitters, spirals with a 400 um nofill octagon, 100 fingers of 10 um at L = 10 um |
 | `long` | the sizes that once broke the layout (C_ex 8 um long, R_base 100 um, R_lo 200 um) with R_tune and R_L 200 um and C_IF at 8 pF |
 | `edge` | C_fixed 22.4 um wide, the widest that the default drain columns hold, and C_tune 2.4 um wide |
+| `jog` | a random sizing whose IF runs once dropped onto the IF load's column |
 | `large`, `small`, `varied` | large and small parts of `lmv_core`, and a second sizing of every cell |
 
-Outside CI, `tests/random_sizings.py 40 FOLDER --seed 11` wrote 40 sizings drawn at random within the kit's ranges, and each was built and run through `signoff run --only drc,lvs` on commit 80a4e00. 28 were clean in both checks, and 12 were refused by the varactor's finger bound with the field's name. None was drawn broken. A random draw is a score and gates nothing.
+Outside CI, `tests/random_sizings.py 120 FOLDER --seed 12` wrote 120 sizings drawn at random within the kit's ranges, and each was built and run through `signoff run --only drc,lvs` on commit 7fc5985. 119 were clean in both checks. The build of one stopped on a drawing guard with a traceback, because the IF runs dropped onto the IF load's column. The next commit moves the IF load right of that drop, the sizing is kept as `jog`, and it is clean. A random draw is a score and gates nothing.
 
 ### Sizes
 
