@@ -129,18 +129,19 @@ The figures are those that pytest printed with `-s` in one run on this build.
 
 ## Run time
 
-The times below are wall-clock seconds of one clean-clone run of `.ci/run` on commit 80a4e00 on this machine (8 cores), with the edge sizings timed again one by one in the same clone. The kit's DRC and LVS use several cores each.
+The times below are wall-clock seconds of one clean-clone run of `.ci/run` on commit d58ad76 on this machine (8 cores), with `make edges`, the sign-off and each edge sizing timed again one by one in the same clone. The kit's DRC and LVS use several cores each.
 
 | Step | Wall time |
 |---|---|
-| `make setup` and `make build` | about 90 s, the whole run less the steps below |
-| `pytest` (202 passed and one listed miss, the simulation tests included) | 70 s |
-| `signoff run signoff/lmv.toml` | 10 s |
-| `make edges`, seven sizings | 142 s |
-| `least`, `long`, `small`, `varied` | 10 s to 11 s each |
-| `edge`, `large` | 13 s and 21 s |
-| `most` | 50 s, most of it the DRC of an `lmv_core` of 3.5 mm² |
-| the whole `.ci/run` | 311 s |
+| `make setup` and `make build` | about 95 s, the whole run less the steps below |
+| `pytest` (204 passed and one listed miss, the simulation tests included) | 67 s |
+| `signoff run signoff/lmv.toml` | 12 s |
+| `make edges`, eight sizings | 127 s |
+| `least`, `long`, `varied` | 10 s to 11 s each |
+| `small`, `jog` | 7 s and 9 s |
+| `edge`, `large` | 12 s and 14 s |
+| `most` | 49 s, most of it the DRC of an `lmv_core` of 3.5 mm² |
+| the whole `.ci/run` | 305 s |
 
 ## Status
 
