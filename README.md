@@ -133,7 +133,7 @@ The times below are wall-clock seconds of one clean-clone run of `.ci/run` on co
 
 | Step | Wall time |
 |---|---|
-| `make setup` and `make build` | about 95 s, the whole run less the steps below |
+| `make setup` and `make build` | about 100 s, the whole run less the steps below |
 | `pytest` (204 passed and one listed miss, the simulation tests included) | 67 s |
 | `signoff run signoff/lmv.toml` | 12 s |
 | `make edges`, eight sizings | 127 s |
