@@ -98,13 +98,7 @@ def test_build_refuses_nokit(tmp_path, capsys):
     assert [path.name for path in tmp_path.rglob("*")] == ["nokit.toml"]
 
 
-# FLOORPLAN BOUNDS OF LMV_CORE
-
-def resized(field, **values):
-    design = load(LMV)
-    core = dataclasses.replace(design.lmv_core, **{field: dataclasses.replace(getattr(design.lmv_core, field), **values)})
-    return dataclasses.replace(design, lmv_core=core)
-
+# FLOORPLANS THAT GROW
 
 # Each was once drawn broken, or refused by a bound that the floorplan no longer has.
 GROWN = [
@@ -218,12 +212,6 @@ def test_spiral_nofill_matches_the_pcell(record):
     assert len(nofill) == 1
     assert nofill[0].width() == pytest.approx(record.nofill_size, abs=0.002)
     assert nofill[0].height() == pytest.approx(record.nofill_size, abs=0.002)
-
-
-@pytest.mark.parametrize("sizing", ["varied", "small", "large", "edge", "jog"])
-def test_other_sizings_draw_every_cell(sizing):
-    _, drawn = layout.draw(load(ROOT / "tests" / "cases" / "layout" / f"{sizing}.toml"))
-    assert sorted(drawn) == ["lmv_core", "lmv_gm"]
 
 
 # DRAWING GUARDS

@@ -44,7 +44,6 @@ def lmv_gm(layout, cell):
 
     # BASE BIAS RESISTOR, LEFT OF C_EX
     r_base = cell.r_base
-    r_base_cell = devices.rppd_cell(canvas, r_base)
     r_base_x = bottom.left - 1.5 - r_base.width
     r_base_y = base_y + 1.0
     r_base_top = r_base_y + r_base.length + 0.43
@@ -52,7 +51,7 @@ def lmv_gm(layout, cell):
     ls_y = max(ring.top + 8.0, bottom.top + 2.0)
     if r_base_top + 2.0 > ls_y:
         r_base_x = min(r_base_x, ls_left - 2.0 - r_base.width)
-    placed = devices.rppd(canvas, r_base, r_base_x, r_base_y, cell=r_base_cell)
+    placed = devices.rppd(canvas, r_base, r_base_x, r_base_y)
     lower, upper = placed["a"], placed["b"]
     canvas.rect("Metal1", box(lower.left, base_y - 0.5, lower.right, lower.top))
     canvas.via("Metal1", "Metal3", box(lower.left, base_y - 0.5, lower.right, base_y + 0.5))
@@ -100,6 +99,11 @@ VLO_BUS = (-7.6, -5.4)  # switch gate bias on TopMetal2, where r_lo is short eno
 IF_LOW_Y = (11.5, 12.5)  # IF runs below the right-hand c_tune
 VARACTOR_GAP = 1.23  # each varactor's active area starts this far from the axis
 DRAIN_COLUMN = 12.0  # least inner edge of the Metal5 columns from the cross drains to the buses
+
+
+def stack_half(resistor):
+    """Half width of the via stack from a resistor head up to its TopMetal2 bus."""
+    return max(2.0, resistor.width / 2 + 0.2)
 
 
 def extent(layout, cell, transform, area):
@@ -257,7 +261,7 @@ def lmv_core(layout, cell, gm, gm_ports):
 
     # LO GATE BIAS: R_LO BELOW THE SWITCH GATE WIRE, OUTSIDE THE QUAD AND LMV_GM
     r_lo = cell.r_lo
-    half = max(2.0, r_lo.width / 2 + 0.2)  # half width of the r_lo via stacks
+    half = stack_half(r_lo)
     lo_body_top = m2["g"].top - 1.0
     head_bottom = lo_body_top - r_lo.length - 0.43
     if head_bottom - 0.4 >= VLO_BUS[1]:
@@ -282,7 +286,7 @@ def lmv_core(layout, cell, gm, gm_ports):
     _if_load(canvas, cell, load_x, jog, if_y, if_columns)
 
     # BIAS BUSES
-    r_tune_half = max(2.0, cell.r_tune.width / 2 + 0.2)
+    r_tune_half = stack_half(cell.r_tune)
     canvas.rect("TopMetal2", box(-r_tune_x - r_tune_half, vvar_wire[0], r_tune_x + r_tune_half, vvar_wire[1]))
     canvas.rect("TopMetal2", box(-r_lo_x - half, vlo_bus[0], r_lo_x + half, vlo_bus[1]))
 
@@ -358,7 +362,7 @@ def _side(canvas, cell, sign, switch_gate, varactor_gate, places):
     vvar = places["vvar"]
     r_tune = cell.r_tune
     r_tune_x = sign * places["r_tune_x"]
-    r_tune_half = max(2.0, r_tune.width / 2 + 0.2)
+    r_tune_half = stack_half(r_tune)
     placed = devices.rppd(canvas, r_tune, r_tune_x - r_tune.width / 2, vvar[0] - 1.5 - r_tune.length)
     upper, lower = placed["b"], placed["a"]
     canvas.rect("Metal1", box(upper.left, upper.bottom, upper.right, vvar[1]))

@@ -145,14 +145,10 @@ def cmim(canvas, record, x, y):
     return Terminals({"top": top, "bottom": bottom}, placed.bbox())
 
 
-def rppd_cell(canvas, record):
-    return canvas.pcell("rppd", w=micron(record.width), l=micron(record.length))
-
-
-def rppd(canvas, record, x, y, rotation=0, cell=None):
+def rppd(canvas, record, x, y, rotation=0):
     """rppd with its two Metal1 heads; 'a' is the head at the PCell's origin side. The body
     starts at (x, y), and each head reaches 0.43 um beyond it."""
-    cell = cell or rppd_cell(canvas, record)
+    cell = canvas.pcell("rppd", w=micron(record.width), l=micron(record.length))
     placed = canvas.place(cell, x, y, rotation)
     heads = placed.pins("Metal1")
     if len(heads) != 2:
