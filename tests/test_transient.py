@@ -5,14 +5,15 @@ import numpy as np
 import pytest
 
 import spice_run
-from mamlog import netlist
+from mamlog import netlist, spiral
 from mamlog.design import DesignError, load
 from spice_run import SpiceRunError
 
 ROOT = Path(__file__).resolve().parents[1]
 SIM = spice_run.CASES / "sim"
 CELLS = ("lmv_gm", "lmv_core")
-INCLUDES = ("spiral_standin.spice", "lmv_gm.spice", "lmv_core.spice", "lmv_core_bench.spice")
+SPIRALS = ROOT / "models" / "spiral.spice"
+INCLUDES = ("spiral.spice", "lmv_gm.spice", "lmv_core.spice", "lmv_core_bench.spice")
 TANK = "v(xdut.tkp,xdut.tkn)"
 WAVE = "wave.txt"
 
@@ -62,9 +63,9 @@ SS_COLD = Corner(
 
 def files(design=ROOT / "designs" / "lmv.toml"):
     cells = load(design)
-    written = {f"{name}.spice": netlist.cell_text(cells, name) for name in CELLS}
-    for name in ("spiral_standin.spice", "lmv_core_bench.spice"):
-        written[name] = (SIM / name).read_text()
+    written = {f"{name}.spice": spiral.with_coupling(netlist.cell_text(cells, name)) for name in CELLS}
+    written["spiral.spice"] = SPIRALS.read_text()
+    written["lmv_core_bench.spice"] = (SIM / "lmv_core_bench.spice").read_text()
     return written
 
 
@@ -164,13 +165,15 @@ def test_core_runs_to_the_end_at_ss_cold_with_a_2_ps_step(tmp_path):
     run_to_the_end(tmp_path, SS_COLD, step=2e-12)
 
 
-# STAND-IN SPIRAL
+# TANK SPIRAL
 
-def test_standin_tank_is_about_7_8_nh(tmp_path):
+def test_tank_spiral_is_about_7_8_nh(tmp_path):
+    tank = netlist.device("XLt", load(ROOT / "designs" / "lmv.toml").lmv_core.tank, "la 0 lb 0").line()
+    coupled = spiral.with_coupling(tank)
     deck = "\n".join([
-        "stand-in tank spiral at 2.44 GHz",
-        ".include spiral_standin.spice",
-        "XLt la 0 lb 0 inductor3 w=6e-6 s=2.1e-6 d=110e-6 nr_r=6",
+        "tank spiral at 2.44 GHz",
+        ".include spiral.spice",
+        coupled,
         "Itest lb la dc 0 ac 1",
         ".control",
         "set num_threads=1",
@@ -181,11 +184,12 @@ def test_standin_tank_is_about_7_8_nh(tmp_path):
         ".endc",
         ".end",
     ]) + "\n"
-    spice_run.prepare(tmp_path, deck, {"spiral_standin.spice": (SIM / "spiral_standin.spice").read_text()})
+    spice_run.prepare(tmp_path, deck, {"spiral.spice": SPIRALS.read_text()})
     result = spice_run.run(tmp_path)
     assert result.returncode == 0, result.log
     found = spice_run.values(result.log, ["inductance", "resistance"])
-    print(f"\ninductor3 stand-in at 2.44 GHz: {found['inductance'] * 1e9:.3f} nH, {found['resistance']:.2f} ohm")
+    print(f"\ninductor3 tank at 2.44 GHz, lc grounded, {coupled.split()[-1]}: {found['inductance'] * 1e9:.3f} nH,"
+          f" {found['resistance']:.2f} ohm")
     assert found["inductance"] == pytest.approx(7.8e-9, rel=0.03)
 
 
