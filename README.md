@@ -66,7 +66,7 @@ The RF devices use the kit's RF model card, selected in the schematic by `rfmode
 | varactors XCvp, XCvn | sg13_hv_nmos | RF (`rfmode=1`) |
 | Q1 | npn13G2 | no `rfmode` in the kit |
 | capacitors, resistors | cap_cmim, rppd | no `rfmode` in the kit (cap_rfcmim, the kit's RF capacitor with its own guard ring, is not used) |
-| spirals | inductor2, inductor3 | none in the kit; a stand-in of our own in the tests |
+| spirals | inductor2, inductor3 | none in the kit; our own model, `models/spiral.spice` |
 
 ### Floorplan
 
@@ -113,17 +113,48 @@ Outside CI, `tests/random_sizings.py 120 FOLDER --seed 12` wrote 120 sizings dra
 
 ## Simulation tests
 
-The kit has no inductor model, so the simulation tests use a stand-in of our own for inductor2 and inductor3 (`tests/cases/sim/spiral_standin.spice`: current-sheet inductance, DC series resistance of TopMetal2, oxide capacitance, coupling of the halves assumed at 0.7). It gives 7.90 nH at 2.44 GHz for the tank (`test_standin_tank_is_about_7_8_nh`). The project's own spiral model, with skin effect, comes with the device fits.
+### Spiral model
+
+The kit has no inductor model and no field solver is installed, so inductor2 and inductor3 are simulated with a lumped pi model of our own, computed from the PCell geometry. `mamlog/spiral.py` holds it in Python for the tests and the fits, and `models/spiral.spice` holds the same formulas and constants as hand-written subcircuits with the kit's port order. It is a model. It has not been compared with a measurement or a field solution.
+
+| Element | Taken from |
+|---|---|
+| inductance la-lb | the current-sheet expression for an octagon (Mohan et al., IEEE JSSC 34(10), 1999) with d_in = d |
+| series resistance | TopMetal2 of 3.0 um at 0.011 ohm/sq (the kit's `sg13g2_typ.itf`) over the centre line of the turns, with the skin effect at 2.44 GHz on the top and bottom faces |
+| C_ox, each side | the itf's dielectrics from the silicon to TopMetal2 (11.63 um, in series) under half the conductor |
+| R_sub and C_sub, each side | IHP's openEMS stack-up of SG13G2 (EPI of 3.75 um at 5 S/m on bulk at 2 S/m, er 11.9), counted to half the outer diameter below the EPI |
+| coupling k of the halves of inductor3 | Neumann's integral over the centre lines of the two halves |
+
+Each half of inductor3 is L / (2 (1 + k)), so the differential inductance la-lb equals the current-sheet value. ngspice needs k as a constant, so it is an instance parameter of inductor3. Its default (0.824) is the value at the design's tank, and `mamlog.spiral.with_coupling` adds the value for each instance's own geometry to a netlist, which the transient bench does. The schematics in `cells/` carry no k.
+
+The model leaves out the leads, the crossings and their vias, current on the side walls of the track and its crowding towards the inner turns. The resistance is fixed at the instance's `frequency` (2.44 GHz by default), so a simulation at another frequency does not move it.
+
+For the design's tank (w 6 um, s 2.1 um, d 110 um, 6 turns) k is 0.824, and the filament integral over the whole spiral gives 7.435 nH, 4.7 % under the current sheet's 7.799 nH (`test_coupling_of_the_tank_halves`). ngspice gives 7.828 nH and 8.74 ohm between la and lb at 2.44 GHz with lc grounded (`test_tank_spiral_is_about_7_8_nh`).
+
+The PCells carry fixed estimates for their default geometry (w 2 um, s 2.1 um, least d). `test_model_against_the_pcell_estimates` compares the model at DC with them, because the PCells take no frequency:
+
+| Spiral | Figure | Model | PCell | Difference |
+|---|---|---|---|---|
+| inductor2, 1 turn, d 14.76 um | L | 33.32 pH | 33.303 pH | +0.1 % |
+| inductor2, 1 turn, d 14.76 um | R | 0.3055 ohm | 0.5777 ohm | -47.1 %, listed miss |
+| inductor3, 2 turns, d 25.84 um | L | 214.0 pH | 221.5 pH | -3.4 % |
+| inductor3, 2 turns, d 25.84 um | R | 1.164 ohm | 1.386 ohm | -16.0 % |
+
+The inductance is held to 5 % and the resistance to 25 %. The one-turn resistance is a listed miss. The 0.27 ohm between the two figures is close to the 0.33 ohm of the PCell's two 30 um TopMetal2 leads, which the model leaves out.
+
+### Transient of the core
 
 `tests/test_transient.py` runs the generated `lmv_core` netlist at ss_hot (ss, wcs, 1.425 V, 85 C) with `vtune` at VDD, the board's IF load, `vvar` at 1.2 V, `vlo` at 1.1 V and `vbb` at 0.832 V (about 2.4 mA in Q1), for 20 ns at a 5 ps maximum step. It fails if the run stops before 20 ns. It checks neither frequency nor amplitude.
 
-At ss_cold the same bench stops near 1.4 ns at a 5 ps step ("Timestep too small" on node `ifa`). The stop goes away when M2 and M3 use the default card, and in a copy of the card outside the project it went away with the card's NQS switch (`swnqs`) at 0 and came back with it at 5 (the kit's value), so the NQS part of the kit's sg13_lv_nmos RF card at -40 C causes it. `tests/cases/probes/lv_rf_cold.spice` reproduces it on the switching pair alone, and `test_lv_rf_card_stops_when_cold` reruns it at -40, -20, 0 and 27 C. A 2 ps step runs to the end (`test_core_runs_to_the_end_at_ss_cold_with_a_2_ps_step`), while gear integration at 5 ps still stopped the pair alone at -40 C in one run outside CI. The 5 ps case stays as a listed miss (`test_core_runs_to_the_end_at_ss_cold`, a strict xfail) until the vco bench sets its step, and `signoff/pending` names it under `lmv:spec:tune_high`.
+At ss_cold, with the stand-in spirals that the tests used before this model, the same bench stopped near 1.4 ns at a 5 ps step ("Timestep too small" on node `ifa`). The stop went away when M2 and M3 used the default card, and in a copy of the card outside the project it went away with the card's NQS switch (`swnqs`) at 0 and came back with it at 5 (the kit's value), so the NQS part of the kit's sg13_lv_nmos RF card at -40 C causes it. `tests/cases/probes/lv_rf_cold.spice` reproduces it on the switching pair alone, and `test_lv_rf_card_stops_when_cold` reruns it at -40, -20, 0 and 27 C. A 2 ps step runs to the end (`test_core_runs_to_the_end_at_ss_cold_with_a_2_ps_step`), while gear integration at 5 ps still stopped the pair alone at -40 C in one run outside CI.
 
-| Run, vtune = VDD, stand-in spirals | Step | Result |
+With the spiral model the core ran to 20 ns at a 5 ps step at ss_cold in the runs on this build, and one run of this build with the stand-in put back stopped at 1.37 ns, so the change of spiral model is what moved it. The 5 ps case is kept as a listed miss (`test_core_runs_to_the_end_at_ss_cold`, a strict xfail) until the vco bench sets its step, so pytest now reports it as XPASS and fails. `signoff/pending` still names it under `lmv:spec:tune_high`.
+
+| Run, vtune = VDD, spiral model | Step | Result |
 |---|---|---|
-| ss_hot, 20 ns (`test_core_runs_to_the_end_at_ss_hot`) | 5 ps | runs to 20 ns; 1.163 V at 2.644 GHz over the last 5 ns, 3.9 s of one core |
-| ss_cold, 20 ns | 5 ps | stops near 1.4 ns (listed miss) |
-| ss_cold, 20 ns | 2 ps | runs to 20 ns; 1.221 V at 2.650 GHz, 5.7 s of one core |
+| ss_hot, 20 ns (`test_core_runs_to_the_end_at_ss_hot`) | 5 ps | runs to 20 ns; 1.065 V at 2.670 GHz over the last 5 ns, 4.5 s of one core |
+| ss_cold, 20 ns (`test_core_runs_to_the_end_at_ss_cold`) | 5 ps | runs to 20 ns, XPASS of the strict xfail; 1.117 V at 2.684 GHz, 4.2 s of one core |
+| ss_cold, 20 ns | 2 ps | runs to 20 ns; 1.117 V at 2.685 GHz, 7.2 s of one core |
 
 The figures are those that pytest printed with `-s` in one run on this build.
 
@@ -168,9 +199,10 @@ The parts below are not built yet. Each carries a rule from the second review of
 
 | Path | Contents |
 |---|---|
-| `mamlog/` | the Python package: `design`, `netlist`, `layout`, `kit`, `cli` |
+| `mamlog/` | the Python package: `design`, `netlist`, `layout`, `kit`, `spiral`, `cli` |
 | `designs/` | sized instances |
 | `cells/` | generated SPICE schematics |
 | `signoff/` | the configuration, the locked limits and the pending list |
+| `models/` | SPICE models of our own: the spirals |
 | `doc/` | the design review table |
-| `tests/` | pytest; `tests/cases/` holds inputs the project writes (design records, layout sizings, netlists, probe decks, the simulation bench and the spiral stand-in), `tests/fixtures/` files taken from elsewhere |
+| `tests/` | pytest; `tests/cases/` holds inputs the project writes (design records, layout sizings, netlists, probe decks and the simulation bench), `tests/fixtures/` files taken from elsewhere |
