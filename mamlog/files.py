@@ -56,6 +56,9 @@ def write(contents):
     except OSError as error:
         undo(created, staged, kept, replaced)
         raise WriteError(f"cannot write {current}: {error.strerror or error}") from error
+    except BaseException:
+        undo(created, staged, kept, replaced)
+        raise
 
     for backup in kept.values():
         backup.unlink(missing_ok=True)
@@ -92,7 +95,7 @@ def stage(path, data):
             os.fsync(handle.fileno())
         if path.exists():
             os.chmod(temporary, stat.S_IMODE(path.stat().st_mode))
-    except OSError:
+    except BaseException:
         temporary.unlink(missing_ok=True)
         raise
     return temporary

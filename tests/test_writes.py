@@ -178,3 +178,14 @@ def test_a_failing_kit_import_is_a_kit_error(tmp_path, case):
     assert "ihp-sg13g2" in one_line(err) and "cannot write" not in err
     assert code == 2 and out == ""
     assert not (tmp_path / "gds").exists()
+
+
+def test_an_error_other_than_os_error_leaves_nothing(tmp_path):
+    from mamlog import files
+
+    kept = tmp_path / "kept.toml"
+    kept.write_bytes(b"old\n")
+    with pytest.raises(TypeError):
+        files.write({kept: b"new\n", tmp_path / "new" / "text.md": "not bytes"})
+    assert kept.read_bytes() == b"old\n"
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["kept.toml"]
