@@ -3,12 +3,13 @@ VENV ?= .venv
 PYTHON ?= $(VENV)/bin/python
 MAMLOG ?= $(VENV)/bin/mamlog
 DESIGN ?= designs/lmv.toml
+JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 
 # sizings at the edges of the floorplans, each signed off for drc and lvs by make edges
 EDGES = least most long edge jog large small varied
 
-.PHONY: build setup views test edges lock clean
+.PHONY: build setup views fits test edges lock clean
 
 # every netlist and layout of the design, into build/
 build:
@@ -21,6 +22,10 @@ setup:
 # the committed schematics, rewritten after a change of the design
 views:
 	$(MAMLOG) netlist $(DESIGN) --cells cells
+
+# device sweeps in ngspice and their monomial fits, into models/fits.toml and doc/fits.md
+fits:
+	$(MAMLOG) fit --sweeps build/fit --jobs $(JOBS)
 
 test: build
 	$(PYTHON) -m pytest -q -rxX

@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -20,11 +21,24 @@ def parser():
         command.add_argument("design", nargs="?", default="designs/lmv.toml", help="sized instance (default: %(default)s)")
         command.add_argument("--cells", default="cells", help="folder for the SPICE netlists (default: %(default)s)")
         command.add_argument("--gds", default="build/gds", help="folder for the GDS files (default: %(default)s)")
+
+    text = "sweep the devices in ngspice and fit monomials to them"
+    command = commands.add_parser("fit", help=text, description=text[0].upper() + text[1:] + ".")
+    command.add_argument("--sweeps", default="build/fit", help="folder for the sweep files and runs (default: %(default)s)")
+    command.add_argument("--table", default="models/fits.toml", help="fit table (default: %(default)s)")
+    command.add_argument("--report", default="doc/fits.md", help="fit report (default: %(default)s)")
+    command.add_argument("--only", nargs="+", metavar="SWEEP", help="these sweeps alone (with --check or --no-run)")
+    command.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at a time (default: %(default)s)")
+    command.add_argument("--no-run", action="store_true", help="fit the sweep files already in --sweeps")
+    command.add_argument("--check", action="store_true",
+                         help="compare the fits with the table and write nothing; exit 1 on a difference")
     return top
 
 
 def main(argv=None):
     arguments = parser().parse_args(argv)
+    if arguments.command == "fit":
+        return fit(arguments)
     netlists = arguments.command in ("build", "netlist")
     layouts = arguments.command in ("build", "layout")
 
@@ -54,6 +68,18 @@ def main(argv=None):
     for path in written:
         print(path)
     return 0
+
+
+def fit(arguments):
+    from mamlog.fit import command
+
+    try:
+        return command.main(arguments)
+    except (command.FitFailure, KitError) as error:
+        return fail(error, 1)
+    except OSError as error:
+        where = f"{error.filename}: " if error.filename else ""
+        return fail(f"{where}{error.strerror or error}", 1)
 
 
 def fail(error, status):

@@ -1,0 +1,77 @@
+import subprocess
+import time
+from pathlib import Path
+
+from mamlog import files
+from mamlog.fit import sweeps, table
+from mamlog.fit.monomial import FitError
+from mamlog.fit.runs import RunError
+
+
+class FitFailure(RuntimeError):
+    pass
+
+
+def identity():
+    """The commit of the working tree, marked when the tree holds changes."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                                text=True, check=True)
+    except (OSError, subprocess.CalledProcessError):
+        return "an unversioned tree"
+    changed = " with uncommitted changes" if status.stdout.strip() else ""
+    return f"commit {commit.stdout.strip()}{changed}"
+
+
+def main(arguments):
+    if arguments.jobs < 1:
+        raise FitFailure(f"--jobs {arguments.jobs}: at least one run at a time")
+    try:
+        chosen = sweeps.select(sweeps.planned(), arguments.only)
+        if arguments.only and not (arguments.check or arguments.no_run):
+            raise FitFailure("--only needs --check or --no-run, because the table holds every sweep")
+
+        folder = Path(arguments.sweeps)
+        started = time.monotonic()
+        cpu = None
+        if not arguments.no_run:
+            cpu = sweeps.run(chosen, folder, arguments.jobs)
+        entries = []
+        for sweep in chosen:
+            entries += table.fit_sweep(sweep, sweeps.read(folder / f"{sweep.name}.csv", sweep))
+        elapsed = time.monotonic() - started
+    except (sweeps.SweepError, RunError, FitError) as error:
+        raise FitFailure(str(error)) from None
+
+    for entry in entries:
+        monomial = entry.monomial
+        print(f"{monomial.name:40s} max {100 * monomial.max_error:6.1f}%  rms {100 * monomial.rms_error:6.1f}%  "
+              f"worst at {', '.join(f'{value:.3g}' for value in monomial.worst)}")
+    summary = f"{len(entries)} fits of {len(chosen)} sweeps in {elapsed:.0f} s"
+    print(summary + (f", ngspice {cpu:.0f} s of CPU" if cpu is not None else ""))
+
+    if arguments.check:
+        try:
+            committed = table.load(arguments.table)
+        except FitError as error:
+            raise FitFailure(str(error)) from None
+        found = table.differences(committed, entries)
+        for line in found:
+            print(f"stale: {line}")
+        if found:
+            raise FitFailure(f"{len(found)} differences from {arguments.table}; rebuild it with make fits")
+        print(f"the rebuilt fits equal those of {arguments.table}")
+        return 0
+
+    run = identity()
+    try:
+        files.write({
+            Path(arguments.table): table.dumps(entries, run).encode(),
+            Path(arguments.report): table.report(entries, run, cpu).encode(),
+        })
+    except files.WriteError as error:
+        raise FitFailure(str(error)) from None
+    print(arguments.table)
+    print(arguments.report)
+    return 0
