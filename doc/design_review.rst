@@ -217,9 +217,9 @@ test or run that will cover the finding and the step that adds it.
        27 C and 50 C and to stop on the dsubw diode at 60 C and 85 C.
        ``tests/test_transient.py::test_core_runs_to_the_end_at_ss_hot`` runs
        the generated ``lmv_core`` at ss_hot with vtune = VDD for 20 ns at a
-       5 ps step and fails if the run stops early. Its spiral is a stand-in
-       written in the test, because the kit has no inductor model, and it
-       checks neither frequency nor amplitude. planned: the vco rows at four
+       5 ps step and fails if the run stops early. Its spirals are the
+       project's own pi model (``models/spiral.spice``), because the kit has
+       no inductor model, and it checks neither frequency nor amplitude. planned: the vco rows at four
        corners (step 5: benches and first three faults)
    * - DR14
      - The plan budgeted 44 s of one core per microsecond of transient, but
@@ -531,13 +531,13 @@ stop at 60 C and 85 C on a probe deck, and
 ``tests/test_transient.py::test_core_runs_to_the_end_at_ss_hot`` shows that
 ``lmv_core`` with the new varactors runs to the end at ss_hot. The second test
 checks neither frequency nor amplitude, so the tuning rows at the hot corners
-stay open until the vco bench. At a 5 ps step the same transient at ss_cold
-stops near 1.4 ns on node ``ifa``. It runs to the end when M2 and M3 use the
-default card, or at a 2 ps step, so the NQS part of the kit's RF card of
-sg13_lv_nmos (DR18) fails there at -40 C.
-``tests/test_transient.py::test_core_runs_to_the_end_at_ss_cold`` keeps the
-5 ps case as a listed miss, and ``tests/cases/probes/lv_rf_cold.spice``
-reproduces the stop on the switching pair alone. The drc and lvs of ``lmv_core`` check the varactor
+stay open until the vco bench. With the earlier stand-in spirals the same
+transient at ss_cold stopped near 1.4 ns on node ``ifa`` at a 5 ps step,
+through the NQS part of the kit's RF card of sg13_lv_nmos at -40 C. With the
+project's spiral model it runs to the end, and
+``tests/test_transient.py::test_core_runs_to_the_end_at_ss_cold`` now holds
+it there, while ``tests/cases/probes/lv_rf_cold.spice`` still stops on the
+switching pair alone. The drc and lvs of ``lmv_core`` check the varactor
 strap of DR17 but measure no resistance.
 
 No other finding of either table has a run or test. The step-1 sign-off run
@@ -546,3 +546,44 @@ and it measures none of the other failing cases. The run rate of DR14 and the
 settling of DR25 have not been measured at all. Each finding stays open until
 the step named in its row lands with its test or run. A test that then fails
 stays in as a listed miss.
+
+Findings of the device sweeps
+-----------------------------
+
+The device sweeps of ``make fits`` (``mamlog.fit``) found one fault in the
+plan's tank, from the kit's own model cards.
+
+.. list-table:: Findings of the device sweeps
+   :header-rows: 1
+   :widths: 5 30 6 22 20 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - F1
+     - The RF card of sg13_hv_nmos (``rfmode=1``) adds a gate resistance
+       offset ``rgo`` of 35 ohm to every instance whatever its finger count
+       (``sg13g2_moshv_parm.lib``), and the lv card does the same. In the
+       varactor sweep at tt a varactor of 320 um in 32 fingers at L = 0.45 um
+       with vtune = 0 shows 674 fF and 37.2 ohm at V_GS = 1.0 V, a Q of 2.6 at
+       2.44 GHz, and 20 um in 2 fingers shows 50 fF and 64 ohm. The plan's Q
+       of 27 to 70 came from a single device of 10 um in 4 fingers, whose few
+       tens of fF keep 35 ohm harmless. In the hand-sized tank each varactor
+       branch, in series with its 5.4 pF C_tune, then takes about 3.1 mS from
+       its tank node at the high-capacitance end (1.6 mS across the tank),
+       against 0.6 mS across the tank for the whole spiral (8.74 ohm at
+       7.83 nH in the spiral model), so start-up and amplitude at vtune = 0
+       rest on a varactor loss that the plan did not count.
+     - high
+     - The GP must take the varactor's R from its fit, which holds the floor
+       (at the high-capacitance end R falls only as W^-0.06 to W^-0.13 over
+       80 um to 640 um). The tile netlist step
+       must decide how to draw the varactor, for example as several
+       instances in parallel, each with its own offset, only where LVS of
+       the drawn layout still matches.
+     - the varactor fits in ``models/fits.toml`` and doc/fits.md, and planned:
+       the tank bench's start-up margin at vtune = 0 (step 4: tile netlist)
+     - open. The fits carry the floor and the hand-sized tank is unchanged.

@@ -153,10 +153,9 @@ def test_core_runs_to_the_end_at_ss_hot(tmp_path):
     run_to_the_end(tmp_path, SS_HOT)
 
 
-# At ss_cold a 5 ps step stops this run near 1.4 ns on node ifa. The cause is the NQS part of
-# the kit's RF card of sg13_lv_nmos at -40 C (tests/cases/probes/lv_rf_cold.spice), and a 2 ps
-# step runs to the end. The 5 ps case stays as a listed miss until the vco bench sets its step.
-@pytest.mark.xfail(strict=True, reason="listed miss: the lv RF card stops the ss_cold transient at a 5 ps step")
+# With the stand-in spirals a 5 ps step stopped this run near 1.4 ns on node ifa, through the NQS
+# part of the kit's lv RF card at -40 C (tests/cases/probes/lv_rf_cold.spice still stops). With the
+# spiral model it runs to the end, and it must keep doing so.
 def test_core_runs_to_the_end_at_ss_cold(tmp_path):
     run_to_the_end(tmp_path, SS_COLD)
 

@@ -23,7 +23,7 @@ make test
 | Tool | Used for |
 |---|---|
 | `signoff` | the project's sign-off: the kit's DRC and LVS, extraction, the benches against the specification, the rebuilt views |
-| Python 3.12 with numpy, scipy, sympy, spicelib, gdstk, klayout, optuna, pytest | the sizing tool and its tests (installed by `make setup` into `.venv`) |
+| Python 3.12 with numpy, scipy, sympy, spicelib, gdstk, klayout, optuna, pytest | the sizing tool and its tests (installed by `make setup` into `.venv`); spicelib runs ngspice for the device sweeps |
 | ngspice | the simulation tests, with the kit's `.spiceinit` copied into each run folder |
 | IHP SG13G2 under `$PDK_ROOT` (default `/opt/pdk`) | PCells (SG13_dev), ngspice models, DRC and LVS decks |
 | GNU make, rsync | the build; `make lock` copies the specification's lock into `signoff/` |
@@ -111,6 +111,47 @@ Outside CI, `tests/random_sizings.py 120 FOLDER --seed 12` wrote 120 sizings dra
 
 `designs/lmv.toml` is hand-sized and the GP will replace it. The tank is the one of the third probe in the architecture: inductor3 of 6 turns (w 6 um, s 2.1 um, d 110 um), varactors of 360 um in 36 fingers at L = 0.45 um, C_tune 60 um square, R_tune 0.5 um by 40 um and C_fixed 6 um square. That probe covered the band at all four corners with `vvar` at 1.2 V, `vlo` at 1.1 V and Q1 at 2.4 mA. The rest is sized from the architecture's figures (Q1 with 8 emitters, C_ex about 1 pF, Ls about 0.65 nH).
 
+## Device fits
+
+`make fits` sweeps every device of the tile in ngspice at the four corners of the locked limits and fits monomials K x1^a1 x2^a2 x3^a3 to each figure by least squares in log space (`mamlog.fit`). It writes the sweeps to `build/fit/`, every coefficient with its range and errors to `models/fits.toml`, and one table of every fit to `doc/fits.md`. Both files are generated and committed. A fit refuses a point outside its range with the variable's name.
+
+Each ngspice run is driven through spicelib, with one thread and one run folder for each worker and a fixed count of workers (`JOBS`, all cores by default). A transistor is swept in two runs. A DC sweep of V_BE or V_GS at each output voltage finds the input voltage of every current of the grid, by interpolation in log current, and an AC run then biases two copies at those voltages, one driven at its input and one at its output, so that one run gives the whole admittance matrix. A run that ngspice fails, a current that the DC sweep never reaches, a missing data line or a value that is not finite stops the target and names the run's log.
+
+| Sweep | Variables | Held fixed | Figures |
+|---|---|---|---|
+| npn13G2 | emitters 3 to 10, I_C 0.8 mA to 3 mA, V_CE 0.3 V to 1.1 V | substrate on the emitter | gm, C_be, C_bc, r_b, V_BE |
+| sg13_lv_nmos, `rfmode=1` | W 10 um to 160 um, I_D/W 10 uA/um to 60 uA/um, V_DS 0.1 V to 0.5 V | L = 0.13 um, 5 um fingers, V_SB = 0.5 V | gm, g_ds, C_gs, C_gd, r_g, V_GS |
+| sg13_hv_nmos, `rfmode=1` | W 20 um to 400 um, I_D/W 3 uA/um to 24 uA/um, V_DS 0.3 V to 1.2 V | L = 0.45 um, 10 um fingers, V_SB = 0.7 V | as above |
+| varactor (sg13_hv_nmos, `rfmode=1`, source and drain on vtune, bulk on VSS) | W 80 um to 640 um, L 0.45 um to 0.6 um, V_GS -2 V to 2.5 V in 0.125 V steps | 10 um fingers, vtune at 0, VDD/2 and VDD of each corner | series C and R at 2.44 GHz |
+| inductor2, inductor3 (the spiral model, no corners) | diameter 40 um to 300 um, width 2 um to 15 um, turns 1 (inductor3 2) to 6 | spacing 2.1 um | L, R, C_ox, R_sub, C_sub, and k of inductor3 |
+
+gm, g_ds and the capacitances are taken from the admittances at 1 GHz, where the HBT's self-heating has settled and the gate resistance does not yet show (C_be is Im(Y11 + Y12)/omega and C_bc is -Im(Y12)/omega). r_g is Re(1/Y11) at 2.44 GHz with the drain shorted, so it holds the channel's distributed resistance as well. r_b is the high-frequency limit of Re(1/Y11), extrapolated from 2.44 GHz and 9.76 GHz on the assumption that the part above the limit falls as 1/f^2, so it holds the emitter resistance as well. The varactor's C and R are those of a series RC at 2.44 GHz. The MOS current is fitted per um of width, so that one box of the grid covers every width.
+
+A single monomial can't follow the varactor's C-V curve, so C and R are fitted in pieces of V_GS. Each run of the V_GS grid is halved until its largest error is under 5% or it holds three points, and each piece takes V_GS + 3 V as its variable. `mamlog.fit.table.varactor` picks the piece that holds a given V_GS.
+
+The whole target takes 18 s on this machine's 8 cores and 1.5 core-minutes, 80 s of it in ngspice (`make fits` on the commit that added it).
+
+### Errors
+
+221 of the 393 fits have a largest error above 10%, and `doc/fits.md` gives each one's range and worst point. Most lie at an edge of the grid:
+
+| Fits | Largest error | Worst at |
+|---|---|---|
+| npn13G2 gm, C_bc, r_b | 10% to 15% | 3 emitters, 3 mA, V_CE 0.3 V (high injection) |
+| lv gm, g_ds, C_gs, C_gd, r_g | 13% to 43% | V_DS 0.1 V, where the switch is in triode |
+| hv gm, g_ds, C_gd, r_g | 10% to 57% | V_DS 0.3 V |
+| varactor C | above 10% in 40 of 151 pieces, at most 32% | the largest or smallest device in depletion and at the knee |
+| varactor R | above 10% in 138 of 163 pieces, at most 35% | the kit's gate resistance offset below |
+| inductor2 R and C_ox | 11% | 60 um, 3 um, 6 turns |
+
+A first grid (1 to 10 emitters and 0.5 mA to 4 mA, MOS currents over 3 uA/um to 60 uA/um, varactor W from 20 um and L to 1 um) gave errors up to 60% and some currents that the HBT never reached at 0.3 V. The grid above is narrowed to the ranges that the tile uses. g_ds and the triode edge of the switch would need pieces in V_DS like the varactor's.
+
+The kit's RF cards add a gate resistance offset `rgo` of 35 ohm to each instance, whatever its finger count. A varactor of 320 um in 32 fingers at vtune = 0 and V_GS = 1 V shows 674 fF and 37.2 ohm at tt, a Q of 2.6, so the varactor's loss dominates the hand-sized tank. The design review holds this as finding F1.
+
+### Checks
+
+`tests/test_fit.py` runs the sweeps `npn13G2-tt` and `varactor-tt-vtune0` again with `mamlog fit --check` and fails when any coefficient, range, point count or error differs from the committed table by more than one part in a million, so a stale table fails CI. It also compares one swept point with a direct ngspice run of a hand-written deck (`tests/cases/fit/`). In the run on this commit both agreed to the digits printed: gm 63.21 mS and C_be 37.21 fF of npn13G2 with 8 emitters at 2.4 mA and 0.5 V, and C of 673.9 fF of the varactor of 320 um at vtune = 0 and V_GS = 1 V, all at tt. The other tests recover a known monomial from synthetic points, pick the worst point in both orders, and refuse a missing or garbled sweep file or table, a failed run and a point outside a range.
+
 ## Simulation tests
 
 ### Spiral model
@@ -148,12 +189,12 @@ The inductance is held to 5 % and the resistance to 25 %. The one-turn resistanc
 
 At ss_cold, with the stand-in spirals that the tests used before this model, the same bench stopped near 1.4 ns at a 5 ps step ("Timestep too small" on node `ifa`). The stop went away when M2 and M3 used the default card, and in a copy of the card outside the project it went away with the card's NQS switch (`swnqs`) at 0 and came back with it at 5 (the kit's value), so the NQS part of the kit's sg13_lv_nmos RF card at -40 C causes it. `tests/cases/probes/lv_rf_cold.spice` reproduces it on the switching pair alone, and `test_lv_rf_card_stops_when_cold` reruns it at -40, -20, 0 and 27 C. A 2 ps step runs to the end (`test_core_runs_to_the_end_at_ss_cold_with_a_2_ps_step`), while gear integration at 5 ps still stopped the pair alone at -40 C in one run outside CI.
 
-With the spiral model the core ran to 20 ns at a 5 ps step at ss_cold in the runs on this build, and one run of this build with the stand-in put back stopped at 1.37 ns, so the change of spiral model is what moved it. The 5 ps case is kept as a listed miss (`test_core_runs_to_the_end_at_ss_cold`, a strict xfail) until the vco bench sets its step, so pytest now reports it as XPASS and fails. `signoff/pending` still names it under `lmv:spec:tune_high`.
+With the spiral model the core runs to 20 ns at a 5 ps step at ss_cold, and one run of this build with the stand-in put back stopped at 1.37 ns, so the change of spiral model is what moved it. The stop is not understood beyond that, and the pair alone still stops at -40 C, so `test_core_runs_to_the_end_at_ss_cold`, once a listed miss, is now an ordinary test that must keep passing, and the vco bench must still choose its step by comparing 5 ps with 2 ps.
 
 | Run, vtune = VDD, spiral model | Step | Result |
 |---|---|---|
 | ss_hot, 20 ns (`test_core_runs_to_the_end_at_ss_hot`) | 5 ps | runs to 20 ns; 1.065 V at 2.670 GHz over the last 5 ns, 4.5 s of one core |
-| ss_cold, 20 ns (`test_core_runs_to_the_end_at_ss_cold`) | 5 ps | runs to 20 ns, XPASS of the strict xfail; 1.117 V at 2.684 GHz, 4.2 s of one core |
+| ss_cold, 20 ns (`test_core_runs_to_the_end_at_ss_cold`) | 5 ps | runs to 20 ns; 1.117 V at 2.684 GHz, 4.2 s of one core |
 | ss_cold, 20 ns | 2 ps | runs to 20 ns; 1.117 V at 2.685 GHz, 7.2 s of one core |
 
 The figures are those that pytest printed with `-s` in one run on this build.
@@ -203,6 +244,6 @@ The parts below are not built yet. Each carries a rule from the second review of
 | `designs/` | sized instances |
 | `cells/` | generated SPICE schematics |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `models/` | SPICE models of our own: the spirals |
-| `doc/` | the design review table |
+| `models/` | models of our own: the spiral subcircuits and the generated fit table `fits.toml` |
+| `doc/` | the design review table and the generated fit report `fits.md` |
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes (design records, layout sizings, netlists, probe decks and the simulation bench), `tests/fixtures/` files taken from elsewhere |
