@@ -1,6 +1,6 @@
 # Device fits
 
-These fits were made by `make fits` (`mamlog fit`) from the sweeps of commit c132ba2 with uncommitted changes, and the table is generated from `models/fits.toml`, which holds every coefficient. The ngspice runs of that target took 80 s of CPU.
+These fits were made by `make fits` (`mamlog fit`) from the sweeps of commit 5471b32, and the table is generated from `models/fits.toml`, which holds every coefficient. The ngspice runs of that target took 56 s of CPU.
 Each fit is K times the product of its variables to their exponents, in the units shown, least squares in log space. Each varactor fit takes V_GS + 3 V in place of V_GS, and the C-V curve is fitted in pieces of V_GS. The errors are relative, over the fitted points, and the worst point is given in the order of the variables.
 
 | Fit | Unit | K | Exponents | Range | Points | Max error | RMS error | Worst point |
