@@ -32,9 +32,11 @@ cap_cmim sits across ``tkp`` and ``tkn``. No cell uses sg13_hv_svaricap any
 more. M2 to M5 and both varactors use the kit's RF model card in the
 schematic netlist. The tank is still hand-sized, taken from a probe ahead of
 device fitting. Two tests cover DR13 except for its vco rows, and the drc and
-lvs of ``lmv_core`` cover the layout part of DR17. No bench, GP, fit, fault or
-own extraction exists yet, so every other entry under "covered by" names the
-test or run that will cover the finding and the step that adds it.
+lvs of ``lmv_core`` cover the layout part of DR17. The device fits of step 2
+and the project's spiral model exist (``make fits``, ``models/``), and they
+found F1 below. No bench, GP, fault or own extraction exists yet, so every
+other entry under "covered by" names the test or run that will cover the
+finding and the step that adds it.
 
 .. list-table:: Findings of the plan's design reviews
    :header-rows: 1

@@ -11,6 +11,7 @@ RF = 2.44e9  # Hz
 HIGH = 4 * RF  # Hz, second point of the r_b extrapolation
 BIAS_STEP = 0.002  # V, of the DC sweep that finds each bias
 
+
 @dataclass(frozen=True)
 class Transistor:
     """A transistor swept against size, output current and output voltage at fixed length."""
@@ -171,8 +172,8 @@ def transistor_job(device, corner, size_index, inputs):
     size = device.sizes[size_index]
     lines = [_title(f"{device.name} of size {size:g} at {corner.name}, AC"), *corner.libraries(),
              f".temp {corner.celsius:g}", f"Vbulk b 0 dc {-device.bulk:g}"]
-    lines += [f"Vina ga 0 dc 0 ac 1", f"Vouta da 0 dc 0", device.instance("Qa", "da ga 0 b", size)]
-    lines += [f"Vinb gb 0 dc 0", f"Voutb db 0 dc 0 ac 1", device.instance("Qb", "db gb 0 b", size)]
+    lines += ["Vina ga 0 dc 0 ac 1", "Vouta da 0 dc 0", device.instance("Qa", "da ga 0 b", size)]
+    lines += ["Vinb gb 0 dc 0", "Voutb db 0 dc 0 ac 1", device.instance("Qb", "db gb 0 b", size)]
 
     frequencies = (LOW, RF, HIGH) if bjt else (LOW, RF)
     control = [".control", "set num_threads=1"]

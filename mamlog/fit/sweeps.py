@@ -9,7 +9,7 @@ import numpy as np
 from mamlog import spiral
 from mamlog.fit import devices
 from mamlog.fit.monomial import Variable
-from mamlog.fit.runs import RunError, corners, run_all
+from mamlog.fit.runs import corners, run_all
 
 HEADER = "# sweep {name}, written by mamlog.fit; not for editing"
 SPIRALS = ("inductor2", "inductor3")

@@ -129,7 +129,7 @@ gm, g_ds and the capacitances are taken from the admittances at 1 GHz, where the
 
 A single monomial can't follow the varactor's C-V curve, so C and R are fitted in pieces of V_GS. Each run of the V_GS grid is halved until its largest error is under 5% or it holds three points, and each piece takes V_GS + 3 V as its variable. `mamlog.fit.table.varactor` picks the piece that holds a given V_GS.
 
-The whole target takes 18 s on this machine's 8 cores and 1.5 core-minutes, 80 s of it in ngspice (`make fits` on the commit that added it).
+The whole target took 11 s and 14 s on this machine's 8 cores in two runs, 1.0 and 1.3 core-minutes of user and system time, most of it in ngspice (`make fits` on commit 5471b32 and on the tree of this README's commit).
 
 ### Errors
 
@@ -201,19 +201,20 @@ The figures are those that pytest printed with `-s` in one run on this build.
 
 ## Run time
 
-The times below are wall-clock seconds of one clean-clone run of `.ci/run` on commit d58ad76 on this machine (8 cores), with `make edges`, the sign-off and each edge sizing timed again one by one in the same clone. The kit's DRC and LVS use several cores each.
+The whole `.ci/run` and `pytest` were timed in one clean-clone run on commit 14b9a57 on this machine (8 cores). The sign-off and the edge sizings were timed one by one in a clean clone of commit d58ad76, and nothing they run has changed since. The kit's DRC and LVS use several cores each. `make fits` is not part of CI, which reruns two of its sweeps inside `pytest`.
 
-| Step | Wall time |
-|---|---|
-| `make setup` and `make build` | about 100 s, the whole run less the steps below |
-| `pytest` (204 passed and one listed miss, the simulation tests included) | 67 s |
-| `signoff run signoff/lmv.toml` | 12 s |
-| `make edges`, eight sizings | 127 s |
-| `least`, `long`, `varied` | 10 s to 11 s each |
-| `small`, `jog` | 7 s and 9 s |
-| `edge`, `large` | 12 s and 14 s |
-| `most` | 49 s, most of it the DRC of an `lmv_core` of 3.5 mm² |
-| the whole `.ci/run` | 305 s |
+| Step | Wall time | CPU |
+|---|---|---|
+| `make setup` and `make build` | about 100 s, the whole run less the steps below | |
+| `pytest` (242 passed and one listed miss, the simulation tests and two fit sweeps included) | 63 s | |
+| `signoff run signoff/lmv.toml` | 12 s | |
+| `make edges`, eight sizings | 127 s | |
+| `least`, `long`, `varied` | 10 s to 11 s each | |
+| `small`, `jog` | 7 s and 9 s | |
+| `edge`, `large` | 12 s and 14 s | |
+| `most` | 49 s, most of it the DRC of an `lmv_core` of 3.5 mm² | |
+| the whole `.ci/run` | 280 s | |
+| `make fits`, 26 sweeps and 393 fits, outside CI | 11 s and 14 s in two runs | 1.0 and 1.3 core-minutes |
 
 ## Status
 
