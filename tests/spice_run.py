@@ -136,3 +136,30 @@ def table(path):
         except ValueError:
             raise SpiceRunError(f"{path.name} line {row}: unparsed {line.strip()!r}") from None
     return dict(zip(names, columns))
+
+
+# SPIRALS
+
+def spiral_at_rf(folder, instance, model_text):
+    """Inductance and resistance between la and lb at 2.44 GHz of one spiral instance line, whose
+    other nodes are grounded, with models/spiral.spice given as model_text."""
+    deck = "\n".join([
+        "spiral of models/spiral.spice at 2.44 GHz",
+        ".include spiral.spice",
+        instance,
+        "Itest lb la dc 0 ac 1",
+        ".control",
+        "set num_threads=1",
+        "ac lin 1 2.44e9 2.44e9",
+        "let inductance = imag(v(la,lb))/(2*pi*real(frequency))",
+        "let resistance = real(v(la,lb))",
+        "print inductance resistance",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    prepare(folder, deck, {"spiral.spice": model_text})
+    result = run(folder)
+    if result.returncode != 0:
+        raise SpiceRunError(f"ngspice exited {result.returncode}:\n{result.log}")
+    found = values(result.log, ["inductance", "resistance"])
+    return found["inductance"], found["resistance"]

@@ -22,25 +22,7 @@ def spice_figures(folder, model, geometry, coupling=None):
     parameters = f"w={width!r}e-6 s={spacing!r}e-6 d={diameter!r}e-6 nr_r={turns}"
     if coupling is not None:
         parameters += f" k={coupling!r}"
-    deck = "\n".join([
-        f"{model} of models/spiral.spice at 2.44 GHz",
-        ".include spiral.spice",
-        f"XL {nodes} {model} {parameters}",
-        "Itest lb la dc 0 ac 1",
-        ".control",
-        "set num_threads=1",
-        "ac lin 1 2.44e9 2.44e9",
-        "let inductance = imag(v(la,lb))/(2*pi*real(frequency))",
-        "let resistance = real(v(la,lb))",
-        "print inductance resistance",
-        ".endc",
-        ".end",
-    ]) + "\n"
-    spice_run.prepare(folder, deck, {"spiral.spice": MODEL_FILE.read_text()})
-    result = spice_run.run(folder)
-    assert result.returncode == 0, result.log
-    found = spice_run.values(result.log, ["inductance", "resistance"])
-    return found["inductance"], found["resistance"]
+    return spice_run.spiral_at_rf(folder, f"XL {nodes} {model} {parameters}", MODEL_FILE.read_text())
 
 
 def python_figures(model, geometry, frequency=2.44e9):

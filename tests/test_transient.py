@@ -169,27 +169,10 @@ def test_core_runs_to_the_end_at_ss_cold_with_a_2_ps_step(tmp_path):
 def test_tank_spiral_is_about_7_8_nh(tmp_path):
     tank = netlist.device("XLt", load(ROOT / "designs" / "lmv.toml").lmv_core.tank, "la 0 lb 0").line()
     coupled = spiral.with_coupling(tank)
-    deck = "\n".join([
-        "tank spiral at 2.44 GHz",
-        ".include spiral.spice",
-        coupled,
-        "Itest lb la dc 0 ac 1",
-        ".control",
-        "set num_threads=1",
-        "ac lin 1 2.44e9 2.44e9",
-        "let inductance = imag(v(la,lb))/(2*pi*real(frequency))",
-        "let resistance = real(v(la,lb))",
-        "print inductance resistance",
-        ".endc",
-        ".end",
-    ]) + "\n"
-    spice_run.prepare(tmp_path, deck, {"spiral.spice": SPIRALS.read_text()})
-    result = spice_run.run(tmp_path)
-    assert result.returncode == 0, result.log
-    found = spice_run.values(result.log, ["inductance", "resistance"])
-    print(f"\ninductor3 tank at 2.44 GHz, lc grounded, {coupled.split()[-1]}: {found['inductance'] * 1e9:.3f} nH,"
-          f" {found['resistance']:.2f} ohm")
-    assert found["inductance"] == pytest.approx(7.8e-9, rel=0.03)
+    inductance, resistance = spice_run.spiral_at_rf(tmp_path, coupled, SPIRALS.read_text())
+    print(f"\ninductor3 tank at 2.44 GHz, lc grounded, {coupled.split()[-1]}: {inductance * 1e9:.3f} nH,"
+          f" {resistance:.2f} ohm")
+    assert inductance == pytest.approx(7.8e-9, rel=0.03)
 
 
 # FAILURE PATHS
