@@ -2,6 +2,7 @@ import math
 import os
 import queue
 import shutil
+import tempfile
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -78,7 +79,7 @@ def corners(path=LIMITS):
 # RUNS
 
 def run_all(jobs, folder, workers=1):
-    """Run each job's deck in ngspice, one thread each, in one folder per worker; rows by job name."""
+    """Run each job's deck in ngspice, one thread each, in a fresh folder per worker; rows by job name."""
     init = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
     if not init.is_file():
         raise RunError(f"the kit has no {init}")
@@ -87,11 +88,14 @@ def run_all(jobs, folder, workers=1):
     if workers < 1:
         raise RunError(f"{workers} workers")
 
+    # each call gets run folders of its own, so two fits at once never write over each other's decks
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    own = Path(tempfile.mkdtemp(prefix="run-", dir=folder))
     free = queue.Queue()
     for worker in range(workers):
-        place = folder / f"worker{worker}"
-        place.mkdir(parents=True, exist_ok=True)
+        place = own / f"worker{worker}"
+        place.mkdir()
         shutil.copyfile(init, place / ".spiceinit")
         free.put(place)
 
