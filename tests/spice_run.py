@@ -6,6 +6,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from mamlog.fit.runs import RunError, ngspice
+
 KIT = "ihp-sg13g2"
 CASES = Path(__file__).resolve().parent / "cases"
 DECK = "deck.spice"
@@ -54,9 +56,11 @@ def prepare(folder, deck, files=None, kit=KIT):
 
 def run(folder, deck=DECK, kit=KIT):
     """Run ngspice in batch mode on one thread, keeping its output as ngspice.log."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise SpiceRunError("ngspice is not on PATH")
+    # the fits' own lookup, so the tests and the fits run the same ngspice
+    try:
+        executable = ngspice()
+    except RunError as error:
+        raise SpiceRunError(str(error)) from None
     folder = Path(folder)
     if not (folder / ".spiceinit").is_file():
         raise SpiceRunError(f"no .spiceinit in {folder}")
@@ -64,7 +68,7 @@ def run(folder, deck=DECK, kit=KIT):
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     finished = subprocess.run(
-        [ngspice, "-b", deck],
+        [executable, "-b", deck],
         cwd=folder,
         env=environment,
         stdout=subprocess.PIPE,

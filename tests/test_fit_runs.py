@@ -1,12 +1,19 @@
 import json
 import os
+import re
+import shlex
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
+import spice_run
 from mamlog.fit import runs
 
 ROOT = Path(__file__).resolve().parents[1]
+NGSPICE = shutil.which("ngspice")  # the real one, looked up before any test changes PATH
 
 # one process of the race: it reports ready, takes its decks on stdin and prints the rows it got back
 RACER = """
@@ -32,6 +39,15 @@ def divider(value):
         ".endc",
         ".end",
     ]) + "\n"
+
+
+def wrapper(folder, body):
+    """An executable named ngspice in folder, placed first on PATH by the caller."""
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n" + body + "\n")
+    script.chmod(0o755)
+    return script
 
 
 # RUN FOLDERS
@@ -77,3 +93,51 @@ def test_two_processes_at_once_get_their_own_rows(tmp_path):
             output = racer.stdout.read()
             assert racer.wait() == 0, f"race {race}"
             assert json.loads(output) == rows, f"race {race}"
+
+
+# NGSPICE OF PATH
+
+def test_run_all_runs_the_ngspice_of_path(tmp_path, monkeypatch):
+    calls = tmp_path / "calls"
+    wrapper(tmp_path / "bin", f'echo "$@" >> {shlex.quote(str(calls))}\nexec {shlex.quote(NGSPICE)} "$@"')
+    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
+    assert runs.run_all([runs.Job("divider", divider(3), 1)], tmp_path / "runs") == {"divider": [[3, 1.5]]}
+    assert calls.is_file() and "divider.spice" in calls.read_text()
+
+
+def test_spice_run_runs_the_ngspice_of_path(tmp_path, monkeypatch):
+    calls = tmp_path / "calls"
+    wrapper(tmp_path / "bin", f'echo "$@" >> {shlex.quote(str(calls))}\nexec {shlex.quote(NGSPICE)} "$@"')
+    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
+    spice_run.prepare(tmp_path / "direct", divider(3))
+    assert spice_run.run(tmp_path / "direct").returncode == 0
+    assert calls.is_file() and spice_run.DECK in calls.read_text()
+
+
+def test_no_ngspice_on_path_fails_before_any_run(tmp_path, monkeypatch):
+    places = []
+    monkeypatch.setattr(runs, "run_one", lambda job, place: places.append(place))
+    (tmp_path / "empty").mkdir()
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(runs.RunError, match="ngspice is not on PATH"):
+        runs.run_all([runs.Job("divider", divider(3), 1)], tmp_path / "runs")
+    assert places == []
+    spice_run.prepare(tmp_path / "direct", divider(3))
+    with pytest.raises(spice_run.SpiceRunError, match="ngspice is not on PATH"):
+        spice_run.run(tmp_path / "direct")
+
+
+def test_failed_run_names_the_executable_and_its_log(tmp_path):
+    job = runs.Job("broken", (spice_run.CASES / "fit" / "broken.spice").read_text(), 1)
+    with pytest.raises(runs.RunError) as caught:
+        runs.run_all([job], tmp_path)
+    message = str(caught.value)
+    assert NGSPICE in message
+    assert Path(re.search(r"see (\S+)", message).group(1)).is_file()
+
+
+def test_version_line_and_its_failure(tmp_path):
+    assert runs.version(NGSPICE).startswith("ngspice-")
+    silent = wrapper(tmp_path / "bin", "exit 0")
+    with pytest.raises(runs.RunError, match="without a version line"):
+        runs.version(str(silent))

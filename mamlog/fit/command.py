@@ -3,7 +3,7 @@ import time
 from pathlib import Path
 
 from mamlog import files
-from mamlog.fit import sweeps, table
+from mamlog.fit import runs, sweeps, table
 from mamlog.fit.monomial import FitError
 from mamlog.fit.runs import RunError
 
@@ -31,6 +31,9 @@ def main(arguments):
         chosen = sweeps.select(sweeps.planned(), arguments.only)
         if arguments.only and not (arguments.check or arguments.no_run):
             raise FitFailure("--only needs --check or --no-run, because the table holds every sweep")
+        if not arguments.no_run:
+            executable = runs.ngspice()
+            print(f"ngspice: {executable} ({runs.version(executable)})")
 
         folder = Path(arguments.sweeps)
         started = time.monotonic()

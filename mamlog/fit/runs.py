@@ -2,6 +2,7 @@ import math
 import os
 import queue
 import shutil
+import subprocess
 import tempfile
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -76,17 +77,42 @@ def corners(path=LIMITS):
     return found
 
 
+# NGSPICE
+
+def ngspice():
+    """The absolute path of the ngspice that PATH gives."""
+    found = shutil.which("ngspice")
+    if found is None:
+        raise RunError("ngspice is not on PATH")
+    return os.path.abspath(found)
+
+
+def version(executable):
+    """The version line of ngspice -v, such as 'ngspice-45 : Circuit level simulation program'."""
+    try:
+        finished = subprocess.run([executable, "-v"], stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                                  errors="replace")
+    except OSError as error:
+        raise RunError(f"cannot run {executable} -v: {error}") from None
+    lines = [line.strip("* \t") for line in finished.stdout.splitlines()]
+    found = [line for line in lines if line.startswith("ngspice-")]
+    if finished.returncode != 0 or not found:
+        raise RunError(f"{executable} -v exited {finished.returncode} without a version line")
+    return found[0]
+
+
 # RUNS
 
 def run_all(jobs, folder, workers=1):
-    """Run each job's deck in ngspice, one thread each, in a fresh folder per worker; rows by job name."""
+    """Run each job's deck in the ngspice of PATH, one thread each, in a fresh folder per worker; rows by job name."""
     init = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
     if not init.is_file():
         raise RunError(f"the kit has no {init}")
-    if not KitNgspice.is_available():
-        raise RunError("ngspice is not on PATH")
     if workers < 1:
         raise RunError(f"{workers} workers")
+
+    # spicelib picks /usr/local/bin/ngspice ahead of PATH, so the executable is set at each call
+    KitNgspice.spice_exe = [ngspice()]
 
     # each call gets run folders of its own, so two fits at once never write over each other's decks
     folder = Path(folder)
@@ -122,30 +148,31 @@ def run_all(jobs, folder, workers=1):
 
 
 def run_one(job, place):
+    executable = KitNgspice.spice_exe[0]
     deck = place / f"{job.name}.spice"
     log = deck.with_suffix(".log")
     deck.write_text(job.deck)
     log.unlink(missing_ok=True)
     returncode = KitNgspice.run(deck.name, cwd=place, exe_log=True)
     if returncode != 0:
-        raise RunError(f"ngspice exited {returncode} on {job.name}; see {log}")
-    rows = rows_of(log, job)
+        raise RunError(f"{executable} exited {returncode} on {job.name}; see {log}")
+    rows = rows_of(log, job, executable)
     if not job.files:
         return rows
-    return [table(place / name, job, log) for name in job.files]
+    return [table(place / name, job, log, executable) for name in job.files]
 
 
-def rows_of(log, job):
+def rows_of(log, job, executable):
     """The ROW lines of a finished run as lists of floats, all of them or none."""
     if not log.is_file():
-        raise RunError(f"ngspice wrote no log for {job.name}; see {log.parent}")
+        raise RunError(f"{executable} wrote no log for {job.name}; see {log.parent}")
     text = log.read_text(errors="replace")
     # the kit's HBT may warn of NaN in its temperature limit on a first guess and then converge,
     # so that warning passes, and every value is checked to be finite instead
     for marker in ("error", "timestep too small"):
         for line in text.splitlines():
             if marker.lower() in line.lower() and not line.startswith(TAG):
-                raise RunError(f"{job.name}: ngspice reported '{line.strip()}'; see {log}")
+                raise RunError(f"{job.name}: {executable} reported '{line.strip()}'; see {log}")
     rows = []
     for line in text.splitlines():
         if not line.startswith(TAG + " "):
@@ -155,20 +182,20 @@ def rows_of(log, job):
             if not row or not all(math.isfinite(value) for value in row):
                 raise ValueError
         except ValueError:
-            raise RunError(f"{job.name}: unparsed line '{line.strip()}'; see {log}") from None
+            raise RunError(f"{job.name}: unparsed line '{line.strip()}' from {executable}; see {log}") from None
         rows.append(row)
     if len(rows) != job.rows:
-        raise RunError(f"{job.name}: {len(rows)} data lines, expected {job.rows}; see {log}")
+        raise RunError(f"{job.name}: {executable} gave {len(rows)} data lines, expected {job.rows}; see {log}")
     return rows
 
 
-def table(path, job, log):
+def table(path, job, log, executable):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
     if not path.is_file():
-        raise RunError(f"{job.name}: ngspice wrote no {path.name}; see {log}")
+        raise RunError(f"{job.name}: {executable} wrote no {path.name}; see {log}")
     lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
     if len(lines) < 3:
-        raise RunError(f"{job.name}: {path.name} holds no data; see {log}")
+        raise RunError(f"{job.name}: {path.name} from {executable} holds no data; see {log}")
     names = lines[0].split()
     columns = [[] for _ in names]
     for number, line in enumerate(lines[1:], start=2):
@@ -182,5 +209,6 @@ def table(path, job, log):
                     raise ValueError
                 column.append(value)
         except ValueError:
-            raise RunError(f"{job.name}: {path.name} line {number} is unparsed: {line.strip()!r}") from None
+            raise RunError(f"{job.name}: {path.name} line {number} from {executable} is unparsed: {line.strip()!r}; "
+                           f"see {log}") from None
     return dict(zip(names, columns))
