@@ -27,10 +27,13 @@ views:
 fits:
 	$(MAMLOG) fit --sweeps build/fit --jobs $(JOBS)
 
+# signoff run prints only the pending rows of its own items, so the whole list is printed last
 test: build
 	$(PYTHON) -m pytest -q -rxX
 	signoff run signoff/lmv.toml
 	$(MAKE) edges
+	@echo "signoff/pending:"
+	@cat signoff/pending
 
 # each sizing is built into build/edges/NAME and signed off as lmv-NAME
 edges: $(EDGES:%=edge-%)

@@ -16,6 +16,8 @@ __all__ = [
     "impedance",
     "with_coupling",
     "grid",
+    "check",
+    "legal_points",
 ]
 
 FREQUENCY = 2.44e9  # Hz, middle of the band
@@ -319,20 +321,32 @@ WIDTHS = tuple(range(2, 16))  # um
 SPACING = 2.1  # um
 
 
-def grid(model="inductor2", diameters=DIAMETERS, widths=WIDTHS, turns=range(1, 9), spacing=SPACING,
-         frequency=FREQUENCY):
-    """(diameter, width, turns, PiModel) for every geometry of the grid that mamlog.design accepts
-    for model ("inductor2" or "inductor3"), in the order diameter, width, turns."""
-    records = {"inductor2": design.Inductor2, "inductor3": design.Inductor3}
-    if model not in records:
+RECORDS = {"inductor2": design.Inductor2, "inductor3": design.Inductor3}
+
+
+def check(model, diameter, width, turns, spacing=SPACING):
+    """Raise mamlog.design's DesignError for a geometry that the design refuses."""
+    if model not in RECORDS:
         raise ValueError(f"no spiral model {model!r}; the kit has inductor2 and inductor3")
+    RECORDS[model](width=width, spacing=spacing, diameter=diameter, turns=turns)
+
+
+def legal_points(model="inductor2", diameters=DIAMETERS, widths=WIDTHS, turns=range(1, 9), spacing=SPACING):
+    """(diameter, width, turns) of every geometry of the grid that mamlog.design accepts, in that order."""
     found = []
     for diameter in diameters:
         for width in widths:
             for count in turns:
                 try:
-                    records[model](width=width, spacing=spacing, diameter=diameter, turns=count)
+                    check(model, diameter, width, count, spacing)
                 except design.DesignError:
                     continue
-                found.append((diameter, width, count, pi_model(width, spacing, diameter, count, frequency)))
+                found.append((diameter, width, count))
     return found
+
+
+def grid(model="inductor2", diameters=DIAMETERS, widths=WIDTHS, turns=range(1, 9), spacing=SPACING,
+         frequency=FREQUENCY):
+    """(diameter, width, turns, PiModel) for every geometry of legal_points."""
+    return [(diameter, width, count, pi_model(width, spacing, diameter, count, frequency))
+            for diameter, width, count in legal_points(model, diameters, widths, turns, spacing)]

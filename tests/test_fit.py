@@ -1,18 +1,23 @@
+import dataclasses
 import os
+import shutil
+import subprocess
+import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 import spice_run
-from mamlog import cli
+from mamlog import cli, design, spiral
 from mamlog.fit import devices, runs, sweeps, table
 from mamlog.fit.monomial import FitError, RangeError, Variable, fit, worst_point
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = spice_run.CASES / "fit"
 TABLE = ROOT / "models" / "fits.toml"
-REBUILT = ("npn13G2-tt", "varactor-tt-vtune0")  # the sweeps that CI runs again
+REPORT = ROOT / "doc" / "fits.md"
 
 
 @pytest.fixture(autouse=True)
@@ -22,12 +27,12 @@ def at_root(monkeypatch):
 
 @pytest.fixture(scope="module")
 def rebuilt(tmp_path_factory):
-    """The CI sweeps run once into a folder of their own, checked against the committed table."""
+    """Every sweep of the fit target run once into a folder of its own, checked against the committed table."""
     folder = tmp_path_factory.mktemp("fit")
     saved = Path.cwd()
     try:
         os.chdir(ROOT)
-        status = cli.main(["fit", "--check", "--only", *REBUILT, "--sweeps", str(folder), "--jobs", "2"])
+        status = cli.main(["fit", "--check", "--sweeps", str(folder), "--jobs", str(os.cpu_count() or 1)])
     finally:
         os.chdir(saved)
     return status, folder
@@ -222,3 +227,375 @@ def test_varactor_c_against_a_direct_run(rebuilt, tmp_path):
     direct = spice_run.values(result.log, ["capacitance"])["capacitance"]
     print(f"\nvaractor 320/0.45 at vtune 0, V_GS 1 V, tt: {swept['c'] * 1e15:.1f} fF swept, {direct * 1e15:.1f} fF direct")
     assert swept["c"] == pytest.approx(direct, rel=0.02)
+
+
+# THE WHOLE STALE CHECK
+
+def entry_block(text, name):
+    """Start and end of the [[fit]] block of the named entry in the table text."""
+    start = text.rindex("[[fit]]", 0, text.index(f'name = "{name}"\n'))
+    end = text.find("[[fit]]", start + 1)
+    return start, len(text) if end < 0 else end
+
+
+def toml_value(value):
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    if isinstance(value, str):
+        return f'"{value}"'
+    return repr(value)
+
+
+def edited(text, name, key, change):
+    """The table text with one line of an entry changed by change(old value), added, or removed (change None)."""
+    start, end = entry_block(text, name)
+    block = text[start:end]
+    old = tomllib.loads(block)["fit"][0].get(key)
+    marker = f"\n{key} = "
+    if marker not in block:
+        block = block.replace(f'name = "{name}"\n', f'name = "{name}"\n{key} = {toml_value(change(None))}\n')
+    else:
+        first = block.index(marker) + 1
+        last = block.index("\n", first) + 1
+        line = "" if change is None else f"{key} = {toml_value(change(old))}\n"
+        block = block[:first] + line + block[last:]
+    return text[:start] + block + text[end:]
+
+
+def copied(text, name, *replacements):
+    """The table text with a copy of an entry, its lines changed by (old, new) pairs, placed before the first entry."""
+    start, end = entry_block(text, name)
+    copy = text[start:end]
+    for before, after in replacements:
+        assert before in copy
+        copy = copy.replace(before, after, 1)
+    first = text.index("[[fit]]")
+    return text[:first] + copy.rstrip("\n") + "\n\n" + text[first:]
+
+
+def doubled_twin(text):
+    """A second npn13G2.gm.tt with twice the constant, placed first."""
+    value = tomllib.loads(text[slice(*entry_block(text, "npn13G2.gm.tt"))])["fit"][0]["constant"]
+    return copied(text, "npn13G2.gm.tt", (f"constant = {value!r}", f"constant = {2 * value!r}"))
+
+
+def scaled(factor, index=None):
+    def change(value):
+        if index is None:
+            return value * factor
+        return [item * factor if number == index else item for number, item in enumerate(value)]
+    return change
+
+
+def with_vtune(text, sweep, value):
+    for entry in table.load(TABLE):
+        if entry.sweep == sweep:
+            text = edited(text, entry.monomial.name, "vtune", lambda _: value)
+    return text
+
+
+STALE = {
+    "constant": lambda t: edited(t, "varactor.c.tt.vtune0.piece9", "constant", scaled(10)),
+    "small constant": lambda t: edited(t, "npn13G2.c_be.tt", "constant", scaled(1.001)),
+    "exponent": lambda t: edited(t, "npn13G2.gm.tt", "exponents", scaled(1.0001, 0)),
+    "shift": lambda t: edited(t, "varactor.c.tt.vtune0.piece9", "shifts", lambda _: [0.0, 0.0, 2.0]),
+    "low": lambda t: edited(t, "sg13_hv_nmos.gm.tt", "low", scaled(0.99, 0)),
+    "high": lambda t: edited(t, "npn13G2.gm.tt", "high", scaled(1.01, 1)),
+    "vtune": lambda t: with_vtune(t, "varactor-tt-vtune0", 0.1),
+    "piece": lambda t: edited(t, "varactor.c.tt.vtune0.piece9", "piece", lambda _: 99),
+    "max_error": lambda t: edited(t, "npn13G2.gm.tt", "max_error", scaled(1.01)),
+    "rms_error": lambda t: edited(t, "npn13G2.c_be.tt", "rms_error", scaled(1.01)),
+    "rms_error past max_error": lambda t: edited(t, "npn13G2.gm.tt", "rms_error", lambda _: 0.5),
+    "worst point": lambda t: edited(t, "npn13G2.gm.tt", "worst", lambda value: [4.0, *value[1:]]),
+    "point count": lambda t: edited(t, "npn13G2.gm.tt", "points", lambda _: 99),
+    "unit": lambda t: edited(t, "npn13G2.gm.tt", "unit", lambda _: "A"),
+    "duplicate": lambda t: doubled_twin(t),
+    "missing": lambda t: t.replace(t[slice(*entry_block(t, "npn13G2.r_b.tt"))], ""),
+    "extra": lambda t: copied(t, "npn13G2.gm.tt", ('name = "npn13G2.gm.tt"', 'name = "npn13G2.gm2.tt"'),
+                              ('quantity = "gm"', 'quantity = "gm2"')),
+    "extra piece": lambda t: copied(t, "varactor.c.tt.vtune0.piece9", ("piece9", "piece99"), ("piece = 9", "piece = 99"),
+                                    ("low = [80.0, 0.45, 0.5]", "low = [80.0, 0.45, -2.0]"),
+                                    ("high = [640.0, 0.6, 0.75]", "high = [640.0, 0.6, 2.5]")),
+}
+
+
+def full_check(folder, path, *only):
+    arguments = ["fit", "--check", "--no-run", "--sweeps", str(folder), "--table", str(path)]
+    return cli.main(arguments + (["--only", *only] if only else []))
+
+
+def test_the_rerun_covers_every_sweep_of_the_target(rebuilt):
+    _, folder = rebuilt
+    made = sorted(path.stem for path in folder.glob("*.csv"))
+    assert made == sorted(sweep.name for sweep in sweeps.planned())
+
+
+def test_the_clean_table_passes_the_whole_check(rebuilt, tmp_path, capsys):
+    _, folder = rebuilt
+    copy = tmp_path / "fits.toml"
+    copy.write_text(TABLE.read_text())
+    assert full_check(folder, copy) == 0
+    assert "the rebuilt fits equal those of" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("case", sorted(STALE))
+def test_each_kind_of_change_fails_the_whole_check(case, rebuilt, tmp_path, capsys):
+    _, folder = rebuilt
+    text = TABLE.read_text()
+    changed = STALE[case](text)
+    assert changed != text
+    copy = tmp_path / "fits.toml"
+    copy.write_text(changed)
+    assert full_check(folder, copy) == 1
+    printed = capsys.readouterr()
+    assert "stale: " in printed.out or f"mamlog: {copy}: " in printed.err
+
+
+def test_a_tenfold_small_constant_fails_the_check_of_its_sweep(rebuilt, tmp_path, capsys):
+    _, folder = rebuilt
+    copy = tmp_path / "fits.toml"
+    copy.write_text(STALE["constant"](TABLE.read_text()))
+    assert full_check(folder, copy, "varactor-tt-vtune0") == 1
+    assert "stale: varactor.c.tt.vtune0.piece9: constant is" in capsys.readouterr().out
+
+
+def test_an_entry_that_the_rerun_does_not_make_fails(rebuilt, tmp_path, capsys):
+    _, folder = rebuilt
+    copy = tmp_path / "fits.toml"
+    copy.write_text(STALE["extra"](TABLE.read_text()))
+    assert full_check(folder, copy, "npn13G2-tt") == 1
+    assert "npn13G2.gm2.tt: in the table but not made by the rerun" in capsys.readouterr().out
+
+
+def test_a_stale_report_fails_the_whole_check(rebuilt, tmp_path, capsys):
+    _, folder = rebuilt
+    report = tmp_path / "fits.md"
+    report.write_text(REPORT.read_text().replace("| npn13G2.gm.tt | S |", "| npn13G2.gm.tt | A |"))
+    status = cli.main(["fit", "--check", "--no-run", "--sweeps", str(folder), "--report", str(report)])
+    assert status == 1
+    assert f"stale: {report} line 8 is not what the fit table models/fits.toml gives" in capsys.readouterr().out
+
+
+def altered(entry, label):
+    """The entry with the field of one label of table._fields changed."""
+    monomial = entry.monomial
+    variables = list(monomial.variables)
+    if label in ("device", "quantity", "corner", "sweep"):
+        return dataclasses.replace(entry, **{label: getattr(entry, label) + "x"})
+    if label in ("vtune", "piece"):
+        return dataclasses.replace(entry, **{label: getattr(entry, label) + 1})
+    if label in ("unit", "constant", "max_error", "rms_error", "points"):
+        value = getattr(monomial, label)
+        value = value + "x" if isinstance(value, str) else value + 1 if isinstance(value, int) else value * 1.001
+        return dataclasses.replace(entry, monomial=dataclasses.replace(monomial, **{label: value}))
+    if label in ("variables", "units"):
+        key = "name" if label == "variables" else "unit"
+        variables[0] = dataclasses.replace(variables[0], **{key: getattr(variables[0], key) + "x"})
+        return dataclasses.replace(entry, monomial=dataclasses.replace(monomial, variables=tuple(variables)))
+    kind, name = label.rsplit(" ", 1)
+    index = [variable.name for variable in variables].index(name)
+    if kind == "exponent of":
+        exponents = list(monomial.exponents)
+        exponents[index] = exponents[index] * (1 + 2 * table.TOLERANCE) + 2 * table.EXPONENT_FLOOR
+        return dataclasses.replace(entry, monomial=dataclasses.replace(monomial, exponents=tuple(exponents)))
+    if kind == "worst point's":
+        worst = list(monomial.worst)
+        worst[index] *= 1.001
+        return dataclasses.replace(entry, monomial=dataclasses.replace(monomial, worst=tuple(worst)))
+    key = {"shift of": "shift", "low of": "low", "high of": "high"}[kind]
+    variables[index] = dataclasses.replace(variables[index], **{key: getattr(variables[index], key) + 0.01})
+    return dataclasses.replace(entry, monomial=dataclasses.replace(monomial, variables=tuple(variables)))
+
+
+def test_the_comparison_takes_every_field_in_both_orders():
+    entry = next(entry for entry in table.load(TABLE) if entry.monomial.name == "varactor.c.tt.vtune0.piece9")
+    labels = [label for label, _, _ in table._fields(entry)]
+    roots = {"exponents": "exponent of", "shifts": "shift of", "low": "low of", "high": "high of",
+             "worst": "worst point's"}
+    for key in set(table.FIELDS + table.PIECE_FIELDS) - {"name"}:
+        assert any(label.startswith(roots.get(key, key)) for label in labels), key
+    for label in labels:
+        change = altered(entry, label)
+        for committed, rebuilt in ((change, entry), (entry, change)):
+            found = table.differences([committed], [rebuilt])
+            assert found, label
+            assert found[0].startswith("varactor.c.tt.vtune0.piece9: ") and label in found[0]
+    assert table.differences([entry], [entry]) == []
+
+
+def test_the_comparison_finds_twins_and_entries_on_one_side_only():
+    entries = table.load(TABLE)[:3]
+    twice = [dataclasses.replace(entries[0], monomial=dataclasses.replace(entries[0].monomial, constant=1.0)),
+             *entries]
+    assert "npn13G2.gm.tt: given 2 times in the table" in table.differences(twice, entries)
+    assert "npn13G2.gm.tt: given 2 times in the rerun" in table.differences(entries, twice)
+    assert table.differences(entries[:2], entries) == [f"{entries[2].monomial.name}: made by the rerun but not in "
+                                                       "the table"]
+    assert table.differences(entries, entries[:2]) == [f"{entries[2].monomial.name}: in the table but not made by "
+                                                       "the rerun"]
+
+
+@pytest.mark.parametrize("patch, sweep, line", [("lv_bulk.patch", "sg13_lv_nmos-tt", "sg13_lv_nmos.v_gs.tt: constant"),
+                                                ("spiral_sheet.patch", "spiral-inductor2",
+                                                 "inductor2.resistance: constant")])
+def test_a_planted_change_of_a_sweep_fails_the_check(patch, sweep, line, tmp_path):
+    tree = tmp_path / "tree"
+    shutil.copytree(ROOT / "mamlog", tree / "mamlog", ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-s", "-p1", "-d", str(tree), "-i", str(CASES / patch)], check=True)
+    finished = subprocess.run(
+        [sys.executable, "-P", "-m", "mamlog.cli", "fit", "--check", "--only", sweep, "--sweeps", str(tmp_path / "sweeps"),
+         "--jobs", "4"],
+        cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(tree)), capture_output=True, text=True)
+    assert finished.returncode == 1, finished.stderr
+    assert "differences from models/fits.toml" in finished.stderr
+    assert f"stale: {line} is " in finished.stdout
+
+
+# LOADER
+
+GARBLED = [
+    ("npn13G2.gm.tt", "constant", lambda _: float("nan"), "constant is nan, not a finite number"),
+    ("npn13G2.gm.tt", "constant", lambda _: -0.5, "constant is -0.5, not positive"),
+    ("npn13G2.gm.tt", "constant", lambda _: "2.36", "not a finite number"),
+    ("varactor.c.tt.vtune0.piece9", "piece", None, "no piece"),
+    ("varactor.c.tt.vtune0.piece9", "vtune", lambda _: float("inf"), "vtune is inf"),
+    ("npn13G2.gm.tt", "points", lambda _: 2.5, "points is 2.5, not a whole number"),
+    ("npn13G2.gm.tt", "points", lambda _: 3, "not a whole number of at least 4"),
+    ("npn13G2.gm.tt", "low", lambda value: [value[0], 0.004, value[2]], "the range of ic is 0.004 to 0.003"),
+    ("npn13G2.gm.tt", "worst", lambda value: [value[0], 0.0031, value[2]], "worst point's ic = 0.0031 lies outside"),
+    ("npn13G2.gm.tt", "exponents", lambda value: value[:2], "exponents does not hold 3 numbers"),
+    ("npn13G2.gm.tt", "max_error", lambda _: -0.1, "not 0 <= rms <= max"),
+    ("npn13G2.gm.tt", "variables", lambda _: ["emitters", "ic", "ic"], "named twice"),
+    ("npn13G2.gm.tt", "corner", lambda _: "ss_hot", "sweep is npn13G2-tt, where the device and corner make"),
+    ("npn13G2.gm.tt", "quantity", lambda _: "c_be", "its fields make the name npn13G2.c_be.tt"),
+    ("npn13G2.gm.tt", "comment", lambda _: "text", "unknown field comment"),
+    ("npn13G2.gm.tt", "sweep", None, "no sweep"),
+    ("varactor.c.tt.vtune0.piece0", "shifts", lambda _: [0.0, 0.0, 0.0], "vgs + 0 is not positive at -2"),
+]
+
+
+@pytest.mark.parametrize("name, key, change, message", GARBLED, ids=[f"{key}-{message[:24]}" for _, key, _, message
+                                                                     in GARBLED])
+def test_a_garbled_entry_is_refused_by_name(name, key, change, message, tmp_path):
+    broken = tmp_path / "fits.toml"
+    broken.write_text(edited(TABLE.read_text(), name, key, change))
+    with pytest.raises(FitError, match=rf"fit {name} is garbled: .*{message.replace('+', '[+]')}"):
+        table.load(broken)
+
+
+def test_a_name_given_twice_is_refused_by_the_loader(tmp_path):
+    broken = tmp_path / "fits.toml"
+    broken.write_text(STALE["duplicate"](TABLE.read_text()))
+    with pytest.raises(FitError, match="fit npn13G2.gm.tt is given 2 times"):
+        table.load(broken)
+
+
+def test_pieces_that_do_not_tile_v_gs_are_refused(tmp_path):
+    broken = tmp_path / "fits.toml"
+    broken.write_text(STALE["extra piece"](TABLE.read_text()))
+    with pytest.raises(FitError, match=r"pieces of varactor-tt-vtune0 are numbered .*99"):
+        table.load(broken)
+    broken.write_text(edited(TABLE.read_text(), "varactor.c.tt.vtune0.piece9", "high",
+                             lambda value: [*value[:2], 0.875]))
+    with pytest.raises(FitError, match="piece10 starts at 0.75 V, where varactor.c.tt.vtune0.piece9 ends at 0.875 V"):
+        table.load(broken)
+
+
+# SWEEP FILES
+
+def test_a_short_or_long_sweep_file_is_refused(rebuilt, tmp_path):
+    _, folder = rebuilt
+    lines = (folder / "npn13G2-tt.csv").read_text().splitlines(keepends=True)
+    short = tmp_path / "short.csv"
+    short.write_text("".join(lines[:-15]))
+    with pytest.raises(sweeps.SweepError, match="holds 85 points, where the sweep npn13G2-tt makes 100"):
+        sweeps.read(short, planned("npn13G2-tt"))
+    long = tmp_path / "long.csv"
+    long.write_text("".join(lines + lines[-1:]))
+    with pytest.raises(sweeps.SweepError, match="holds 101 points"):
+        sweeps.read(long, planned("npn13G2-tt"))
+
+
+def test_each_sweep_knows_its_point_count():
+    counts = {sweep.name: sweep.points for sweep in sweeps.planned()}
+    assert counts["npn13G2-tt"] == 5 * 5 * 4
+    assert counts["sg13_hv_nmos-ff_hot"] == 5 * 6 * 4
+    assert counts["varactor-ss_cold-vtune2"] == 4 * 4 * 37
+    assert counts["spiral-inductor3"] == len(spiral.legal_points("inductor3"))
+
+
+# SPIRAL DOMAIN
+
+def test_spiral_fits_refuse_what_the_design_refuses():
+    entries = table.load(TABLE)
+    inductance = table.lookup(entries, "inductor2.inductance")
+    assert inductance(diameter=120, width=6, turns=3) > 0
+    with pytest.raises(design.DesignError) as refused:
+        design.Inductor2(width=15, spacing=spiral.SPACING, diameter=40, turns=6)
+    with pytest.raises(RangeError) as caught:
+        inductance(diameter=40, width=15, turns=6)
+    assert str(caught.value) == f"inductor2.inductance: {refused.value}"
+    with pytest.raises(RangeError, match="inductor3.inductance: turns: 3 is odd"):
+        table.lookup(entries, "inductor3.inductance")(diameter=110, width=6, turns=3)
+    with pytest.raises(RangeError, match="turns: expected a whole number, got 2.5"):
+        table.lookup(entries, "inductor3.coupling")(diameter=110, width=6, turns=2.5)
+
+
+def test_spiral_errors_are_taken_over_legal_points_only(rebuilt):
+    _, folder = rebuilt
+    for model in table.SPIRALS:
+        columns = sweeps.read(folder / f"spiral-{model}.csv", planned(f"spiral-{model}"))
+        for diameter, width, turns in zip(columns["diameter"], columns["width"], columns["turns"]):
+            spiral.check(model, diameter, width, int(turns))
+        assert table.lookup(table.load(TABLE), f"{model}.inductance").points == len(spiral.legal_points(model))
+    columns = [np.array([40.0, 300, 110, 200]), np.array([2.0, 15, 6, 15]), np.array([2.0, 3, 4, 6])]
+    with pytest.raises(FitError, match="point 1 of the fit is refused: .*turns: 3 is odd"):
+        fit("inductor3.inductance", "H", sweeps.SPIRAL_VARIABLES["inductor3"], columns, np.ones(4),
+            table.domain("inductor3"))
+
+
+# BOX AND DIGITS
+
+def test_every_fit_takes_its_own_worst_point():
+    for entry in table.load(TABLE):
+        monomial = entry.monomial
+        assert monomial(**{v.name: point for v, point in zip(monomial.variables, monomial.worst)}) > 0
+
+
+def test_a_refusal_prints_enough_digits_to_tell_the_value_from_the_bound():
+    entries = table.load(TABLE)
+    with pytest.raises(RangeError, match=r"vgs = 2\.5000001 V is outside the fitted range -2 to 2\.5 V"):
+        table.varactor(entries, "c", "tt", 0.0, 320, 0.45, 2.5000001)
+    with pytest.raises(RangeError, match=r"ic = 0\.0030000001 A is outside the fitted range 0\.0008 to 0\.003 A"):
+        table.lookup(entries, "npn13G2.gm.tt")(emitters=8, ic=0.0030000001, vce=0.5)
+
+
+def test_fit_refuses_a_point_just_outside_its_box():
+    x = np.array([1.0, 2.0, 3.0, 3.00028])
+    with pytest.raises(FitError, match="span 1 to 3.00028 um, not the declared 1 to 3"):
+        fit("m", "S", (Variable("x", "um", 1, 3),), [x], x)
+    with pytest.raises(FitError, match="span 0.99999 to 3"):
+        fit("m", "S", (Variable("x", "um", 1, 3),), [np.array([0.99999, 2.0, 3.0])], np.ones(3))
+
+
+def ac_rows(device, size, currents):
+    """Rows of an AC run of the fit target with given operating currents and unit admittances."""
+    grid = [(voltage, target) for voltage in device.voltages for target in device.currents]
+    steps = 3 if device.subcircuit == "npn13G2" else 2
+    return [[0.8, voltage, current, *([1.0] * 8 * steps)] for (voltage, _), current in zip(grid, currents)]
+
+
+def test_the_swept_current_is_the_target_and_a_missed_target_fails():
+    device = devices.NPN
+    targets = [target for _ in device.voltages for target in device.currents]
+    points = devices.transistor_points(device, 8, ac_rows(device, 8, [t * 1.0009 for t in targets]))
+    assert list(points["current"]) == targets
+    for index in (0, len(targets) - 1):
+        currents = list(targets)
+        currents[index] *= 1.0011
+        with pytest.raises(ValueError, match="where the bias was set for"):
+            devices.transistor_points(device, 8, ac_rows(device, 8, currents))
+    lv = devices.LV_NMOS
+    densities = [target for _ in lv.voltages for target in lv.currents]
+    rows = ac_rows(lv, 40, [density * 40 * 0.9991 for density in densities])
+    assert list(devices.transistor_points(lv, 40, rows)["current"]) == densities

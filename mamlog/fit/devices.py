@@ -10,6 +10,7 @@ LOW = 1e9  # Hz, quasi-static admittances
 RF = 2.44e9  # Hz
 HIGH = 4 * RF  # Hz, second point of the r_b extrapolation
 BIAS_STEP = 0.002  # V, of the DC sweep that finds each bias
+CURRENT_TOLERANCE = 1e-3  # relative, of the AC run's operating current from its target
 
 
 @dataclass(frozen=True)
@@ -222,16 +223,27 @@ def varactor_job(varactor, corner, tune_index):
 # ROWS TO QUANTITIES
 
 def transistor_points(device, size, rows):
-    """Columns of size, current, voltage and every quantity, from the rows of one AC run."""
+    """Columns of size, current, voltage and every quantity, from the rows of one AC run.
+
+    The current column holds the grid's target, so that the points lie on the fit's box. The
+    operating current that the interpolated bias gave must lie within CURRENT_TOLERANCE of it.
+    """
     bjt = device.subcircuit == "npn13G2"
     steps = 3 if bjt else 2
     width = 3 + 8 * steps
     points = {key: [] for key in ("size", "current", "voltage", *(name for name, _ in device.quantities))}
     omega = 2 * math.pi * LOW
-    for row in rows:
+    grid = [(voltage, target) for voltage in device.voltages for target in device.currents]
+    if len(rows) != len(grid):
+        raise ValueError(f"{device.name}: {len(rows)} rows, expected {len(grid)}")
+    for row, (planned_voltage, target) in zip(rows, grid):
         if len(row) != width:
             raise ValueError(f"{device.name}: a row of {len(row)} values, expected {width}")
         bias, voltage, current = row[:3]
+        wanted = device.drain_current(target, size)
+        if not math.isclose(voltage, planned_voltage, rel_tol=1e-9) or abs(current / wanted - 1) > CURRENT_TOLERANCE:
+            raise ValueError(f"{device.name} of size {size:g}: {current:g} A at {voltage:g} V, where the bias was "
+                             f"set for {wanted:g} A at {planned_voltage:g} V")
         admittances = []
         for step in range(steps):
             values = row[3 + 8 * step: 11 + 8 * step]
@@ -239,7 +251,7 @@ def transistor_points(device, size, rows):
                                 for k, name in enumerate(("y11", "y21", "y12", "y22"))})
         low, rf = admittances[0], admittances[1]
         points["size"].append(size)
-        points["current"].append(current / size if device.density else current)
+        points["current"].append(target)
         points["voltage"].append(voltage)
         points["gm"].append(low["y21"].real)
         if bjt:

@@ -1,10 +1,12 @@
 import math
-from dataclasses import dataclass
+from collections.abc import Callable
+from dataclasses import dataclass, field
 
 import numpy as np
 
 
 SPAN_SLACK = 0.001  # of a variable's range
+TIE = 1e-9  # relative, of two errors that rank as equal
 
 
 class FitError(ValueError):
@@ -37,6 +39,7 @@ class Monomial:
     rms_error: float
     worst: tuple  # the point of the largest relative error
     points: int
+    legal: Callable | None = field(default=None, compare=False, repr=False)  # raises RangeError off the kit's grid
 
     def __call__(self, **values):
         missing = [variable.name for variable in self.variables if variable.name not in values]
@@ -51,17 +54,26 @@ class Monomial:
             value = values[variable.name]
             if not math.isfinite(value) or value < variable.low or value > variable.high:
                 raise RangeError(
-                    f"{self.name}: {variable.name} = {value:g} {variable.unit} is outside the fitted range "
-                    f"{variable.low:g} to {variable.high:g} {variable.unit}"
+                    f"{self.name}: {variable.name} = {exact(value)} {variable.unit} is outside the fitted range "
+                    f"{exact(variable.low)} to {exact(variable.high)} {variable.unit}"
                 )
             result *= (value + variable.shift) ** exponent
+        if self.legal is not None:
+            self.legal(self.name, values)
         return result
+
+
+def exact(value):
+    """The shortest text that reads back as the same float, without a trailing .0."""
+    text = repr(float(value))
+    return text[:-2] if text.endswith(".0") else text
 
 
 # FIT
 
-def fit(name, unit, variables, columns, measured):
-    """Least squares in log space over the points given as one column per variable."""
+def fit(name, unit, variables, columns, measured, legal=None):
+    """Least squares in log space over the points given as one column per variable, each of
+    which must lie inside the declared box and, with legal, on the kit's grid."""
     variables = tuple(variables)
     measured = np.asarray(measured, dtype=float)
     columns = [np.asarray(column, dtype=float) for column in columns]
@@ -85,12 +97,20 @@ def fit(name, unit, variables, columns, measured):
     matrix = np.column_stack([np.ones_like(measured)] + [np.log(values) for values in shifted])
     solution, *_ = np.linalg.lstsq(matrix, np.log(measured), rcond=None)
 
-    # the fit holds over the declared box, which the points must span to within SPAN_SLACK
+    # the points lie inside the declared box and reach each of its faces to within SPAN_SLACK
     for variable, column in zip(variables, columns):
         reach = SPAN_SLACK * (variable.high - variable.low)
-        if abs(column.min() - variable.low) > reach or abs(column.max() - variable.high) > reach:
-            raise FitError(f"{name}: the points of {variable.name} span {column.min():g} to {column.max():g} "
-                           f"{variable.unit}, not the declared {variable.low:g} to {variable.high:g}")
+        inside = variable.low <= column.min() and column.max() <= variable.high
+        if not inside or column.min() - variable.low > reach or variable.high - column.max() > reach:
+            raise FitError(f"{name}: the points of {variable.name} span {exact(column.min())} to "
+                           f"{exact(column.max())} {variable.unit}, not the declared {exact(variable.low)} to "
+                           f"{exact(variable.high)}")
+    if legal is not None:
+        for index in range(len(measured)):
+            try:
+                legal(name, {variable.name: float(column[index]) for variable, column in zip(variables, columns)})
+            except RangeError as error:
+                raise FitError(f"point {index} of the fit is refused: {error}") from None
     predicted = np.exp(matrix @ solution)
     errors = predicted / measured - 1
     largest, worst = worst_point(errors)
@@ -104,13 +124,19 @@ def fit(name, unit, variables, columns, measured):
         rms_error=float(np.sqrt(np.mean(errors**2))),
         worst=tuple(float(column[worst]) for column in columns),
         points=len(measured),
+        legal=legal,
     )
 
 
 def worst_point(errors):
-    """The largest relative error by magnitude and its index, the first one on a tie."""
+    """The largest relative error by magnitude and its index, the first one on a tie.
+
+    Errors within TIE of the largest count as equal, so that rounding noise in a rerun never moves
+    the worst point between points that the model can't tell apart (V_GS does not depend on W).
+    """
     errors = np.asarray(errors, dtype=float)
     if errors.size == 0 or not np.all(np.isfinite(errors)):
         raise FitError("no finite errors to rank")
-    index = int(np.argmax(np.abs(errors)))
-    return float(abs(errors[index])), index
+    size = np.abs(errors)
+    index = int(np.flatnonzero(size >= size.max() * (1 - TIE))[0])
+    return float(size[index]), index

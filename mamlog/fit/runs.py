@@ -110,6 +110,8 @@ def run_all(jobs, folder, workers=1):
         raise RunError(f"the kit has no {init}")
     if workers < 1:
         raise RunError(f"{workers} workers")
+    if not jobs:
+        return {}
 
     # spicelib picks /usr/local/bin/ngspice ahead of PATH, so the executable is set at each call
     KitNgspice.spice_exe = [ngspice()]

@@ -1,6 +1,9 @@
 import csv
 import math
+import os
 import resource
+import shutil
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -35,6 +38,7 @@ class Sweep:
     corner: str  # empty for the spiral model, which has no corners
     variables: tuple  # Variable
     quantities: tuple  # (name, unit)
+    points: int  # rows of a complete sweep file
     vtune: float | None = None
 
     @property
@@ -50,9 +54,10 @@ def planned(corner_table=None):
     found = []
     for device in devices.TRANSISTORS.values():
         variables = (device.size, device.current, device.voltage)
+        count = len(device.sizes) * len(device.currents) * len(device.voltages)
         for corner in corner_table.values():
             found.append(Sweep(f"{device.name}-{corner.name}", "transistor", device.name, corner.name,
-                               variables, device.quantities))
+                               variables, device.quantities, count))
     varactor = devices.VARACTOR
     for corner in corner_table.values():
         for index, tune in enumerate(varactor.tunes(corner)):
@@ -61,11 +66,13 @@ def planned(corner_table=None):
                 Variable("length", "um", min(varactor.lengths), max(varactor.lengths)),
                 Variable("vgs", "V", min(varactor.gate_source), max(varactor.gate_source), varactor.shift),
             )
+            count = len(varactor.widths) * len(varactor.lengths) * len(varactor.gate_source)
             found.append(Sweep(f"varactor-{corner.name}-vtune{index}", "varactor", "varactor", corner.name,
-                               variables, varactor.quantities, tune))
+                               variables, varactor.quantities, count, tune))
     for model in SPIRALS:
         quantities = SPIRAL_QUANTITIES if model == "inductor3" else SPIRAL_QUANTITIES[:-1]
-        found.append(Sweep(f"spiral-{model}", "spiral", model, "", SPIRAL_VARIABLES[model], quantities))
+        found.append(Sweep(f"spiral-{model}", "spiral", model, "", SPIRAL_VARIABLES[model], quantities,
+                           len(spiral.legal_points(model))))
     return found
 
 
@@ -99,22 +106,24 @@ def run(sweeps, folder, workers=1):
     varactor_sweeps = [sweep for sweep in sweeps if sweep.kind == "varactor"]
     varactor_jobs = [devices.varactor_job(devices.VARACTOR, corner_table[sweep.corner], int(sweep.name[-1]))
                      for sweep in varactor_sweeps]
-    first = run_all(bias_jobs + varactor_jobs, folder / "runs", workers)
+    (folder / "runs").mkdir(parents=True, exist_ok=True)
+    place = Path(tempfile.mkdtemp(prefix="fit-", dir=folder / "runs"))
+    first = run_all(bias_jobs + varactor_jobs, place, workers)
 
     ac_jobs = []
     for (sweep, device, corner, index), job in zip(plans, bias_jobs):
         try:
             inputs = devices.input_voltages(device, device.sizes[index], job, first[job.name])
         except ValueError as error:
-            raise SweepError(str(error)) from None
+            raise SweepError(f"{error}; see {place}") from None
         ac_jobs.append(devices.transistor_job(device, corner, index, inputs))
-    second = run_all(ac_jobs, folder / "runs", workers)
+    second = run_all(ac_jobs, place, workers)
 
     for (sweep, device, corner, index), job in zip(plans, ac_jobs):
         try:
             points = devices.transistor_points(device, device.sizes[index], second[job.name])
         except ValueError as error:
-            raise SweepError(f"{error}; see {folder / 'runs'}") from None
+            raise SweepError(f"{error}; see {place}") from None
         table = columns.setdefault(sweep.name, {name: [] for name in sweep.columns})
         for name, key in zip(sweep.columns, ["size", "current", "voltage", *(q for q, _ in sweep.quantities)]):
             table[name].extend(points[key])
@@ -122,7 +131,7 @@ def run(sweeps, folder, workers=1):
         try:
             points = devices.varactor_points(devices.VARACTOR, sweep.vtune, first[job.name])
         except ValueError as error:
-            raise SweepError(f"{error}; see {folder / 'runs'}") from None
+            raise SweepError(f"{error}; see {place}") from None
         columns[sweep.name] = {name: list(points[name]) for name in sweep.columns}
 
     for sweep in sweeps:
@@ -138,20 +147,28 @@ def run(sweeps, folder, workers=1):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     for sweep in sweeps:
         write(folder / f"{sweep.name}.csv", sweep, columns[sweep.name])
+    shutil.rmtree(place)
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
 # FILES
 
 def write(path, sweep, table):
+    """The sweep file, written under a temporary name and renamed, so that a reader never sees part of it."""
     path.parent.mkdir(parents=True, exist_ok=True)
     count = len(table[sweep.columns[0]])
-    with path.open("w", newline="") as handle:
-        handle.write(HEADER.format(name=sweep.name) + "\n")
-        writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(sweep.columns)
-        for row in range(count):
-            writer.writerow([repr(float(table[name][row])) for name in sweep.columns])
+    handle, staged = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
+    try:
+        with os.fdopen(handle, "w", newline="") as stream:
+            stream.write(HEADER.format(name=sweep.name) + "\n")
+            writer = csv.writer(stream, lineterminator="\n")
+            writer.writerow(sweep.columns)
+            for row in range(count):
+                writer.writerow([repr(float(table[name][row])) for name in sweep.columns])
+        os.replace(staged, path)
+    except BaseException:
+        Path(staged).unlink(missing_ok=True)
+        raise
 
 
 def read(path, sweep):
@@ -177,6 +194,6 @@ def read(path, sweep):
             raise SweepError(f"{path} line {number} is unparsed: {','.join(row)!r}") from None
         for name, value in zip(sweep.columns, values):
             table[name].append(value)
-    if len(rows) < 2:
-        raise SweepError(f"{path} holds no points")
+    if len(rows) - 1 != sweep.points:
+        raise SweepError(f"{path} holds {len(rows) - 1} points, where the sweep {sweep.name} makes {sweep.points}")
     return {name: np.asarray(values) for name, values in table.items()}
