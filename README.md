@@ -117,7 +117,7 @@ Outside CI, `tests/random_sizings.py 120 FOLDER --seed 12` wrote 120 sizings dra
 
 Each ngspice run is driven through spicelib, with one thread and one run folder for each worker and a fixed count of workers (`JOBS`, all cores by default). A transistor is swept in two runs. A DC sweep of V_BE or V_GS at each output voltage finds the input voltage of every current of the grid, by interpolation in log current, and an AC run then biases two copies at those voltages, one driven at its input and one at its output, so that one run gives the whole admittance matrix. A run that ngspice fails, a current that the DC sweep never reaches, a missing data line or a value that is not finite stops the target and names the run's log.
 
-We run the ngspice that PATH gives (`mamlog.fit.runs.ngspice`), in the fits and in the tests alike, although spicelib on its own picks `/usr/local/bin/ngspice` ahead of PATH. `mamlog fit` prints that path and the version line of `ngspice -v` before the sweeps, and the message of every failed run names the executable along with the log. Each call of the runner makes a fresh folder `build/fit/runs/run-*/` that holds its `workerN` folders, so two `make fits` at once never write over each other's decks and logs. A `make fits` makes two calls, one for the DC runs and one for the AC runs. The run folders are kept after a successful call as well, because a sweep error found after the runs points into `build/fit/runs`, and `make clean` removes them.
+We run the ngspice that PATH gives (`mamlog.fit.runs.ngspice`), in the fits and in the tests alike, although spicelib on its own picks `/usr/local/bin/ngspice` ahead of PATH. `mamlog fit` prints that path and the version line of `ngspice -v` before the sweeps, and the message of every failed run names the executable along with the log. Each `mamlog fit` runs its decks in a fresh folder `build/fit/runs/fit-*/`, and each call of the runner in a fresh `run-*` folder inside it, so two `make fits` at once never write over each other's decks, logs or sweep files (a sweep file is written under a temporary name and renamed). The folder is removed when the sweeps are written, and kept when a run or a sweep fails, whose message names it.
 
 | Sweep | Variables | Held fixed | Figures |
 |---|---|---|---|
