@@ -1,11 +1,11 @@
 # Device fits
 
-These fits were made by `make fits` (`mamlog fit`) from the sweeps of commit 5471b32, and the table is generated from `models/fits.toml`, which holds every coefficient. The ngspice runs of that target took 56 s of CPU.
+These fits were made by `make fits` (`mamlog fit`) from the sweeps of commit 94db97b, and the table is generated from `models/fits.toml`, which holds every coefficient. The ngspice runs of that target took 104 s of CPU.
 Each fit is K times the product of its variables to their exponents, in the units shown, least squares in log space. Each varactor fit takes V_GS + 3 V in place of V_GS, and the C-V curve is fitted in pieces of V_GS. The errors are relative, over the fitted points, and the worst point is given in the order of the variables.
 
 | Fit | Unit | K | Exponents | Range | Points | Max error | RMS error | Worst point |
 |---|---|---|---|---|---|---|---|---|
-| npn13G2.gm.tt | S | 2.36 | 0.307, 0.712, -0.006 | emitters 3 to 10, ic 0.0008 to 0.003 A, vce 0.3 to 1.1 V | 100 | 12.0% | 4.5% | 3, 0.003, 0.3 |
+| npn13G2.gm.tt | S | 2.361 | 0.307, 0.712, -0.006 | emitters 3 to 10, ic 0.0008 to 0.003 A, vce 0.3 to 1.1 V | 100 | 12.0% | 4.5% | 3, 0.003, 0.3 |
 | npn13G2.c_be.tt | F | 4.215e-14 | 0.713, 0.270, -0.047 | emitters 3 to 10, ic 0.0008 to 0.003 A, vce 0.3 to 1.1 V | 100 | 5.6% | 1.5% | 3, 0.003, 0.3 |
 | npn13G2.c_bc.tt | F | 2.196e-15 | 0.975, 0.023, -0.191 | emitters 3 to 10, ic 0.0008 to 0.003 A, vce 0.3 to 1.1 V | 100 | 7.3% | 1.9% | 3, 0.003, 0.3 |
 | npn13G2.r_b.tt | ohm | 98.2 | -1.009, 0.043, 0.025 | emitters 3 to 10, ic 0.0008 to 0.003 A, vce 0.3 to 1.1 V | 100 | 2.3% | 0.6% | 3, 0.003, 0.3 |
@@ -20,59 +20,59 @@ Each fit is K times the product of its variables to their exponents, in the unit
 | npn13G2.c_bc.ss_hot | F | 2.759e-15 | 0.957, 0.039, -0.275 | emitters 3 to 10, ic 0.0008 to 0.003 A, vce 0.3 to 1.1 V | 100 | 12.1% | 3.1% | 3, 0.003, 0.3 |
 | npn13G2.r_b.ss_hot | ohm | 216.8 | -1.082, 0.104, 0.058 | emitters 3 to 10, ic 0.0008 to 0.003 A, vce 0.3 to 1.1 V | 100 | 14.4% | 3.1% | 3, 0.003, 1.1 |
 | npn13G2.v_be.ss_hot | V | 1.24 | -0.058, 0.056, -0.003 | emitters 3 to 10, ic 0.0008 to 0.003 A, vce 0.3 to 1.1 V | 100 | 1.1% | 0.3% | 3, 0.003, 0.3 |
-| npn13G2.gm.ff_hot | S | 3.981 | 0.230, 0.785, -0.006 | emitters 3 to 10, ic 0.0008 to 0.003 A, vce 0.3 to 1.1 V | 100 | 10.1% | 3.7% | 3, 0.003, 0.3 |
-| npn13G2.c_be.ff_hot | F | 6.182e-14 | 0.649, 0.329, -0.050 | emitters 3 to 10, ic 0.0008 to 0.003 A, vce 0.3 to 1.1 V | 100 | 7.9% | 2.2% | 3, 0.003, 0.3 |
+| npn13G2.gm.ff_hot | S | 3.982 | 0.230, 0.785, -0.006 | emitters 3 to 10, ic 0.0008 to 0.003 A, vce 0.3 to 1.1 V | 100 | 10.1% | 3.7% | 3, 0.003, 0.3 |
+| npn13G2.c_be.ff_hot | F | 6.183e-14 | 0.649, 0.329, -0.050 | emitters 3 to 10, ic 0.0008 to 0.003 A, vce 0.3 to 1.1 V | 100 | 7.9% | 2.2% | 3, 0.003, 0.3 |
 | npn13G2.c_bc.ff_hot | F | 2.109e-15 | 0.969, 0.029, -0.236 | emitters 3 to 10, ic 0.0008 to 0.003 A, vce 0.3 to 1.1 V | 100 | 8.5% | 2.6% | 3, 0.003, 0.3 |
-| npn13G2.r_b.ff_hot | ohm | 99.55 | -1.025, 0.062, 0.019 | emitters 3 to 10, ic 0.0008 to 0.003 A, vce 0.3 to 1.1 V | 100 | 2.6% | 0.6% | 3, 0.003, 0.3 |
+| npn13G2.r_b.ff_hot | ohm | 99.56 | -1.025, 0.062, 0.019 | emitters 3 to 10, ic 0.0008 to 0.003 A, vce 0.3 to 1.1 V | 100 | 2.6% | 0.6% | 3, 0.003, 0.3 |
 | npn13G2.v_be.ff_hot | V | 1.16 | -0.052, 0.051, -0.003 | emitters 3 to 10, ic 0.0008 to 0.003 A, vce 0.3 to 1.1 V | 100 | 0.7% | 0.2% | 3, 0.003, 0.3 |
-| sg13_lv_nmos.gm.tt | S | 0.1027 | 0.999, 0.557, 0.185 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 29.7% | 9.2% | 160, 6e-05, 0.1 |
-| sg13_lv_nmos.g_ds.tt | S | 0.1001 | 1.008, 0.926, -1.339 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 39.0% | 23.1% | 40, 1.4e-05, 0.2 |
-| sg13_lv_nmos.c_gs.tt | F | 2.544e-15 | 0.900, 0.068, -0.001 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 19.8% | 9.4% | 20, 6e-05, 0.1 |
-| sg13_lv_nmos.c_gd.tt | F | 9.488e-16 | 0.968, 0.071, -0.193 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 21.8% | 5.1% | 10, 6e-05, 0.1 |
+| sg13_lv_nmos.gm.tt | S | 0.1026 | 0.999, 0.557, 0.185 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 29.7% | 9.2% | 160, 6e-05, 0.1 |
+| sg13_lv_nmos.g_ds.tt | S | 0.09999 | 1.008, 0.926, -1.339 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 39.0% | 23.1% | 40, 1.4e-05, 0.2 |
+| sg13_lv_nmos.c_gs.tt | F | 2.543e-15 | 0.900, 0.068, -0.001 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 19.8% | 9.4% | 20, 6e-05, 0.1 |
+| sg13_lv_nmos.c_gd.tt | F | 9.487e-16 | 0.968, 0.071, -0.193 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 21.8% | 5.1% | 10, 6e-05, 0.1 |
 | sg13_lv_nmos.r_g.tt | ohm | 66.19 | -0.149, -0.023, 0.013 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 13.5% | 6.4% | 10, 1e-05, 0.5 |
-| sg13_lv_nmos.v_gs.tt | V | 3.807 | -0.000, 0.170, -0.061 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 4.8% | 1.4% | 160, 6e-05, 0.1 |
-| sg13_lv_nmos.gm.ss_cold | S | 0.09459 | 0.999, 0.544, 0.176 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 23.9% | 7.7% | 160, 6e-05, 0.1 |
-| sg13_lv_nmos.g_ds.ss_cold | S | 0.1136 | 1.010, 0.959, -1.390 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 43.4% | 24.7% | 40, 1.4e-05, 0.2 |
+| sg13_lv_nmos.v_gs.tt | V | 3.806 | 0.000, 0.170, -0.061 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 4.8% | 1.4% | 10, 6e-05, 0.1 |
+| sg13_lv_nmos.gm.ss_cold | S | 0.09454 | 0.999, 0.544, 0.176 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 23.9% | 7.7% | 160, 6e-05, 0.1 |
+| sg13_lv_nmos.g_ds.ss_cold | S | 0.1135 | 1.010, 0.959, -1.390 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 43.4% | 24.7% | 40, 1.4e-05, 0.2 |
 | sg13_lv_nmos.c_gs.ss_cold | F | 2.204e-15 | 0.895, 0.051, 0.008 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 20.3% | 9.8% | 20, 6e-05, 0.1 |
-| sg13_lv_nmos.c_gd.ss_cold | F | 9.015e-16 | 0.967, 0.068, -0.191 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 21.6% | 5.2% | 10, 6e-05, 0.1 |
+| sg13_lv_nmos.c_gd.ss_cold | F | 9.014e-16 | 0.967, 0.068, -0.191 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 21.6% | 5.2% | 10, 6e-05, 0.1 |
 | sg13_lv_nmos.r_g.ss_cold | ohm | 65.47 | -0.153, -0.026, 0.013 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 14.8% | 6.7% | 10, 1e-05, 0.5 |
-| sg13_lv_nmos.v_gs.ss_cold | V | 3.24 | -0.000, 0.143, -0.045 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 4.2% | 1.2% | 80, 6e-05, 0.1 |
-| sg13_lv_nmos.gm.ss_hot | S | 0.06763 | 0.999, 0.524, 0.201 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 31.6% | 9.7% | 160, 6e-05, 0.1 |
-| sg13_lv_nmos.g_ds.ss_hot | S | 0.08773 | 1.007, 0.916, -1.365 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 38.2% | 22.7% | 160, 1e-05, 0.5 |
+| sg13_lv_nmos.v_gs.ss_cold | V | 3.24 | 0.000, 0.143, -0.045 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 4.2% | 1.2% | 10, 6e-05, 0.1 |
+| sg13_lv_nmos.gm.ss_hot | S | 0.0676 | 0.999, 0.524, 0.201 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 31.6% | 9.7% | 160, 6e-05, 0.1 |
+| sg13_lv_nmos.g_ds.ss_hot | S | 0.08766 | 1.007, 0.916, -1.365 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 38.2% | 22.7% | 160, 1e-05, 0.5 |
 | sg13_lv_nmos.c_gs.ss_hot | F | 2.68e-15 | 0.899, 0.077, 0.002 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 20.3% | 9.4% | 20, 6e-05, 0.1 |
 | sg13_lv_nmos.c_gd.ss_hot | F | 9.223e-16 | 0.966, 0.073, -0.197 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 21.9% | 5.2% | 10, 6e-05, 0.1 |
 | sg13_lv_nmos.r_g.ss_hot | ohm | 67.29 | -0.150, -0.022, 0.013 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 13.3% | 6.5% | 10, 1e-05, 0.5 |
-| sg13_lv_nmos.v_gs.ss_hot | V | 4.226 | -0.000, 0.176, -0.066 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 5.5% | 1.6% | 80, 6e-05, 0.1 |
-| sg13_lv_nmos.gm.ff_hot | S | 0.08794 | 0.999, 0.546, 0.214 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 37.0% | 11.0% | 160, 6e-05, 0.1 |
-| sg13_lv_nmos.g_ds.ff_hot | S | 0.1151 | 1.006, 0.931, -1.340 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 37.1% | 21.7% | 160, 1e-05, 0.5 |
+| sg13_lv_nmos.v_gs.ss_hot | V | 4.226 | 0.000, 0.176, -0.066 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 5.5% | 1.6% | 10, 6e-05, 0.1 |
+| sg13_lv_nmos.gm.ff_hot | S | 0.0879 | 0.999, 0.546, 0.214 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 37.0% | 11.0% | 160, 6e-05, 0.1 |
+| sg13_lv_nmos.g_ds.ff_hot | S | 0.115 | 1.006, 0.931, -1.340 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 37.1% | 21.7% | 160, 1e-05, 0.5 |
 | sg13_lv_nmos.c_gs.ff_hot | F | 2.813e-15 | 0.903, 0.080, -0.007 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 19.3% | 9.1% | 20, 6e-05, 0.1 |
 | sg13_lv_nmos.c_gd.ff_hot | F | 1.017e-15 | 0.967, 0.077, -0.200 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 22.0% | 5.2% | 10, 6e-05, 0.1 |
 | sg13_lv_nmos.r_g.ff_hot | ohm | 66.61 | -0.147, -0.022, 0.012 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 12.6% | 6.3% | 10, 1e-05, 0.5 |
-| sg13_lv_nmos.v_gs.ff_hot | V | 4.875 | -0.000, 0.208, -0.083 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 6.2% | 1.7% | 20, 6e-05, 0.1 |
-| sg13_hv_nmos.gm.tt | S | 0.03979 | 0.993, 0.547, 0.066 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 13.0% | 3.3% | 400, 2.4e-05, 0.3 |
-| sg13_hv_nmos.g_ds.tt | S | 0.02705 | 1.071, 0.841, -0.795 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 55.4% | 23.1% | 20, 2.4e-05, 0.3 |
+| sg13_lv_nmos.v_gs.ff_hot | V | 4.874 | 0.000, 0.208, -0.083 | width 10 to 160 um, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 6.2% | 1.7% | 10, 6e-05, 0.1 |
+| sg13_hv_nmos.gm.tt | S | 0.03977 | 0.993, 0.546, 0.066 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 13.0% | 3.3% | 400, 2.4e-05, 0.3 |
+| sg13_hv_nmos.g_ds.tt | S | 0.02703 | 1.071, 0.841, -0.795 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 55.4% | 23.1% | 20, 2.4e-05, 0.3 |
 | sg13_hv_nmos.c_gs.tt | F | 4.369e-15 | 0.944, 0.074, -0.014 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 4.2% | 1.7% | 50, 2.4e-05, 0.3 |
 | sg13_hv_nmos.c_gd.tt | F | 1.461e-15 | 0.824, 0.063, -0.189 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 27.6% | 8.8% | 400, 2.4e-05, 0.3 |
 | sg13_hv_nmos.r_g.tt | ohm | 52.63 | -0.238, -0.092, 0.023 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 13.3% | 6.3% | 20, 3e-06, 0.3 |
-| sg13_hv_nmos.v_gs.tt | V | 4.705 | -0.000, 0.132, -0.024 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 2.1% | 0.9% | 200, 2.4e-05, 0.3 |
-| sg13_hv_nmos.gm.ss_cold | S | 0.04259 | 0.993, 0.545, 0.047 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 9.6% | 2.5% | 400, 2.4e-05, 0.3 |
-| sg13_hv_nmos.g_ds.ss_cold | S | 0.01353 | 1.074, 0.777, -0.661 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 52.4% | 20.4% | 20, 2.4e-05, 0.3 |
+| sg13_hv_nmos.v_gs.tt | V | 4.704 | -0.000, 0.132, -0.024 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 2.1% | 0.9% | 20, 2.4e-05, 0.3 |
+| sg13_hv_nmos.gm.ss_cold | S | 0.04257 | 0.993, 0.545, 0.047 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 9.6% | 2.5% | 400, 2.4e-05, 0.3 |
+| sg13_hv_nmos.g_ds.ss_cold | S | 0.01352 | 1.074, 0.777, -0.661 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 52.5% | 20.4% | 20, 2.4e-05, 0.3 |
 | sg13_hv_nmos.c_gs.ss_cold | F | 4.264e-15 | 0.944, 0.072, -0.012 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 3.9% | 1.7% | 50, 2.4e-05, 0.3 |
 | sg13_hv_nmos.c_gd.ss_cold | F | 1.244e-15 | 0.819, 0.049, -0.157 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 25.0% | 8.2% | 400, 2.4e-05, 0.3 |
 | sg13_hv_nmos.r_g.ss_cold | ohm | 54.43 | -0.237, -0.088, 0.021 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 13.4% | 6.4% | 20, 3e-06, 0.3 |
-| sg13_hv_nmos.v_gs.ss_cold | V | 4 | 0.000, 0.112, -0.020 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 1.5% | 0.8% | 50, 2.4e-05, 0.3 |
-| sg13_hv_nmos.gm.ss_hot | S | 0.02837 | 0.993, 0.530, 0.090 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 17.3% | 4.4% | 400, 2.4e-05, 0.3 |
-| sg13_hv_nmos.g_ds.ss_hot | S | 0.04586 | 1.073, 0.895, -0.969 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 57.1% | 25.7% | 20, 2.4e-05, 0.3 |
+| sg13_hv_nmos.v_gs.ss_cold | V | 3.999 | -0.000, 0.112, -0.020 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 1.5% | 0.8% | 20, 2.4e-05, 0.3 |
+| sg13_hv_nmos.gm.ss_hot | S | 0.02836 | 0.993, 0.529, 0.090 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 17.3% | 4.4% | 400, 2.4e-05, 0.3 |
+| sg13_hv_nmos.g_ds.ss_hot | S | 0.04584 | 1.073, 0.895, -0.969 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 57.1% | 25.7% | 20, 2.4e-05, 0.3 |
 | sg13_hv_nmos.c_gs.ss_hot | F | 4.323e-15 | 0.942, 0.077, -0.012 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 5.4% | 1.9% | 50, 2.4e-05, 0.3 |
 | sg13_hv_nmos.c_gd.ss_hot | F | 1.714e-15 | 0.822, 0.078, -0.224 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 30.8% | 9.8% | 400, 2.4e-05, 0.3 |
-| sg13_hv_nmos.r_g.ss_hot | ohm | 51.66 | -0.243, -0.097, 0.027 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 13.2% | 6.3% | 20, 3e-06, 0.3 |
-| sg13_hv_nmos.v_gs.ss_hot | V | 5.702 | -0.000, 0.143, -0.026 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 2.8% | 1.1% | 100, 2.4e-05, 0.3 |
-| sg13_hv_nmos.gm.ff_hot | S | 0.03615 | 0.993, 0.545, 0.084 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 16.4% | 4.1% | 400, 2.4e-05, 0.3 |
-| sg13_hv_nmos.g_ds.ff_hot | S | 0.04679 | 1.068, 0.893, -0.921 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 56.4% | 24.9% | 20, 2.4e-05, 0.3 |
-| sg13_hv_nmos.c_gs.ff_hot | F | 4.569e-15 | 0.944, 0.077, -0.014 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 4.6% | 1.7% | 50, 2.4e-05, 0.3 |
+| sg13_hv_nmos.r_g.ss_hot | ohm | 51.67 | -0.243, -0.097, 0.027 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 13.2% | 6.3% | 20, 3e-06, 0.3 |
+| sg13_hv_nmos.v_gs.ss_hot | V | 5.701 | -0.000, 0.143, -0.026 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 2.8% | 1.1% | 20, 2.4e-05, 0.3 |
+| sg13_hv_nmos.gm.ff_hot | S | 0.03613 | 0.993, 0.545, 0.084 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 16.4% | 4.1% | 400, 2.4e-05, 0.3 |
+| sg13_hv_nmos.g_ds.ff_hot | S | 0.04677 | 1.068, 0.893, -0.921 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 56.4% | 24.9% | 20, 2.4e-05, 0.3 |
+| sg13_hv_nmos.c_gs.ff_hot | F | 4.568e-15 | 0.944, 0.077, -0.014 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 4.6% | 1.7% | 50, 2.4e-05, 0.3 |
 | sg13_hv_nmos.c_gd.ff_hot | F | 1.711e-15 | 0.828, 0.076, -0.223 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 29.6% | 9.3% | 400, 2.4e-05, 0.3 |
 | sg13_hv_nmos.r_g.ff_hot | ohm | 51.26 | -0.241, -0.096, 0.025 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 13.3% | 6.4% | 20, 3e-06, 0.3 |
-| sg13_hv_nmos.v_gs.ff_hot | V | 5.794 | 0.000, 0.158, -0.029 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 2.7% | 1.1% | 20, 2.4e-05, 0.3 |
+| sg13_hv_nmos.v_gs.ff_hot | V | 5.793 | -0.000, 0.158, -0.029 | width 20 to 400 um, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 120 | 2.7% | 1.1% | 20, 2.4e-05, 0.3 |
 | varactor.c.tt.vtune0.piece0 | F | 2.989e-14 | 0.443, 0.283, 0.020 | width 80 to 640 um, length 0.45 to 0.6 um, vgs -2 to -1.75 V | 48 | 8.4% | 4.0% | 80, 0.45, -1.75 |
 | varactor.c.tt.vtune0.piece1 | F | 2.829e-14 | 0.452, 0.277, 0.022 | width 80 to 640 um, length 0.45 to 0.6 um, vgs -1.75 to -1.5 V | 48 | 8.2% | 3.9% | 80, 0.45, -1.5 |
 | varactor.c.tt.vtune0.piece2 | F | 2.651e-14 | 0.464, 0.269, 0.014 | width 80 to 640 um, length 0.45 to 0.6 um, vgs -1.5 to -1.25 V | 48 | 8.1% | 3.9% | 80, 0.45, -1.25 |
