@@ -1,4 +1,5 @@
 import dataclasses
+import functools
 import math
 import numbers
 import re
@@ -331,6 +332,7 @@ def check(model, diameter, width, turns, spacing=SPACING):
     RECORDS[model](width=width, spacing=spacing, diameter=diameter, turns=turns)
 
 
+@functools.cache
 def legal_points(model="inductor2", diameters=DIAMETERS, widths=WIDTHS, turns=range(1, 9), spacing=SPACING):
     """(diameter, width, turns) of every geometry of the grid that mamlog.design accepts, in that order."""
     found = []
@@ -342,7 +344,7 @@ def legal_points(model="inductor2", diameters=DIAMETERS, widths=WIDTHS, turns=ra
                 except design.DesignError:
                     continue
                 found.append((diameter, width, count))
-    return found
+    return tuple(found)
 
 
 def grid(model="inductor2", diameters=DIAMETERS, widths=WIDTHS, turns=range(1, 9), spacing=SPACING,

@@ -16,7 +16,7 @@ The second runs the unit tests and then the sign-off of the tile:
 make test
 ```
 
-`make test` runs `pytest`, which prints each listed miss (a strict expected failure) with its reason, then `signoff run signoff/lmv.toml` on what `make build` has just written, and then `make edges`, the DRC and LVS of the edge sizings described under Floorplan. Only `SIGNOFF PASS` on the last line of that run is signed off. `SIGNOFF OPEN` means that every failure is an item of `signoff/pending`, which the run prints with its reason.
+`make test` runs `pytest`, which prints each listed miss (a strict expected failure) with its reason, then `signoff run signoff/lmv.toml` on what `make build` has just written, and then `make edges`, the DRC and LVS of the edge sizings described under Floorplan. Only `SIGNOFF PASS` on the last line of that run is signed off. `SIGNOFF OPEN` means that every failure is an item of `signoff/pending`, which the run prints with its reason. The run prints only the rows that match its own items, so `make test` ends by printing the whole of `signoff/pending`, the rows of unbuilt parts and of the monitor included.
 
 ## Tools
 
@@ -113,9 +113,11 @@ Outside CI, `tests/random_sizings.py 120 FOLDER --seed 12` wrote 120 sizings dra
 
 ## Device fits
 
-`make fits` sweeps every device of the tile in ngspice at the four corners of the locked limits and fits monomials K x1^a1 x2^a2 x3^a3 to each figure by least squares in log space (`mamlog.fit`). It writes the sweeps to `build/fit/`, every coefficient with its range and errors to `models/fits.toml`, and one table of every fit to `doc/fits.md`. Both files are generated and committed. A fit refuses a point outside its range with the variable's name.
+`make fits` sweeps every device of the tile in ngspice at the four corners of the locked limits and fits monomials K x1^a1 x2^a2 x3^a3 to each figure by least squares in log space (`mamlog.fit`). It writes the sweeps to `build/fit/`, every coefficient with its range and errors to `models/fits.toml`, and one table of every fit to `doc/fits.md`. Both files are generated and committed.
 
-Each ngspice run is driven through spicelib, with one thread and one run folder for each worker and a fixed count of workers (`JOBS`, all cores by default). A transistor is swept in two runs. A DC sweep of V_BE or V_GS at each output voltage finds the input voltage of every current of the grid, by interpolation in log current, and an AC run then biases two copies at those voltages, one driven at its input and one at its output, so that one run gives the whole admittance matrix. A run that ngspice fails, a current that the DC sweep never reaches, a missing data line or a value that is not finite stops the target and names the run's log.
+A fit holds inside the box of its sweep and refuses a point outside it, naming the variable and giving the value and the bounds to every digit needed to tell them apart. A spiral fit also refuses every geometry that `mamlog.design` refuses (an odd inductor3, a diameter under the kit's least for its width and turns, a nofill octagon over 400 um), with the design's own message, because its box holds many geometries that the kit can't draw. Its points, and so its errors, are the legal geometries of the grid only.
+
+Each ngspice run is driven through spicelib, with one thread and one run folder for each worker and a fixed count of workers (`JOBS`, all cores by default). A transistor is swept in two runs. A DC sweep of V_BE or V_GS at each output voltage finds the input voltage of every current of the grid, by interpolation in log current, and an AC run then biases two copies at those voltages, one driven at its input and one at its output, so that one run gives the whole admittance matrix. A run that ngspice fails, a current that the DC sweep never reaches, a missing data line or a value that is not finite stops the target and names the run's log. The sweep file holds the grid's target current, so that every point lies on the fit's box, and the AC run's operating current must lie within 0.1% of it (the largest miss in the runs of this table was 0.03%).
 
 We run the ngspice that PATH gives (`mamlog.fit.runs.ngspice`), in the fits and in the tests alike, although spicelib on its own picks `/usr/local/bin/ngspice` ahead of PATH. `mamlog fit` prints that path and the version line of `ngspice -v` before the sweeps, and the message of every failed run names the executable along with the log. Each `mamlog fit` runs its decks in a fresh folder `build/fit/runs/fit-*/`, and each call of the runner in a fresh `run-*` folder inside it, so two `make fits` at once never write over each other's decks, logs or sweep files (a sweep file is written under a temporary name and renamed). The folder is removed when the sweeps are written, and kept when a run or a sweep fails, whose message names it.
 
@@ -131,7 +133,7 @@ gm, g_ds and the capacitances are taken from the admittances at 1 GHz, where the
 
 A single monomial can't follow the varactor's C-V curve, so C and R are fitted in pieces of V_GS. Each run of the V_GS grid is halved until its largest error is under 5% or it holds three points, and each piece takes V_GS + 3 V as its variable. `mamlog.fit.table.varactor` picks the piece that holds a given V_GS.
 
-The whole target took 11 s and 14 s on this machine's 8 cores in two runs, 1.0 and 1.3 core-minutes of user and system time, most of it in ngspice (`make fits` on commit 5471b32 and on the tree of this README's commit).
+The whole target took 20 s and 21 s on this machine's 8 cores in two runs on commit 94db97b, 1.8 core-minutes of user and system time in each, most of it in ngspice.
 
 ### Errors
 
@@ -146,13 +148,19 @@ The whole target took 11 s and 14 s on this machine's 8 cores in two runs, 1.0 a
 | varactor R | above 10% in 138 of 163 pieces, at most 35% | the kit's gate resistance offset below |
 | inductor2 R and C_ox | 11% | 60 um, 3 um, 6 turns |
 
+Errors within one part in 10^9 of the largest rank as equal, and the first of them is the worst point, so that rounding noise in a rerun can't move it. V_GS does not depend on W in the MOS fits, so their worst point names the least width.
+
 A first grid (1 to 10 emitters and 0.5 mA to 4 mA, MOS currents over 3 uA/um to 60 uA/um, varactor W from 20 um and L to 1 um) gave errors up to 60% and some currents that the HBT never reached at 0.3 V. The grid above is narrowed to the ranges that the tile uses. g_ds and the triode edge of the switch would need pieces in V_DS like the varactor's.
 
 The kit's RF cards add a gate resistance offset `rgo` of 35 ohm to each instance, whatever its finger count. A varactor of 320 um in 32 fingers at vtune = 0 and V_GS = 1 V shows 674 fF and 37.2 ohm at tt, a Q of 2.6, so the varactor's loss dominates the hand-sized tank. The design review holds this as finding F1.
 
 ### Checks
 
-`tests/test_fit.py` runs the sweeps `npn13G2-tt` and `varactor-tt-vtune0` again with `mamlog fit --check` and fails when any coefficient, range, point count or error differs from the committed table by more than one part in a million, so a stale table fails CI. It also compares one swept point with a direct ngspice run of a hand-written deck (`tests/cases/fit/`). In the run on this commit both agreed to the digits printed: gm 63.21 mS and C_be 37.21 fF of npn13G2 with 8 emitters at 2.4 mA and 0.5 V, and C of 673.9 fF of the varactor of 320 um at vtune = 0 and V_GS = 1 V, all at tt. The other tests recover a known monomial from synthetic points, pick the worst point in both orders, and refuse a missing or garbled sweep file or table, a failed run and a point outside a range.
+The table is read whole before it is used. A missing, unknown or garbled field, a constant that is not positive and finite, a range whose low end is not below its high end, a worst point outside the range, an RMS error above the largest error, a name that its device, quantity, corner and piece do not give, a name given twice, or varactor pieces that do not follow one another over V_GS each fail the load with the entry's name. A sweep file must hold exactly the sweep's count of points.
+
+`mamlog fit --check` runs the sweeps again and compares every field of every entry with the committed table, in both directions, so an entry that the rerun does not make fails as well as one that the table lacks. Numbers must agree to one part in a million, and exponents also to 1e-9 absolute, so that an exponent near zero compares by its effect. The whole check also holds the table of `doc/fits.md` equal to the one that `models/fits.toml` gives. With `--only` it compares the entries of the sweeps named and says how many it left out. The order of the entries and the first line of the table, which names the run, are not compared.
+
+`tests/test_fit.py` runs the whole check once, every sweep of the target, so a stale table fails CI. It alters a copy of the table in one field of each kind (constant, exponent, shift, range, vtune, piece, errors, worst point, point count, unit), adds a duplicate, an extra entry and an extra piece, removes an entry, and each copy must fail while the clean table passes. Two planted patches in `tests/cases/fit/`, applied to a copy of the package, move the lv bulk bias from 0.5 V to 0.4 V and double TopMetal2's sheet resistance, and the check of the sweep concerned must fail on each. The tests also compare one swept point with a direct ngspice run of a hand-written deck (`tests/cases/fit/`). In the run on commit 16c58a8 both agreed to the digits printed: gm 63.21 mS and C_be 37.21 fF of npn13G2 with 8 emitters at 2.4 mA and 0.5 V, and C of 673.9 fF of the varactor of 320 um at vtune = 0 and V_GS = 1 V, all at tt. The other tests recover a known monomial from synthetic points, pick the worst point in both orders, and refuse a missing, short, long or garbled sweep file, a garbled table, a failed run, a missed bias current and a point outside a range.
 
 ## Simulation tests
 
