@@ -211,20 +211,21 @@ The figures are those that pytest printed with `-s` in one run on this build.
 
 ## Run time
 
-The whole `.ci/run` and `pytest` were timed in one clean-clone run on commit 14b9a57 on this machine (8 cores). The sign-off and the edge sizings were timed one by one in a clean clone of commit d58ad76, and nothing they run has changed since. The kit's DRC and LVS use several cores each. `make fits` is not part of CI, which reruns two of its sweeps inside `pytest`.
+The whole `.ci/run` and `pytest` were timed in one clean-clone run on commit 7ca7855 on this machine (8 cores), with an empty HOME. The sign-off and the edge sizings were timed one by one in a clean clone of commit d58ad76, and nothing they run has changed since. The kit's DRC and LVS use several cores each. `pytest` reruns every sweep of `make fits` once, in the whole stale check of the fit table, and the row of that check was timed alone with `/usr/bin/time mamlog fit --check` twice on commit 16c58a8.
 
 | Step | Wall time | CPU |
 |---|---|---|
-| `make setup` and `make build` | about 100 s, the whole run less the steps below | |
-| `pytest` (242 passed and one listed miss, the simulation tests and two fit sweeps included) | 63 s | |
+| `make setup` and `make build` | the whole run less the steps below | |
+| `pytest` (303 passed and one listed miss, the simulation tests and the whole stale check included) | 165 s | |
+| the whole stale check of the fit table, 26 sweeps and 393 fits | 20 s and 21 s | 1.8 core-minutes in each run |
 | `signoff run signoff/lmv.toml` | 12 s | |
 | `make edges`, eight sizings | 127 s | |
 | `least`, `long`, `varied` | 10 s to 11 s each | |
 | `small`, `jog` | 7 s and 9 s | |
 | `edge`, `large` | 12 s and 14 s | |
 | `most` | 49 s, most of it the DRC of an `lmv_core` of 3.5 mm² | |
-| the whole `.ci/run` | 280 s | |
-| `make fits`, 26 sweeps and 393 fits, outside CI | 11 s and 14 s in two runs | 1.0 and 1.3 core-minutes |
+| the whole `.ci/run` | 507 s | 16.7 core-minutes |
+| `make fits`, 26 sweeps and 393 fits, outside CI | 20 s and 21 s in two runs | 1.8 core-minutes in each |
 
 ## Status
 
