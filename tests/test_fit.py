@@ -351,20 +351,16 @@ def test_each_kind_of_change_fails_the_whole_check(case, rebuilt, tmp_path, caps
     assert "stale: " in printed.out or f"mamlog: {copy}: " in printed.err
 
 
-def test_a_tenfold_small_constant_fails_the_check_of_its_sweep(rebuilt, tmp_path, capsys):
+@pytest.mark.parametrize("case, sweep, line", [
+    ("constant", "varactor-tt-vtune0", "varactor.c.tt.vtune0.piece9: constant is"),
+    ("extra", "npn13G2-tt", "npn13G2.gm2.tt: in the table but not made by the rerun"),
+])
+def test_the_check_of_one_sweep_names_the_change(case, sweep, line, rebuilt, tmp_path, capsys):
     _, folder = rebuilt
     copy = tmp_path / "fits.toml"
-    copy.write_text(STALE["constant"](TABLE.read_text()))
-    assert full_check(folder, copy, "varactor-tt-vtune0") == 1
-    assert "stale: varactor.c.tt.vtune0.piece9: constant is" in capsys.readouterr().out
-
-
-def test_an_entry_that_the_rerun_does_not_make_fails(rebuilt, tmp_path, capsys):
-    _, folder = rebuilt
-    copy = tmp_path / "fits.toml"
-    copy.write_text(STALE["extra"](TABLE.read_text()))
-    assert full_check(folder, copy, "npn13G2-tt") == 1
-    assert "npn13G2.gm2.tt: in the table but not made by the rerun" in capsys.readouterr().out
+    copy.write_text(STALE[case](TABLE.read_text()))
+    assert full_check(folder, copy, sweep) == 1
+    assert f"stale: {line}" in capsys.readouterr().out
 
 
 def test_a_stale_report_fails_the_whole_check(rebuilt, tmp_path, capsys):
