@@ -15,7 +15,7 @@ from mamlog.fit.monomial import Variable
 from mamlog.fit.runs import corners, run_all
 
 HEADER = "# sweep {name}, written by mamlog.fit; not for editing"
-SPIRALS = ("inductor2", "inductor3")
+SPIRALS = tuple(spiral.RECORDS)
 SPIRAL_QUANTITIES = (("inductance", "H"), ("resistance", "ohm"), ("c_oxide", "F"), ("r_substrate", "ohm"),
                      ("c_substrate", "F"), ("coupling", "1"))
 SPIRAL_VARIABLES = {
