@@ -6,7 +6,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from mamlog.fit.runs import RunError, ngspice
+from mamlog.fit.runs import RunError, ngspice, wrdata
 
 KIT = "ihp-sg13g2"
 CASES = Path(__file__).resolve().parent / "cases"
@@ -122,24 +122,10 @@ def values(log, names):
 
 def table(path):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise SpiceRunError(f"ngspice wrote no {path.name}")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise SpiceRunError(f"{path.name} holds no data")
-    names = lines[0].split()
-    columns = [[] for _ in names]
-    for row, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(names):
-            raise SpiceRunError(f"{path.name} line {row}: {len(words)} columns, expected {len(names)}")
-        try:
-            for column, word in zip(columns, words):
-                column.append(float(word))
-        except ValueError:
-            raise SpiceRunError(f"{path.name} line {row}: unparsed {line.strip()!r}") from None
-    return dict(zip(names, columns))
+    try:
+        return wrdata(path)
+    except ValueError as error:
+        raise SpiceRunError(str(error)) from None
 
 
 # SPIRALS

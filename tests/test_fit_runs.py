@@ -141,3 +141,20 @@ def test_version_line_and_its_failure(tmp_path):
     silent = wrapper(tmp_path / "bin", "exit 0")
     with pytest.raises(runs.RunError, match="without a version line"):
         runs.version(str(silent))
+
+
+# WRDATA FILES
+
+def test_a_short_or_garbled_wrdata_file_of_a_run_fails(tmp_path):
+    job = runs.Job("sweep", "", 0, ("sweep.txt",))
+    path = tmp_path / "sweep.txt"
+    for text, message in (("v-sweep current\n0.1 1e-3\n", "fewer than 2 rows"),
+                          ("v-sweep current\n0.1 1e-3\n0.2 nan\n", "line 3 is unparsed"),
+                          ("v-sweep current\n0.1 1e-3\n0.2\n", "line 3: 1 columns, expected 2")):
+        path.write_text(text)
+        with pytest.raises(runs.RunError, match=rf"sweep: sweep.txt .*{message}.*; see "):
+            runs.table(path, job, tmp_path / "sweep.log", NGSPICE)
+    path.write_text("v-sweep current\n0.1 1e-3\n0.2 2e-3\n")
+    assert runs.table(path, job, tmp_path / "sweep.log", NGSPICE) == {"v-sweep": [0.1, 0.2], "current": [1e-3, 2e-3]}
+    with pytest.raises(runs.RunError, match="ngspice wrote no missing.txt"):
+        runs.table(tmp_path / "missing.txt", job, tmp_path / "sweep.log", NGSPICE)

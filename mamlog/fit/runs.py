@@ -192,25 +192,37 @@ def rows_of(log, job, executable):
 
 
 def table(path, job, log, executable):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    """Columns of a wrdata file of a job, by name, with two rows at least."""
+    try:
+        return wrdata(path, least=2)
+    except ValueError as error:
+        raise RunError(f"{job.name}: {error} ({executable}); see {log}") from None
+
+
+def wrdata(path, least=1):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name.
+
+    A missing file, fewer than least rows, a short row or a value that is not a finite number
+    raises ValueError.
+    """
+    path = Path(path)
     if not path.is_file():
-        raise RunError(f"{job.name}: {executable} wrote no {path.name}; see {log}")
+        raise ValueError(f"ngspice wrote no {path.name}")
     lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise RunError(f"{job.name}: {path.name} from {executable} holds no data; see {log}")
+    if len(lines) < least + 1:
+        raise ValueError(f"{path.name} holds no data, or fewer than {least} rows")
     names = lines[0].split()
     columns = [[] for _ in names]
     for number, line in enumerate(lines[1:], start=2):
         words = line.split()
+        if len(words) != len(names):
+            raise ValueError(f"{path.name} line {number}: {len(words)} columns, expected {len(names)}")
         try:
-            if len(words) != len(names):
-                raise ValueError
-            for column, word in zip(columns, words):
-                value = float(word)
-                if not math.isfinite(value):
-                    raise ValueError
-                column.append(value)
+            values = [float(word) for word in words]
         except ValueError:
-            raise RunError(f"{job.name}: {path.name} line {number} from {executable} is unparsed: {line.strip()!r}; "
-                           f"see {log}") from None
+            values = [math.nan]
+        if not all(math.isfinite(value) for value in values):
+            raise ValueError(f"{path.name} line {number} is unparsed: {line.strip()!r}")
+        for column, value in zip(columns, values):
+            column.append(value)
     return dict(zip(names, columns))
