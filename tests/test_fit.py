@@ -388,28 +388,26 @@ def altered(entry, label):
         key = "name" if label == "variables" else "unit"
         variables[0] = dataclasses.replace(variables[0], **{key: getattr(variables[0], key) + "x"})
         return dataclasses.replace(entry, monomial=dataclasses.replace(monomial, variables=tuple(variables)))
-    kind, name = label.rsplit(" ", 1)
+    kind, name = label.rstrip("]").split("[")
     index = [variable.name for variable in variables].index(name)
-    if kind == "exponent of":
+    if kind == "exponents":
         exponents = list(monomial.exponents)
         exponents[index] = exponents[index] * (1 + 2 * table.TOLERANCE) + 2 * table.EXPONENT_FLOOR
         return dataclasses.replace(entry, monomial=dataclasses.replace(monomial, exponents=tuple(exponents)))
-    if kind == "worst point's":
+    if kind == "worst":
         worst = list(monomial.worst)
         worst[index] *= 1.001
         return dataclasses.replace(entry, monomial=dataclasses.replace(monomial, worst=tuple(worst)))
-    key = {"shift of": "shift", "low of": "low", "high of": "high"}[kind]
+    key = {"shifts": "shift", "low": "low", "high": "high"}[kind]
     variables[index] = dataclasses.replace(variables[index], **{key: getattr(variables[index], key) + 0.01})
     return dataclasses.replace(entry, monomial=dataclasses.replace(monomial, variables=tuple(variables)))
 
 
 def test_the_comparison_takes_every_field_in_both_orders():
     entry = next(entry for entry in table.load(TABLE) if entry.monomial.name == "varactor.c.tt.vtune0.piece9")
-    labels = [label for label, _, _ in table._fields(entry)]
-    roots = {"exponents": "exponent of", "shifts": "shift of", "low": "low of", "high": "high of",
-             "worst": "worst point's"}
-    for key in set(table.FIELDS + table.PIECE_FIELDS) - {"name"}:
-        assert any(label.startswith(roots.get(key, key)) for label in labels), key
+    assert list(table.record(entry)) == [*table.FIELDS[:6], *table.PIECE_FIELDS, *table.FIELDS[6:]]
+    labels = list(table._fields(entry))
+    assert {label.split("[")[0] for label in labels} == set(table.FIELDS + table.PIECE_FIELDS) - {"name"}
     for label in labels:
         change = altered(entry, label)
         for committed, rebuilt in ((change, entry), (entry, change)):
@@ -417,6 +415,13 @@ def test_the_comparison_takes_every_field_in_both_orders():
             assert found, label
             assert found[0].startswith("varactor.c.tt.vtune0.piece9: ") and label in found[0]
     assert table.differences([entry], [entry]) == []
+
+
+def test_the_table_reads_back_as_it_was_written():
+    text = TABLE.read_text()
+    entries = table.load(TABLE)
+    assert list(table.record(entries[0])) == list(table.FIELDS)
+    assert table.dumps(entries, "a rerun").split("\n", 1)[1] == text.split("\n", 1)[1]
 
 
 def test_the_comparison_finds_twins_and_entries_on_one_side_only():

@@ -115,43 +115,42 @@ def pieces(sweep, columns, quantity, unit):
 
 # TOML
 
-def _number(value):
-    return repr(float(value))
+def record(entry):
+    """The fields of an entry as the table holds them, in the table's order."""
+    monomial = entry.monomial
+    variables = monomial.variables
+    fields = {"name": monomial.name, "device": entry.device, "quantity": entry.quantity, "unit": monomial.unit,
+              "corner": entry.corner, "sweep": entry.sweep}
+    if entry.piece is not None:
+        fields.update(vtune=float(entry.vtune), piece=entry.piece)
+    fields.update(
+        constant=float(monomial.constant),
+        variables=[v.name for v in variables],
+        units=[v.unit for v in variables],
+        shifts=[float(v.shift) for v in variables],
+        exponents=[float(value) for value in monomial.exponents],
+        low=[float(v.low) for v in variables],
+        high=[float(v.high) for v in variables],
+        max_error=float(monomial.max_error),
+        rms_error=float(monomial.rms_error),
+        worst=[float(value) for value in monomial.worst],
+        points=monomial.points,
+    )
+    return fields
 
 
-def _list(values, form=_number):
-    return "[" + ", ".join(form(value) for value in values) + "]"
+def _toml(value):
+    if isinstance(value, str):
+        return f'"{value}"'
+    if isinstance(value, list):
+        return "[" + ", ".join(_toml(item) for item in value) + "]"
+    return repr(value)
 
 
 def dumps(entries, run):
     lines = [TOML_HEADER.format(run=run), ""]
     for entry in entries:
-        monomial = entry.monomial
-        lines += [
-            "[[fit]]",
-            f'name = "{monomial.name}"',
-            f'device = "{entry.device}"',
-            f'quantity = "{entry.quantity}"',
-            f'unit = "{monomial.unit}"',
-            f'corner = "{entry.corner}"',
-            f'sweep = "{entry.sweep}"',
-        ]
-        if entry.vtune is not None:
-            lines += [f"vtune = {_number(entry.vtune)}", f"piece = {entry.piece}"]
-        lines += [
-            f"constant = {_number(monomial.constant)}",
-            "variables = " + _list([v.name for v in monomial.variables], lambda text: f'"{text}"'),
-            "units = " + _list([v.unit for v in monomial.variables], lambda text: f'"{text}"'),
-            "shifts = " + _list([v.shift for v in monomial.variables]),
-            "exponents = " + _list(monomial.exponents),
-            "low = " + _list([v.low for v in monomial.variables]),
-            "high = " + _list([v.high for v in monomial.variables]),
-            f"max_error = {_number(monomial.max_error)}",
-            f"rms_error = {_number(monomial.rms_error)}",
-            "worst = " + _list(monomial.worst),
-            f"points = {monomial.points}",
-            "",
-        ]
+        lines += ["[[fit]]", *(f"{key} = {_toml(value)}" for key, value in record(entry).items()), ""]
     return "\n".join(lines)
 
 
@@ -337,22 +336,21 @@ def varactor(entries, quantity, corner, vtune, width, length, vgs):
 
 # COMPARISON
 
+PER_VARIABLE = ("shifts", "exponents", "low", "high", "worst")
+
+
 def _fields(entry):
-    """(label, value, kind) for every field that the table holds of an entry but its name."""
-    monomial = entry.monomial
-    found = [("device", entry.device, "text"), ("quantity", entry.quantity, "text"), ("unit", monomial.unit, "text"),
-             ("corner", entry.corner, "text"), ("sweep", entry.sweep, "text"),
-             ("variables", tuple(v.name for v in monomial.variables), "text"),
-             ("units", tuple(v.unit for v in monomial.variables), "text"),
-             ("vtune", entry.vtune, "number"), ("piece", entry.piece, "number"),
-             ("constant", monomial.constant, "number"), ("max_error", monomial.max_error, "number"),
-             ("rms_error", monomial.rms_error, "number"), ("points", monomial.points, "number")]
-    for variable, exponent, point in zip(monomial.variables, monomial.exponents, monomial.worst):
-        found += [(f"exponent of {variable.name}", exponent, "exponent"),
-                  (f"shift of {variable.name}", variable.shift, "number"),
-                  (f"low of {variable.name}", variable.low, "number"),
-                  (f"high of {variable.name}", variable.high, "number"),
-                  (f"worst point's {variable.name}", point, "number")]
+    """{label: (value, kind)} for every field that the table holds of an entry but its name."""
+    fields = record(entry)
+    found = {}
+    for key, value in fields.items():
+        if key in PER_VARIABLE:
+            kind = "exponent" if key == "exponents" else "number"
+            found.update({f"{key}[{name}]": (item, kind) for name, item in zip(fields["variables"], value)})
+        elif isinstance(value, list):
+            found[key] = (tuple(value), "text")
+        elif key != "name":
+            found[key] = (value, "text" if isinstance(value, str) else "number")
     return found
 
 
@@ -383,11 +381,12 @@ def differences(committed, rebuilt, tolerance=TOLERANCE):
 
     for name in (name for name in new if name in old):
         before, after = _fields(old[name]), _fields(new[name])
-        shape = [next(value for label, value, _ in fields if label == "variables") for fields in (before, after)]
-        if shape[0] != shape[1]:
-            found.append(f"{name}: the variables are {list(shape[0])} in the table and {list(shape[1])} rebuilt")
+        if before["variables"] != after["variables"]:
+            found.append(f"{name}: the variables are {list(before['variables'][0])} in the table and "
+                         f"{list(after['variables'][0])} rebuilt")
             continue
-        for (label, a, kind), (_, b, _) in zip(before, after):
+        for label in [*before, *(label for label in after if label not in before)]:
+            (a, kind), (b, _) = before.get(label, (None, "text")), after.get(label, (None, "text"))
             if not _same(a, b, kind, tolerance):
                 found.append(f"{name}: {label} is {_shown(a)} in the table and {_shown(b)} rebuilt")
     return found
