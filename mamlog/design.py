@@ -8,6 +8,7 @@ import os
 import re
 import tempfile
 import tomllib
+import types
 import typing
 from pathlib import Path
 from typing import Annotated, Any, ClassVar, Iterator
@@ -30,6 +31,9 @@ __all__ = [
     "LvNmos",
     "HvNmos",
     "HvVaractor",
+    "RfLvNmos",
+    "RfHvNmos",
+    "RfHvVaractor",
     "CapCmim",
     "Rppd",
     "Inductor2",
@@ -199,6 +203,15 @@ def _split(hint: Any) -> tuple[Any, tuple[Any, ...]]:
     return hint, ()
 
 
+def _optional(hint: Any) -> Any:
+    """The record type of a field that may be absent (``Record | None``), or None."""
+    if typing.get_origin(hint) in (typing.Union, types.UnionType):
+        kinds = [kind for kind in typing.get_args(hint) if kind is not type(None)]
+        if len(kinds) == 1 and _is_record_type(kinds[0]) and len(typing.get_args(hint)) == 2:
+            return kinds[0]
+    return None
+
+
 def _is_record_type(t: Any) -> bool:
     return isinstance(t, type) and issubclass(t, _Record)
 
@@ -217,6 +230,11 @@ class _Record:
 
 
 def _check_field(name: str, hint: Any, value: Any) -> Any:
+    absent = _optional(hint)
+    if absent is not None:
+        if value is None:
+            return None
+        hint = absent
     base, meta = _split(hint)
     if _is_record_type(base):
         if not isinstance(value, base):
@@ -388,6 +406,83 @@ class HvNmos(_Record):
 class HvVaractor(HvNmos):
     """Inversion-mode MOS varactor: an sg13_hv_nmos with source and drain tied, bulk on VSS.
     The kit's ranges are those of the transistor."""
+
+
+def _check_instances(record: Any) -> None:
+    """The instance count must divide the fingers, and each instance must hold no more fingers
+    than the kit's RF PCell draws."""
+    if record.instances < 1:
+        raise DesignError("instances", f"{record.instances} instances; a device needs at least one")
+    if record.fingers % record.instances:
+        raise DesignError(
+            "instances",
+            f"{record.instances} instances do not divide {record.fingers} fingers"
+            " (every instance is drawn alike)",
+        )
+    each = record.fingers // record.instances
+    if each > record.most_fingers:
+        raise DesignError(
+            "fingers",
+            f"{record.fingers} fingers in {record.instances} instances is {each} a {record.pcell},"
+            f" above the kit's maximum of {record.most_fingers}",
+        )
+
+
+class _RfMos(_Record):
+    """A MOS on the kit's RF model card, drawn as ``instances`` identical RF PCells and netlisted
+    as the same instances. ``width`` and ``fingers`` are totals over every instance."""
+
+    @property
+    def instance_fingers(self) -> int:
+        return self.fingers // self.instances  # type: ignore[attr-defined]
+
+    @property
+    def instance_width(self) -> float:
+        return round(self.width / self.instances, 9)  # type: ignore[attr-defined]
+
+    def _check(self) -> None:
+        _check_instances(self)
+        _check_fingers(self, *self.finger_width_range)  # type: ignore[attr-defined]
+
+
+@dc.dataclass(frozen=True)
+class RfLvNmos(_RfMos):
+    """Low-voltage NMOS on the RF card, drawn as rfnmos PCells."""
+
+    model: ClassVar[str] = "sg13_lv_nmos"
+    pcell: ClassVar[str] = "rfnmos"
+    # tech.json: rfnmos_minW 0.15u and rfnmos_maxW 10u (per finger), rfnmos_minL 0.13u,
+    # rfnmos_maxL 10u and rfnmos_maxNG 40 (per instance).
+    finger_width_range: ClassVar[tuple[float, float]] = (0.15, 10.0)
+    most_fingers: ClassVar[int] = 40
+
+    width: Micrometres
+    length: Annotated[Micrometres, _kit(0.13, 10.0)]
+    fingers: Annotated[Count, _kit(1, None)]
+    instances: Annotated[Count, _kit_practical(None, 100)]
+
+
+@dc.dataclass(frozen=True)
+class RfHvNmos(_RfMos):
+    """Thick-oxide NMOS on the RF card, drawn as rfnmosHV PCells."""
+
+    model: ClassVar[str] = "sg13_hv_nmos"
+    pcell: ClassVar[str] = "rfnmosHV"
+    # tech.json: rfnmosHV_minW 0.33u (not the 0.30u of nmosHV) and rfnmosHV_maxW 10u per finger,
+    # rfnmosHV_minL 0.45u, rfnmosHV_maxL 10u and rfnmosHV_maxNG 40 per instance.
+    finger_width_range: ClassVar[tuple[float, float]] = (0.33, 10.0)
+    most_fingers: ClassVar[int] = 40
+
+    width: Micrometres
+    length: Annotated[Micrometres, _kit(0.45, 10.0)]
+    fingers: Annotated[Count, _kit(1, None)]
+    instances: Annotated[Count, _kit_practical(None, 100)]
+
+
+@dc.dataclass(frozen=True)
+class RfHvVaractor(RfHvNmos):
+    """Inversion-mode MOS varactor on the RF card: rfnmosHV PCells with source and drain tied and
+    the bulk on VSS."""
 
 
 def cmim_plate(side: float) -> float:
@@ -583,11 +678,11 @@ class GmCell(_Record):
 class CoreCell(_Record):
     """Cell lmv_core (which holds lmv_gm as a subcell in the circuit). Paired devices are sized once."""
 
-    switch: LvNmos  # M2 and M3, each
-    cross: HvNmos  # M4 and M5, each
+    switch: RfLvNmos  # M2 and M3, each
+    cross: RfHvNmos  # M4 and M5, each
     tank: Inductor3
-    c_fixed: CapCmim  # across tkp and tkn
-    varactor: HvVaractor  # each of the two
+    c_fixed: CapCmim | None  # across tkp and tkn; absent where the kit's least cap_cmim is too large
+    varactor: RfHvVaractor  # each of the two
     c_tune: CapCmim  # varactor AC coupling, each of two
     r_tune: Rppd  # varactor gate bias, each of two
     c_lo: CapCmim  # LO coupling to the M2/M3 gates, each of two
@@ -627,9 +722,13 @@ def _build(cls: type, data: Any, where: str) -> Any:
     values = {}
     for f in dc.fields(cls):
         path = f"{where}.{f.name}" if where else f.name
+        hint = _hints(cls)[f.name]
         if f.name not in data:
+            if _optional(hint) is not None:
+                values[f.name] = None
+                continue
             raise DesignError(path, "missing")
-        base, _ = _split(_hints(cls)[f.name])
+        base, _ = _split(_optional(hint) or hint)
         values[f.name] = _build(base, data[f.name], path) if _is_record_type(base) else data[f.name]
     try:
         return cls(**values)
@@ -690,7 +789,7 @@ def _toml_string(value: str) -> str:
 
 
 def _emit(record: Any, table: str, lines: list[str]) -> None:
-    scalars = [(n, v, u) for n, v, u in fields(record) if not isinstance(v, _Record)]
+    scalars = [(n, v, u) for n, v, u in fields(record) if v is not None and not isinstance(v, _Record)]
     subs = [(n, v) for n, v, _ in fields(record) if isinstance(v, _Record)]
     if table and scalars:
         model = getattr(type(record), "model", None)

@@ -64,18 +64,31 @@ def micrometres(number):
     return f"{round(number, 6):.12g}e-6"
 
 
-def device(name, record, nodes, rf=False):
-    """One kit device; ``rf`` selects the kit's RF model card of a MOS (rfmode=1)."""
+def instances(name, record, nodes):
+    """A device on the kit's RF card as its drawn instances, each with its own name, never as ``m``.
+
+    The RF card adds its gate resistance and fringe capacitance once per instance, so it is true
+    only of the device as drawn. ``pre_layout=1`` (the card's default) is written because an
+    extracted netlist sets it to 0.
+    """
+    terminals, _ = MODELS[record.model]
+    if record.model not in RF_CARDS:
+        raise ValueError(f"{name}: {record.model} has no RF model card in the kit")
+    nodes = tuple(nodes.split())
+    if len(nodes) != len(terminals):
+        raise ValueError(f"{name}: {record.model} has {len(terminals)} terminals, got {len(nodes)}")
+    values = (("w", micrometres(record.instance_width)), ("l", value(record, "length")),
+              ("ng", str(record.instance_fingers)), ("rfmode", "1"), ("pre_layout", "1"))
+    return tuple(Device(f"{name}_{index}", nodes, record.model, values) for index in range(1, record.instances + 1))
+
+
+def device(name, record, nodes):
+    """One kit device, written as one instance."""
     terminals, parameters = MODELS[record.model]
     nodes = tuple(nodes.split())
     if len(nodes) != len(terminals):
         raise ValueError(f"{name}: {record.model} has {len(terminals)} terminals, got {len(nodes)}")
-    values = tuple((key, value(record, field)) for key, field in parameters)
-    if rf:
-        if record.model not in RF_CARDS:
-            raise ValueError(f"{name}: {record.model} has no RF model card in the kit")
-        values += (("rfmode", "1"),)
-    return Device(name, nodes, record.model, values)
+    return Device(name, nodes, record.model, tuple((key, value(record, field)) for key, field in parameters))
 
 
 # CELLS
@@ -92,14 +105,14 @@ def lmv_gm(cell):
 def lmv_core(cell, gm):
     return Cell("lmv_core", ("rf", "ifa", "ifb", "vtune", "vbb", "vlo", "vvar", "vdd", "vss"), (
         gm.instance("Xgm", "rf com vbb vss"),
-        device("XM2", cell.switch, "ifa gp com vss", rf=True),
-        device("XM3", cell.switch, "ifb gn com vss", rf=True),
-        device("XM4", cell.cross, "tkp tkn ifa vss", rf=True),
-        device("XM5", cell.cross, "tkn tkp ifb vss", rf=True),
+        *instances("XM2", cell.switch, "ifa gp com vss"),
+        *instances("XM3", cell.switch, "ifb gn com vss"),
+        *instances("XM4", cell.cross, "tkp tkn ifa vss"),
+        *instances("XM5", cell.cross, "tkn tkp ifb vss"),
         device("XLt", cell.tank, "tkp vdd tkn vss"),
-        device("XCf", cell.c_fixed, "tkp tkn"),
-        device("XCvp", cell.varactor, "vtune vp vtune vss", rf=True),
-        device("XCvn", cell.varactor, "vtune vn vtune vss", rf=True),
+        *([device("XCf", cell.c_fixed, "tkp tkn")] if cell.c_fixed is not None else []),
+        *instances("XCvp", cell.varactor, "vtune vp vtune vss"),
+        *instances("XCvn", cell.varactor, "vtune vn vtune vss"),
         device("XCtp", cell.c_tune, "tkp vp"),
         device("XCtn", cell.c_tune, "tkn vn"),
         device("XRtp", cell.r_tune, "vvar vp vss"),
