@@ -32,6 +32,12 @@ def parser():
     command.add_argument("--no-run", action="store_true", help="fit the sweep files already in --sweeps")
     command.add_argument("--check", action="store_true",
                          help="compare the fits with the table and write nothing; exit 1 on a difference")
+
+    text = "compare the MOS PCell instances of each layout with its netlist"
+    command = commands.add_parser("check", help=text, description=text[0].upper() + text[1:] + ".")
+    command.add_argument("names", nargs="*", metavar="CELL", help="cells to check (default: every cell of the tile)")
+    command.add_argument("--gds", required=True, help="folder of the GDS files")
+    command.add_argument("--cells", required=True, help="folder of the SPICE netlists")
     return top
 
 
@@ -39,6 +45,8 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     if arguments.command == "fit":
         return fit(arguments)
+    if arguments.command == "check":
+        return check(arguments)
     netlists = arguments.command in ("build", "netlist")
     layouts = arguments.command in ("build", "layout")
 
@@ -80,6 +88,24 @@ def fit(arguments):
     except OSError as error:
         where = f"{error.filename}: " if error.filename else ""
         return fail(f"{where}{error.strerror or error}", 1)
+
+
+def check(arguments):
+    from mamlog.layout import CELLS
+    from mamlog.layout import check as layout_check
+
+    status = 0
+    for name in arguments.names or CELLS:
+        try:
+            faults = layout_check.check(name, arguments.gds, arguments.cells)
+        except (layout_check.CheckError, KitError) as error:
+            faults = [f"not checked: {error}"]
+        except Exception as error:  # a crash fails its own cell, and the other cells are still checked
+            faults = [f"not checked: {type(error).__name__}: {error}"]
+        for fault in faults or ["pass"]:
+            print(f"{name}: " + " ".join(str(fault).split()))
+        status = 1 if faults else status
+    return status
 
 
 def fail(error, status):
