@@ -29,6 +29,7 @@ fits:
 
 # signoff run prints only the pending rows of its own items, so the whole list is printed last
 test: build
+	$(MAMLOG) check --gds build/gds --cells build/cells
 	$(PYTHON) -m pytest -q -rxX
 	signoff run signoff/lmv.toml
 	$(MAKE) edges
@@ -40,6 +41,7 @@ edges: $(EDGES:%=edge-%)
 
 edge-%:
 	$(MAMLOG) build tests/cases/layout/$*.toml --cells build/edges/$*/cells --gds build/edges/$*/gds
+	$(MAMLOG) check --gds build/edges/$*/gds --cells build/edges/$*/cells
 	signoff run signoff/lmv.toml --only drc,lvs -D sizing=-$* -D layouts=build/edges/$*/gds -D schematics=build/edges/$*/cells
 
 # copies the specification's lock into signoff/; CI never calls it
