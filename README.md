@@ -107,6 +107,37 @@ No bound of the floorplan remains. Every size inside the kit's bounds is drawn, 
 
 Outside CI, `tests/random_sizings.py 120 FOLDER --seed 12` wrote 120 sizings drawn at random within the kit's ranges, and each was built and run through `signoff run --only drc,lvs` on commit 7fc5985. 119 were clean in both checks. The build of one stopped on a drawing guard with a traceback, because the IF runs dropped onto the IF load's column. The next commit moves the IF load right of that drop, the sizing is kept as `jog`, and it is clean. A random draw is a score and gates nothing.
 
+### Instance check
+
+The kit's LVS merges parallel devices, reads only W and L, and ignores `ng` and `rfmode`. In runs outside CI it passed one device of 36 fingers against 36 instances of one finger, two parallel rfnmosHV against one of twice the width and against `m=2`, an rfnmosHV against `rfmode=0` and a plain nmosHV against `rfmode=1`. The RF cards add their gate resistance once per instance, so we hold the MOS PCell instances of each layout to its netlist with a check of our own:
+
+```
+mamlog check --gds build/gds --cells build/cells [CELL ...]
+```
+
+For each cell (every cell of the tile by default) the check flattens the layout and the netlist below the cell, subcells from their own files included, and compares the two multisets of MOS devices by kind, fingers, finger width and L. Every device that one side holds more often than the other is named with both counts. The kind is a PCell of SG13_dev:
+
+| Netlist | PCell |
+|---|---|
+| sg13_lv_nmos, no `rfmode` or `rfmode=0` | nmos |
+| sg13_lv_nmos, `rfmode=1` | rfnmos |
+| sg13_hv_nmos, no `rfmode` or `rfmode=0` | nmosHV |
+| sg13_hv_nmos, `rfmode=1` | rfnmosHV |
+
+On the layout side the kind is the PCell that the GDS context names for the cell, and not the cell name, because KLayout numbers the variants of a PCell (`rfnmosHV`, `rfnmosHV$1`) in the order they were made. Fingers, finger width and L are measured on the shapes stored in the file, one channel for each GatPoly over Activ inside the instance. Note that KLayout rebuilds every PCell variant from its parameters when it reads a GDS with SG13_dev registered, and drops the stored shapes. The check therefore reads the file a second time without KLayout's context cell and measures that copy.
+
+Each of these also fails the cell:
+
+- a variant whose drawn fingers, width or L disagree with its `ng`, `w` and `l`, whose `m` is not 1, or, for an rf PCell, whose `rfmode` is not 1
+- an instance placed magnified or at an angle other than a multiple of 90 degrees
+- an HV kind with a channel outside ThickGateOx, or an LV kind with one under it
+- an rf PCell without its own closed p+ Activ ring around its channels, or a plain PCell with one
+- a channel of GatPoly over Activ (fill datatypes included) outside every recognised MOS PCell, and instances whose channels overlap
+- `m` other than 1 on any netlist line
+- a missing or garbled GDS or netlist, a GDS without the cell, an unparsed netlist line or an unknown subckt
+
+The check prints one line a cell, `pass` or each fault, and exits with 1 on any fault. npn13G2, cap_cmim, rppd, inductor2 and inductor3 are passed over. The check compares multisets per cell and does not look at nets, so which nodes each instance connects is left to the kit's LVS, which sees the merged devices. `make test` runs it on the default design after the build and on each edge sizing before its sign-off.
+
 ### Sizes
 
 `designs/lmv.toml` is hand-sized and the GP will replace it. The tank is the one of the third probe in the architecture: inductor3 of 6 turns (w 6 um, s 2.1 um, d 110 um), varactors of 360 um in 36 fingers at L = 0.45 um, C_tune 60 um square, R_tune 0.5 um by 40 um and C_fixed 6 um square. That probe covered the band at all four corners with `vvar` at 1.2 V, `vlo` at 1.1 V and Q1 at 2.4 mA. The rest is sized from the architecture's figures (Q1 with 8 emitters, C_ex about 1 pF, Ls about 0.65 nH).
