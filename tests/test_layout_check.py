@@ -270,6 +270,50 @@ def test_pcell_with_a_finger_less_than_its_parameters_fails(tmp_path):
                          "nmosHV of 3 fingers of 10 um at L = 0.45 um")
 
 
+def edited_nmoshv(tmp_path, edit):
+    """cross_3x4 drawn as nmosHV, whose variant cell is changed by edit(cell, fingers)."""
+    def draw(target):
+        cell = row(target, "nmosHV", 3, **CROSS)
+        fingers = sorted((shape.box for shape in cell.shapes(layer(cell, 5)).each()), key=lambda finger: finger.left)
+        edit(cell, fingers)
+
+    return cross(tmp_path, draw)
+
+
+@pytest.mark.parametrize("which", [0, -1], ids=["first", "last"])
+def test_fingers_of_unequal_length_fail(tmp_path, which):
+    def edit(cell, fingers):
+        cell.shapes(layer(cell, 5)).insert(fingers[which].enlarged(db.Vector(50, 0)))
+
+    assert edited_nmoshv(tmp_path, edit)[0] == "nmosHV (nmosHV): fingers of unequal size (10 x 0.45, 10 x 0.55 um)"
+
+
+def test_gate_that_is_not_a_rectangle_across_the_active_fails(tmp_path):
+    def edit(cell, fingers):
+        finger = fingers[1]
+        cell.shapes(layer(cell, 5)).insert(db.Box(finger.right, finger.bottom, finger.right + 100, finger.center().y))
+
+    faults = edited_nmoshv(tmp_path, edit)
+    assert faults[0].startswith("nmosHV (nmosHV): the channel at (")
+    assert faults[0].endswith("is not a plain gate (a rectangle with source and drain on two opposite sides)")
+
+
+def test_pcell_without_a_gate_fails(tmp_path):
+    assert edited_nmoshv(tmp_path, lambda cell, fingers: cell.shapes(layer(cell, 5)).clear())[0] == \
+        "nmosHV (nmosHV): no gate poly over active"
+
+
+def test_plain_pcell_with_a_ring_of_its_own_fails(tmp_path):
+    def edit(cell, fingers):
+        outline = cell.bbox().enlarged(db.Vector(500, 500))
+        ring = db.Region(outline.enlarged(db.Vector(300, 300))) - db.Region(outline)
+        cell.shapes(layer(cell, 1)).insert(ring)
+        cell.shapes(layer(cell, 14)).insert(ring.sized(100))
+
+    assert edited_nmoshv(tmp_path, edit)[0] == \
+        "nmosHV (nmosHV): a substrate ring of its own, which only the rf PCells draw"
+
+
 @pytest.mark.parametrize("parameter, value", [("m", "2"), ("rfmode", 0)])
 def test_pcell_parameter_that_the_geometry_does_not_show_fails(tmp_path, parameter, value):
     def draw(target):
