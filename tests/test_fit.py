@@ -11,13 +11,14 @@ import pytest
 
 import spice_run
 from mamlog import cli, design, spiral
-from mamlog.fit import devices, runs, sweeps, table
+from mamlog.fit import devices, forms, runs, sweeps, table
 from mamlog.fit.monomial import FitError, RangeError, Variable, fit, worst_point
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = spice_run.CASES / "fit"
 TABLE = ROOT / "models" / "fits.toml"
 REPORT = ROOT / "doc" / "fits.md"
+CORES = len(os.sched_getaffinity(0))  # the cores this process may use, as nproc counts them for make fits
 
 
 @pytest.fixture(autouse=True)
@@ -32,7 +33,7 @@ def rebuilt(tmp_path_factory):
     saved = Path.cwd()
     try:
         os.chdir(ROOT)
-        status = cli.main(["fit", "--check", "--sweeps", str(folder), "--jobs", str(os.cpu_count() or 1)])
+        status = cli.main(["fit", "--check", "--sweeps", str(folder), "--jobs", str(CORES)])
     finally:
         os.chdir(saved)
     return status, folder
@@ -146,11 +147,11 @@ def test_corners_come_from_the_locked_limits(tmp_path):
 
 def test_committed_table_reads_and_finds_a_varactor_piece():
     entries = table.load(TABLE)
-    low = table.varactor(entries, "c", "tt", 0.0, 320, 0.45, -1.0)
-    high = table.varactor(entries, "c", "tt", 0.0, 320, 0.45, 1.5)
+    low = table.varactor(entries, "c", "tt", 0.0, 36, 0.45, -1.0)
+    high = table.varactor(entries, "c", "tt", 0.0, 36, 0.45, 1.5)
     assert 0 < low < high
     with pytest.raises(RangeError, match="vgs = 3 V is outside"):
-        table.varactor(entries, "c", "tt", 0.0, 320, 0.45, 3.0)
+        table.varactor(entries, "c", "tt", 0.0, 36, 0.45, 3.0)
 
 
 def test_garbled_table_fails(tmp_path):
@@ -218,15 +219,163 @@ def test_npn_gm_and_c_be_against_a_direct_run(rebuilt, tmp_path):
     assert swept["c_be"] == pytest.approx(direct["base_emitter"], rel=0.02)
 
 
-def test_varactor_c_against_a_direct_run(rebuilt, tmp_path):
+# VARACTOR INSTANCE FORMS
+
+# fingers in all, instances, and the kit's C and R of that form at tt, vtune 0, V_GS 1 V, L 0.45 um
+VARACTOR_FORMS = {"1x36": (36, 1, 0.757e-12, 36.9), "36x1": (36, 36, 1.058e-12, 2.42)}
+DRAIN_VOLTAGE = {"sg13_lv_nmos": 0.35, "sg13_hv_nmos": 0.6}  # V, inside each MOS box
+
+
+@pytest.fixture(scope="module")
+def direct_varactors(tmp_path_factory):
+    """C and R of each form of VARACTOR_FORMS from its own deck in tests/cases/fit, one ngspice run each."""
+    found = {}
+    for form in VARACTOR_FORMS:
+        folder = tmp_path_factory.mktemp(f"varactor_{form}")
+        spice_run.prepare(folder, (CASES / f"varactor_{form}.spice").read_text())
+        result = spice_run.run(folder)
+        assert result.returncode == 0, result.log
+        values = spice_run.values(result.log, ["capacitance", "resistance"])
+        found[form] = values["capacitance"], values["resistance"]
+    return found
+
+
+@pytest.mark.parametrize("form", sorted(VARACTOR_FORMS))
+def test_direct_varactor_runs_hold_the_kit_figures(form, direct_varactors):
+    *_, capacitance, resistance = VARACTOR_FORMS[form]
+    c, r = direct_varactors[form]
+    print(f"\nvaractor {form} at tt, vtune 0, V_GS 1 V: {c * 1e12:.4f} pF, {r:.3f} ohm direct")
+    assert c == pytest.approx(capacitance, rel=0.05)
+    assert r == pytest.approx(resistance, rel=0.05)
+
+
+def test_varactor_points_against_direct_runs(rebuilt, direct_varactors):
     _, folder = rebuilt
-    swept = point(folder, "varactor-tt-vtune0", width=320, length=0.45, vgs=1.0)
-    spice_run.prepare(tmp_path, (CASES / "varactor_point.spice").read_text())
-    result = spice_run.run(tmp_path)
-    assert result.returncode == 0, result.log
-    direct = spice_run.values(result.log, ["capacitance"])["capacitance"]
-    print(f"\nvaractor 320/0.45 at vtune 0, V_GS 1 V, tt: {swept['c'] * 1e15:.1f} fF swept, {direct * 1e15:.1f} fF direct")
-    assert swept["c"] == pytest.approx(direct, rel=0.02)
+    for form, fingers in (("1x36", 36), ("36x1", 1)):
+        _, instances, *_ = VARACTOR_FORMS[form]
+        swept = point(folder, "varactor-tt-vtune0", fingers=fingers, length=0.45, vgs=1.0)
+        c, r = swept["c"] * instances, swept["r"] / instances
+        direct_c, direct_r = direct_varactors[form]
+        print(f"\nvaractor {form} at tt, vtune 0, V_GS 1 V: {c * 1e12:.4f} pF and {r:.3f} ohm swept, "
+              f"{direct_c * 1e12:.4f} pF and {direct_r:.3f} ohm direct")
+        assert c == pytest.approx(direct_c, rel=0.02)
+        assert r == pytest.approx(direct_r, rel=0.02)
+
+
+@pytest.mark.parametrize("form", sorted(VARACTOR_FORMS))
+def test_varactor_forms_of_the_fits_against_direct_runs(form, direct_varactors):
+    fingers, instances, *_ = VARACTOR_FORMS[form]
+    entries = table.load(TABLE)
+    fitted = forms.varactor(entries, "tt", 0.0, 1.0, 0.45, fingers, instances)
+    for quantity, direct in zip(("c", "r"), direct_varactors[form]):
+        piece = table.varactor_piece(entries, quantity, "tt", 0.0, 1.0)
+        error = fitted[quantity] / direct - 1
+        print(f"\nvaractor {form} {quantity}: {fitted[quantity]:.4g} from {piece.name}, {direct:.4g} direct, "
+              f"{100 * error:+.1f}% where the fit states {100 * piece.max_error:.1f}%")
+        assert abs(error) <= piece.max_error
+
+
+def test_instance_forms_scale_with_the_instance_count():
+    entries = table.load(TABLE)
+    one = forms.varactor(entries, "tt", 0.0, 1.0, 0.45, 4, 1)
+    three = forms.varactor(entries, "tt", 0.0, 1.0, 0.45, 12, 3)
+    assert three["c"] == pytest.approx(3 * one["c"], rel=1e-12) and three["c"] > one["c"]
+    assert three["r"] == pytest.approx(one["r"] / 3, rel=1e-12) and three["r"] < one["r"]
+    spread = forms.varactor(entries, "tt", 0.0, 1.0, 0.45, 36, 36)
+    assert spread["c"] == pytest.approx(36 * table.varactor(entries, "c", "tt", 0.0, 1, 0.45, 1.0), rel=1e-12)
+    assert spread["r"] == pytest.approx(table.varactor(entries, "r", "tt", 0.0, 1, 0.45, 1.0) / 36, rel=1e-12)
+
+    for device in forms.MOS:
+        single = forms.transistor(entries, device, "tt", 4, 1, 20e-6, DRAIN_VOLTAGE[device])
+        double = forms.transistor(entries, device, "tt", 8, 2, 20e-6, DRAIN_VOLTAGE[device])
+        assert set(single) == {"gm", "g_ds", "c_gs", "c_gd", "r_g", "v_gs"}
+        for quantity in forms.SCALED:
+            assert double[quantity] == pytest.approx(2 * single[quantity], rel=1e-12), (device, quantity)
+        assert double["r_g"] == pytest.approx(single["r_g"] / 2, rel=1e-12) and double["r_g"] < single["r_g"]
+        assert double["v_gs"] == single["v_gs"]
+
+
+def test_instance_forms_refuse_counts_that_do_not_divide():
+    entries = table.load(TABLE)
+    assert forms.per_instance(36, 36) == 1
+    assert forms.per_instance(72, 36) == 2
+    assert forms.per_instance(1, 1) == 1
+    for fingers, instances, message in ((37, 36, "37 fingers are not a whole multiple of 36 instances"),
+                                        (35, 36, "35 fingers are not a whole multiple of 36 instances"),
+                                        (36, 0, "0 instances: a device has one instance at least"),
+                                        (36, -1, "-1 instances"),
+                                        (36.0, 1, "fingers = 36.0 is not a whole number"),
+                                        (36, True, "instances = True is not a whole number"),
+                                        ("36", 1, "fingers = '36' is not a whole number")):
+        with pytest.raises(FitError, match=message):
+            forms.per_instance(fingers, instances)
+        with pytest.raises(FitError, match=message):
+            forms.varactor(entries, "tt", 0.0, 1.0, 0.45, fingers, instances)
+
+    with pytest.raises(RangeError, match="fingers = 37 count is outside the fitted range 1 to 36"):
+        forms.varactor(entries, "tt", 0.0, 1.0, 0.45, 37, 1)
+    with pytest.raises(RangeError, match="fingers = 17 count is outside the fitted range 1 to 16"):
+        forms.transistor(entries, "sg13_lv_nmos", "tt", 34, 2, 20e-6, 0.35)
+    with pytest.raises(FitError, match="npn13G2 is not one of the MOS devices"):
+        forms.transistor(entries, "npn13G2", "tt", 8, 1, 2.4e-3, 0.5)
+    with pytest.raises(FitError, match="no fit sg13_hv_nmos.gm.tt"):
+        forms.transistor([], "sg13_hv_nmos", "tt", 8, 2, 20e-6, 0.6)
+    with pytest.raises(FitError, match="no varactor fit of c at tt"):
+        forms.varactor([], "tt", 0.0, 1.0, 0.45, 36, 1)
+
+
+# RF INSTANCES OF THE SWEEPS
+
+def rf_misses(deck):
+    """The MOS instance lines of a deck that lack rfmode=1 or pre_layout=1, or that carry m."""
+    found = []
+    for line in deck.splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("X") or not any(w.startswith("sg13_") for w in words):
+            continue
+        if "rfmode=1" not in words or "pre_layout=1" not in words or any(w.startswith("m=") for w in words):
+            found.append(line)
+    return found
+
+
+def faked_run_all(decks):
+    """A stand-in for runs.run_all that keeps every deck and answers as a clean ngspice run would."""
+    def run_all(jobs, folder, workers=1):
+        answers = {}
+        for job in jobs:
+            decks.append(job.deck)
+            if job.files:
+                sweep = np.linspace(0.0, 3.0, 1501)
+                rising = {"v-sweep": list(sweep), "current": list(1e-9 * np.exp(8 * sweep))}
+                answers[job.name] = [rising] * len(job.files)
+            elif job.name.startswith("varactor-"):
+                pairs = len(devices.VARACTOR.sizes)
+                answers[job.name] = [[row % pairs, 0.5, 1e-3, 1e-2] for row in range(job.rows)]
+            else:
+                name, _, index = job.name.rsplit("-", 2)
+                device = devices.TRANSISTORS[name]
+                size = device.sizes[int(index)]
+                currents = [device.drain_current(target, size) for _ in device.voltages for target in device.currents]
+                answers[job.name] = ac_rows(device, size, currents)
+        return answers
+    return run_all
+
+
+def test_every_mos_instance_of_the_sweeps_carries_the_rf_card(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(sweeps, "run_all", faked_run_all(decks))
+    sweeps.run(sweeps.planned(), tmp_path)
+    instances = [line for deck in decks for line in deck.splitlines() if " sg13_" in line and line.startswith("X")]
+    assert {line.split()[5] for line in instances} == {"sg13_lv_nmos", "sg13_hv_nmos"}
+    assert sum(line.startswith("XV") for line in instances) == 4 * 3 * len(devices.VARACTOR.sizes)
+    assert [miss for deck in decks for miss in rf_misses(deck)] == []
+    for name in ("varactor_1x36.spice", "varactor_36x1.spice"):
+        assert rf_misses((CASES / name).read_text()) == []
+
+    for bad in ("XQ d g 0 b sg13_lv_nmos w=5e-6 l=0.13e-6 ng=1 rfmode=1",
+                "XQ d g 0 b sg13_hv_nmos w=10e-6 l=0.45e-6 ng=1 pre_layout=1",
+                "XQ d g 0 b sg13_hv_nmos w=10e-6 l=0.45e-6 ng=1 rfmode=1 pre_layout=1 m=36"):
+        assert rf_misses(f"title\n{bad}\n.end\n") == [bad]
 
 
 # THE WHOLE STALE CHECK
@@ -314,8 +463,8 @@ STALE = {
     "extra": lambda t: copied(t, "npn13G2.gm.tt", ('name = "npn13G2.gm.tt"', 'name = "npn13G2.gm2.tt"'),
                               ('quantity = "gm"', 'quantity = "gm2"')),
     "extra piece": lambda t: copied(t, "varactor.c.tt.vtune0.piece9", ("piece9", "piece99"), ("piece = 9", "piece = 99"),
-                                    ("low = [80.0, 0.45, 0.5]", "low = [80.0, 0.45, -2.0]"),
-                                    ("high = [640.0, 0.6, 0.75]", "high = [640.0, 0.6, 2.5]")),
+                                    ("low = [1.0, 0.45, 0.5]", "low = [1.0, 0.45, -2.0]"),
+                                    ("high = [36.0, 0.6, 0.75]", "high = [36.0, 0.6, 2.5]")),
 }
 
 
@@ -445,7 +594,7 @@ def test_a_planted_change_of_a_sweep_fails_the_check(patch, sweep, line, tmp_pat
     subprocess.run(["patch", "-s", "-p1", "-d", str(tree), "-i", str(CASES / patch)], check=True)
     finished = subprocess.run(
         [sys.executable, "-P", "-m", "mamlog.cli", "fit", "--check", "--only", sweep, "--sweeps", str(tmp_path / "sweeps"),
-         "--jobs", "4"],
+         "--jobs", str(min(4, CORES))],
         cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(tree)), capture_output=True, text=True)
     assert finished.returncode == 1, finished.stderr
     assert "differences from models/fits.toml" in finished.stderr
@@ -467,6 +616,9 @@ GARBLED = [
     ("npn13G2.gm.tt", "exponents", lambda value: value[:2], "exponents does not hold 3 numbers"),
     ("npn13G2.gm.tt", "max_error", lambda _: -0.1, "not 0 <= rms <= max"),
     ("npn13G2.gm.tt", "variables", lambda _: ["emitters", "ic", "ic"], "named twice"),
+    ("sg13_hv_nmos.gm.tt", "variables", lambda _: ["width", "density", "vds"], "where a sg13_hv_nmos fit takes"),
+    ("varactor.r.tt.vtune0.piece0", "units", lambda _: ["um", "um", "V"], "where a varactor fit takes"),
+    ("npn13G2.gm.tt", "device", lambda _: "nokit", "device nokit is not one of the swept devices"),
     ("npn13G2.gm.tt", "corner", lambda _: "ss_hot", "sweep is npn13G2-tt, where the device and corner make"),
     ("npn13G2.gm.tt", "quantity", lambda _: "c_be", "its fields make the name npn13G2.c_be.tt"),
     ("npn13G2.gm.tt", "comment", lambda _: "text", "unknown field comment"),
@@ -520,8 +672,9 @@ def test_a_short_or_long_sweep_file_is_refused(rebuilt, tmp_path):
 def test_each_sweep_knows_its_point_count():
     counts = {sweep.name: sweep.points for sweep in sweeps.planned()}
     assert counts["npn13G2-tt"] == 5 * 5 * 4
-    assert counts["sg13_hv_nmos-ff_hot"] == 5 * 6 * 4
-    assert counts["varactor-ss_cold-vtune2"] == 4 * 4 * 37
+    assert counts["sg13_lv_nmos-tt"] == 5 * 6 * 4
+    assert counts["sg13_hv_nmos-ff_hot"] == 6 * 6 * 4
+    assert counts["varactor-ss_cold-vtune2"] == 9 * 4 * 37
     assert counts["spiral-inductor3"] == len(spiral.legal_points("inductor3"))
 
 
@@ -566,7 +719,7 @@ def test_every_fit_takes_its_own_worst_point():
 def test_a_refusal_prints_enough_digits_to_tell_the_value_from_the_bound():
     entries = table.load(TABLE)
     with pytest.raises(RangeError, match=r"vgs = 2\.5000001 V is outside the fitted range -2 to 2\.5 V"):
-        table.varactor(entries, "c", "tt", 0.0, 320, 0.45, 2.5000001)
+        table.varactor(entries, "c", "tt", 0.0, 36, 0.45, 2.5000001)
     with pytest.raises(RangeError, match=r"ic = 0\.0030000001 A is outside the fitted range 0\.0008 to 0\.003 A"):
         table.lookup(entries, "npn13G2.gm.tt")(emitters=8, ic=0.0030000001, vce=0.5)
 
@@ -598,5 +751,8 @@ def test_the_swept_current_is_the_target_and_a_missed_target_fails():
             devices.transistor_points(device, 8, ac_rows(device, 8, currents))
     lv = devices.LV_NMOS
     densities = [target for _ in lv.voltages for target in lv.currents]
-    rows = ac_rows(lv, 40, [density * 40 * 0.9991 for density in densities])
-    assert list(devices.transistor_points(lv, 40, rows)["current"]) == densities
+    rows = ac_rows(lv, 8, [density * 40 * 0.9991 for density in densities])
+    assert list(devices.transistor_points(lv, 8, rows)["current"]) == densities
+    rows = ac_rows(lv, 8, [density * 8 for density in densities])
+    with pytest.raises(ValueError, match="where the bias was set for"):
+        devices.transistor_points(lv, 8, rows)

@@ -11,15 +11,20 @@ RF = 2.44e9  # Hz
 HIGH = 4 * RF  # Hz, second point of the r_b extrapolation
 BIAS_STEP = 0.002  # V, of the DC sweep that finds each bias
 CURRENT_TOLERANCE = 1e-3  # relative, of the AC run's operating current from its target
+RF_CARD = "rfmode=1 pre_layout=1"  # every MOS instance of a sweep, as the tile netlists it
 
 
 @dataclass(frozen=True)
 class Transistor:
-    """A transistor swept against size, output current and output voltage at fixed length."""
+    """A transistor swept against size, output current and output voltage at fixed length.
+
+    The size of a MOS is the finger count of one instance at a fixed finger width, because the kit's
+    RF card adds a gate resistance and a fringe capacitance to each instance whatever its fingers.
+    """
 
     name: str
     subcircuit: str
-    size: Variable  # width in um, or the emitter count
+    size: Variable  # emitters, or fingers of one MOS instance
     current: Variable  # A into the collector, or A/um into the drain
     voltage: Variable  # V, collector-emitter or drain-source
     sizes: tuple
@@ -33,15 +38,22 @@ class Transistor:
     length: float = 0.0  # um, MOS only
     finger_width: float = 0.0  # um, MOS only
 
+    @property
+    def variables(self):
+        return (self.size, self.current, self.voltage)
+
     def instance(self, name, nodes, size):
         if self.subcircuit == "npn13G2":
             return f"X{name} {nodes} npn13G2 Nx={int(size)}"
-        fingers = max(1, round(size / self.finger_width))
-        return (f"X{name} {nodes} {self.subcircuit} w={size:g}e-6 l={self.length:g}e-6 "
-                f"ng={fingers} rfmode=1")
+        return (f"X{name} {nodes} {self.subcircuit} w={self.width(size):g}e-6 l={self.length:g}e-6 "
+                f"ng={int(size)} {RF_CARD}")
+
+    def width(self, size):
+        """um of one MOS instance of size fingers."""
+        return size * self.finger_width
 
     def drain_current(self, target, size):
-        return target * size if self.density else target
+        return target * self.width(size) if self.density else target
 
 
 NPN = Transistor(
@@ -62,10 +74,10 @@ NPN = Transistor(
 LV_NMOS = Transistor(
     name="sg13_lv_nmos",
     subcircuit="sg13_lv_nmos",
-    size=Variable("width", "um", 10, 160),
+    size=Variable("fingers", "count", 1, 16),
     current=Variable("density", "A/um", 10e-6, 60e-6),
     voltage=Variable("vds", "V", 0.1, 0.5),
-    sizes=(10, 20, 40, 80, 160),
+    sizes=(1, 2, 4, 8, 16),
     currents=(10e-6, 14e-6, 20e-6, 29e-6, 42e-6, 60e-6),
     voltages=(0.1, 0.2, 0.35, 0.5),
     bulk=0.5,
@@ -80,10 +92,10 @@ LV_NMOS = Transistor(
 HV_NMOS = Transistor(
     name="sg13_hv_nmos",
     subcircuit="sg13_hv_nmos",
-    size=Variable("width", "um", 20, 400),
+    size=Variable("fingers", "count", 1, 32),
     current=Variable("density", "A/um", 3e-6, 24e-6),
     voltage=Variable("vds", "V", 0.3, 1.2),
-    sizes=(20, 50, 100, 200, 400),
+    sizes=(1, 2, 4, 8, 16, 32),
     currents=(3e-6, 4.5e-6, 6.7e-6, 10e-6, 16e-6, 24e-6),
     voltages=(0.3, 0.6, 0.9, 1.2),
     bulk=0.7,
@@ -100,15 +112,29 @@ TRANSISTORS = {device.name: device for device in (NPN, LV_NMOS, HV_NMOS)}
 
 @dataclass(frozen=True)
 class Varactor:
-    """The inversion-mode sg13_hv_nmos: gate on the tank side, source and drain on vtune, bulk on VSS."""
+    """One instance of the inversion-mode sg13_hv_nmos: gate on the tank side, source and drain on vtune,
+    bulk on VSS."""
 
     name: str = "varactor"
-    widths: tuple = (80, 160, 320, 640)  # um, in fingers of finger_width
+    fingers: tuple = (1, 2, 3, 4, 6, 9, 12, 18, 36)  # of one instance, each finger_width wide
     lengths: tuple = (0.45, 0.5, 0.55, 0.6)  # um
     gate_source: tuple = tuple(round(-2.0 + 0.125 * step, 3) for step in range(37))  # V, -2 to 2.5
     finger_width: float = 10.0  # um
     shift: float = 3.0  # V added to V_GS in the monomial, so that it stays positive
     quantities: tuple = (("c", "F"), ("r", "ohm"))
+
+    @property
+    def variables(self):
+        return (
+            Variable("fingers", "count", min(self.fingers), max(self.fingers)),
+            Variable("length", "um", min(self.lengths), max(self.lengths)),
+            Variable("vgs", "V", min(self.gate_source), max(self.gate_source), self.shift),
+        )
+
+    @property
+    def sizes(self):
+        """(fingers, length) of each instance of a sweep deck, in the order of its rows."""
+        return [(fingers, length) for fingers in self.fingers for length in self.lengths]
 
     def tunes(self, corner):
         """The vtune points of a corner: both ends of the range and its middle."""
@@ -201,11 +227,11 @@ def varactor_job(varactor, corner, tune_index):
     tune = varactor.tunes(corner)[tune_index]
     lines = [_title(f"varactor at {corner.name}, vtune {tune:g} V"), *corner.libraries(),
              f".temp {corner.celsius:g}", f"Vt t 0 dc {tune:g}"]
-    pairs = [(width, length) for width in varactor.widths for length in varactor.lengths]
-    for index, (width, length) in enumerate(pairs):
-        fingers = max(1, round(width / varactor.finger_width))
+    pairs = varactor.sizes
+    for index, (fingers, length) in enumerate(pairs):
+        width = fingers * varactor.finger_width
         lines += [f"Vg{index} g{index} 0 dc {tune:g} ac 1",
-                  f"XV{index} t g{index} t 0 sg13_hv_nmos w={width:g}e-6 l={length:g}e-6 ng={fingers} rfmode=1"]
+                  f"XV{index} t g{index} t 0 sg13_hv_nmos w={width:g}e-6 l={length:g}e-6 ng={fingers} {RF_CARD}"]
     control = [".control", "set num_threads=1"]
     for value in varactor.gate_source:
         bias = tune + value
@@ -275,16 +301,16 @@ def series_resistance(at_rf, at_high):
 
 
 def varactor_points(varactor, tune, rows):
-    pairs = [(width, length) for width in varactor.widths for length in varactor.lengths]
-    points = {key: [] for key in ("width", "length", "vgs", "c", "r")}
+    pairs = varactor.sizes
+    points = {key: [] for key in ("fingers", "length", "vgs", "c", "r")}
     omega = 2 * math.pi * RF
     for row in rows:
         if len(row) != 4:
             raise ValueError(f"varactor: a row of {len(row)} values, expected 4")
         index, bias, real, imaginary = row
         impedance = 1 / complex(real, imaginary)
-        width, length = pairs[int(index)]
-        points["width"].append(width)
+        fingers, length = pairs[int(index)]
+        points["fingers"].append(fingers)
         points["length"].append(length)
         points["vgs"].append(round(bias - tune, 6))
         points["c"].append(-1 / (omega * impedance.imag))

@@ -132,7 +132,7 @@ def worst_point(errors):
     """The largest relative error by magnitude and its index, the first one on a tie.
 
     Errors within TIE of the largest count as equal, so that rounding noise in a rerun never moves
-    the worst point between points that the model can't tell apart (V_GS does not depend on W).
+    the worst point between points that the model can't tell apart (V_GS does not depend on the finger count).
     """
     errors = np.asarray(errors, dtype=float)
     if errors.size == 0 or not np.all(np.isfinite(errors)):

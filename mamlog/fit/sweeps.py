@@ -48,27 +48,32 @@ class Sweep:
 
 # THE SWEEPS
 
+def variables(device):
+    """The variables of a device's sweeps, in the order of its fits."""
+    if device in devices.TRANSISTORS:
+        return devices.TRANSISTORS[device].variables
+    if device == devices.VARACTOR.name:
+        return devices.VARACTOR.variables
+    if device in SPIRAL_VARIABLES:
+        return SPIRAL_VARIABLES[device]
+    raise SweepError(f"no sweep of a device {device}")
+
+
 def planned(corner_table=None):
     """Every sweep of the fit target, in a fixed order."""
     corner_table = corner_table or corners()
     found = []
     for device in devices.TRANSISTORS.values():
-        variables = (device.size, device.current, device.voltage)
         count = len(device.sizes) * len(device.currents) * len(device.voltages)
         for corner in corner_table.values():
             found.append(Sweep(f"{device.name}-{corner.name}", "transistor", device.name, corner.name,
-                               variables, device.quantities, count))
+                               device.variables, device.quantities, count))
     varactor = devices.VARACTOR
     for corner in corner_table.values():
         for index, tune in enumerate(varactor.tunes(corner)):
-            variables = (
-                Variable("width", "um", min(varactor.widths), max(varactor.widths)),
-                Variable("length", "um", min(varactor.lengths), max(varactor.lengths)),
-                Variable("vgs", "V", min(varactor.gate_source), max(varactor.gate_source), varactor.shift),
-            )
-            count = len(varactor.widths) * len(varactor.lengths) * len(varactor.gate_source)
-            found.append(Sweep(f"varactor-{corner.name}-vtune{index}", "varactor", "varactor", corner.name,
-                               variables, varactor.quantities, count, tune))
+            count = len(varactor.sizes) * len(varactor.gate_source)
+            found.append(Sweep(f"varactor-{corner.name}-vtune{index}", "varactor", varactor.name, corner.name,
+                               varactor.variables, varactor.quantities, count, tune))
     for model in SPIRALS:
         quantities = SPIRAL_QUANTITIES if model == "inductor3" else SPIRAL_QUANTITIES[:-1]
         found.append(Sweep(f"spiral-{model}", "spiral", model, "", SPIRAL_VARIABLES[model], quantities,

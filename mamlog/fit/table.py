@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from mamlog import design, spiral
+from mamlog.fit import sweeps
 from mamlog.fit.monomial import FitError, Monomial, RangeError, Variable, exact, fit
 
 PIECE_ERROR = 0.05  # a varactor piece is split while its largest error is above this
@@ -234,6 +235,14 @@ def _entry(record):
     units = record["units"]
     if not isinstance(units, list) or len(units) != len(names) or not all(isinstance(w, str) and w for w in units):
         raise ValueError(f"units does not hold {len(names)} names")
+    try:
+        wanted_variables = sweeps.variables(device)
+    except sweeps.SweepError:
+        raise ValueError(f"device {device} is not one of the swept devices") from None
+    wanted_names = [variable.name for variable in wanted_variables]
+    wanted_units = [variable.unit for variable in wanted_variables]
+    if names != wanted_names or units != wanted_units:
+        raise ValueError(f"variables {names} in {units}, where a {device} fit takes {wanted_names} in {wanted_units}")
     count = len(names)
     shifts, exponents, low, high, worst = (_reals(record, key, count)
                                            for key in ("shifts", "exponents", "low", "high", "worst"))
@@ -318,8 +327,13 @@ def lookup(entries, name):
     raise FitError(f"no fit {name}")
 
 
-def varactor(entries, quantity, corner, vtune, width, length, vgs):
-    """The varactor's C or R at one V_GS, from the piece that holds it."""
+def varactor(entries, quantity, corner, vtune, fingers, length, vgs):
+    """The C or R of one varactor instance at one V_GS, from the piece that holds it."""
+    return varactor_piece(entries, quantity, corner, vtune, vgs)(fingers=fingers, length=length, vgs=vgs)
+
+
+def varactor_piece(entries, quantity, corner, vtune, vgs):
+    """The varactor fit of C or R whose piece holds vgs, the first one where two pieces meet."""
     pieces = [entry for entry in entries if entry.device == "varactor" and entry.quantity == quantity
               and entry.corner == corner and entry.vtune is not None and math.isclose(entry.vtune, vtune)]
     if not pieces:
@@ -327,7 +341,7 @@ def varactor(entries, quantity, corner, vtune, width, length, vgs):
     for entry in sorted(pieces, key=lambda entry: entry.piece):
         gate = entry.monomial.variables[2]
         if gate.low <= vgs <= gate.high:
-            return entry.monomial(width=width, length=length, vgs=vgs)
+            return entry.monomial
     low = min(entry.monomial.variables[2].low for entry in pieces)
     high = max(entry.monomial.variables[2].high for entry in pieces)
     raise RangeError(f"varactor.{quantity}.{corner}: vgs = {exact(vgs)} V is outside the fitted range "
@@ -415,7 +429,8 @@ def report(entries, run, cpu_seconds=None):
         lines[-1] += f" The ngspice runs of that target took {cpu_seconds:.0f} s of CPU."
     lines += [
         "Each fit is K times the product of its variables to their exponents, in the units shown, least squares in "
-        "log space. Each varactor fit takes V_GS + 3 V in place of V_GS, and the C-V curve is fitted in pieces of "
+        "log space. The MOS and varactor fits are of one RF instance (`rfmode=1 pre_layout=1`) against its finger "
+        "count. Each varactor fit takes V_GS + 3 V in place of V_GS, and the C-V curve is fitted in pieces of "
         "V_GS. The errors are relative, over the fitted points, and the worst point is given in the order of the "
         "variables.",
         "",
