@@ -117,50 +117,65 @@ Outside CI, `tests/random_sizings.py 120 FOLDER --seed 12` wrote 120 sizings dra
 
 A fit holds inside the box of its sweep and refuses a point outside it, naming the variable and giving the value and the bounds to every digit needed to tell them apart. A spiral fit also refuses every geometry that `mamlog.design` refuses (an odd inductor3, a diameter under the kit's least for its width and turns, a nofill octagon over 400 um), with the design's own message, because its box holds many geometries that the kit can't draw. Its points, and so its errors, are the legal geometries of the grid only.
 
-Each ngspice run is driven through spicelib, with one thread and one run folder for each worker and a fixed count of workers (`JOBS`, all cores by default). A transistor is swept in two runs. A DC sweep of V_BE or V_GS at each output voltage finds the input voltage of every current of the grid, by interpolation in log current, and an AC run then biases two copies at those voltages, one driven at its input and one at its output, so that one run gives the whole admittance matrix. A run that ngspice fails, a current that the DC sweep never reaches, a missing data line or a value that is not finite stops the target and names the run's log. The sweep file holds the grid's target current, so that every point lies on the fit's box, and the AC run's operating current must lie within 0.1% of it (the largest miss in the runs of this table was 0.03%).
+Each ngspice run is driven through spicelib, with one thread and one run folder for each worker and a fixed count of workers (`JOBS`, all cores by default). A transistor is swept in two runs. A DC sweep of V_BE or V_GS at each output voltage finds the input voltage of every current of the grid, by interpolation in log current, and an AC run then biases two copies at those voltages, one driven at its input and one at its output, so that one run gives the whole admittance matrix. A run that ngspice fails, a current that the DC sweep never reaches, a missing data line or a value that is not finite stops the target and names the run's log. The sweep file holds the grid's target current, so that every point lies on the fit's box, and the AC run's operating current must lie within 0.1% of it (the largest miss in a rerun of the transistor sweeps on commit d1ada55 was 0.03%).
 
 We run the ngspice that PATH gives (`mamlog.fit.runs.ngspice`), in the fits and in the tests alike, although spicelib on its own picks `/usr/local/bin/ngspice` ahead of PATH. `mamlog fit` prints that path and the version line of `ngspice -v` before the sweeps, and the message of every failed run names the executable along with the log. Each `mamlog fit` runs its decks in a fresh folder `build/fit/runs/fit-*/`, and each call of the runner in a fresh `run-*` folder inside it, so two `make fits` at once never write over each other's decks, logs or sweep files (a sweep file is written under a temporary name and renamed). The folder is removed when the sweeps are written, and kept when a run or a sweep fails, whose message names it.
 
 | Sweep | Variables | Held fixed | Figures |
 |---|---|---|---|
 | npn13G2 | emitters 3 to 10, I_C 0.8 mA to 3 mA, V_CE 0.3 V to 1.1 V | substrate on the emitter | gm, C_be, C_bc, r_b, V_BE |
-| sg13_lv_nmos, `rfmode=1` | W 10 um to 160 um, I_D/W 10 uA/um to 60 uA/um, V_DS 0.1 V to 0.5 V | L = 0.13 um, 5 um fingers, V_SB = 0.5 V | gm, g_ds, C_gs, C_gd, r_g, V_GS |
-| sg13_hv_nmos, `rfmode=1` | W 20 um to 400 um, I_D/W 3 uA/um to 24 uA/um, V_DS 0.3 V to 1.2 V | L = 0.45 um, 10 um fingers, V_SB = 0.7 V | as above |
-| varactor (sg13_hv_nmos, `rfmode=1`, source and drain on vtune, bulk on VSS) | W 80 um to 640 um, L 0.45 um to 0.6 um, V_GS -2 V to 2.5 V in 0.125 V steps | 10 um fingers, vtune at 0, VDD/2 and VDD of each corner | series C and R at 2.44 GHz |
+| sg13_lv_nmos, one instance | fingers 1, 2, 4, 8, 16, I_D/W 10 uA/um to 60 uA/um, V_DS 0.1 V to 0.5 V | L = 0.13 um, 5 um fingers, V_SB = 0.5 V | gm, g_ds, C_gs, C_gd, r_g, V_GS |
+| sg13_hv_nmos, one instance | fingers 1, 2, 4, 8, 16, 32, I_D/W 3 uA/um to 24 uA/um, V_DS 0.3 V to 1.2 V | L = 0.45 um, 10 um fingers, V_SB = 0.7 V | as above |
+| varactor, one sg13_hv_nmos instance with source and drain on vtune and bulk on VSS | fingers 1, 2, 3, 4, 6, 9, 12, 18, 36, L 0.45 um to 0.6 um, V_GS -2 V to 2.5 V in 0.125 V steps | 10 um fingers, vtune at 0, VDD/2 and VDD of each corner | series C and R at 2.44 GHz |
 | inductor2, inductor3 (the spiral model, no corners) | diameter 40 um to 300 um, width 2 um to 15 um, turns 1 (inductor3 2) to 6 | spacing 2.1 um | L, R, C_ox, R_sub, C_sub, and k of inductor3 |
 
-gm, g_ds and the capacitances are taken from the admittances at 1 GHz, where the HBT's self-heating has settled and the gate resistance does not yet show (C_be is Im(Y11 + Y12)/omega and C_bc is -Im(Y12)/omega). r_g is Re(1/Y11) at 2.44 GHz with the drain shorted, so it holds the channel's distributed resistance as well. r_b is the high-frequency limit of Re(1/Y11), extrapolated from 2.44 GHz and 9.76 GHz on the assumption that the part above the limit falls as 1/f^2, so it holds the emitter resistance as well. The varactor's C and R are those of a series RC at 2.44 GHz. The MOS current is fitted per um of width, so that one box of the grid covers every width.
+gm, g_ds and the capacitances are taken from the admittances at 1 GHz, where the HBT's self-heating has settled and the gate resistance does not yet show (C_be is Im(Y11 + Y12)/omega and C_bc is -Im(Y12)/omega). r_g is Re(1/Y11) at 2.44 GHz with the drain shorted, so it holds the channel's distributed resistance as well. r_b is the high-frequency limit of Re(1/Y11), extrapolated from 2.44 GHz and 9.76 GHz on the assumption that the part above the limit falls as 1/f^2, so it holds the emitter resistance as well. The varactor's C and R are those of a series RC at 2.44 GHz.
 
-A single monomial can't follow the varactor's C-V curve, so C and R are fitted in pieces of V_GS. Each run of the V_GS grid is halved until its largest error is under 5% or it holds three points, and each piece takes V_GS + 3 V as its variable. `mamlog.fit.table.varactor` picks the piece that holds a given V_GS.
+A single monomial can't follow the varactor's C-V curve, so C and R are fitted in pieces of V_GS. Each run of the V_GS grid is halved until its largest error is under 5% or it holds three points, and each piece takes V_GS + 3 V as its variable. `mamlog.fit.table.varactor` picks the piece that holds a given V_GS, the first one where two pieces meet.
 
-The whole target took 20 s and 21 s on this machine's 8 cores in two runs on commit 94db97b, 1.8 core-minutes of user and system time in each, most of it in ngspice.
+The whole target took 56 s with three workers (`--jobs 3`) on commit d76d4b2, 2.5 core-minutes of user and system time, most of it in ngspice. Two runs of the whole check (`mamlog fit --check --jobs 3`) on commit d1ada55 took 57 s and 56 s, 2.5 core-minutes each.
+
+### Instances
+
+The kit's RF cards (`rfmode=1`) add a gate resistance offset `rgo` to each instance whatever its finger count (35 ohm in sg13_hv_nmos, 40 ohm in sg13_lv_nmos) and a fringe capacitance `cfrw` that the instance parameter `pre_layout` scales. A fit of the whole width would therefore hold for one way of drawing the device only. The fits are made for a tile that draws the varactors and both MOS pairs as N identical RF PCells, netlisted as N instance lines and not with `m`, so every MOS and varactor fit is of one instance against its finger count at a fixed finger width. Every MOS instance line of the sweeps writes `rfmode=1 pre_layout=1`, as the schematic does. The MOS current is fitted per um of width (the fingers times the finger width), so that one box of the grid covers every instance.
+
+`mamlog.fit.forms` gives a device of N instances from the fits of one. It takes the device's fingers in all and N, and gives C, gm, g_ds, C_gs and C_gd times N, R and r_g over N, and V_GS as of one instance. It refuses N below 1 and a finger count that is not a whole multiple of N. The tile's present sizes (8 fingers an instance in the lv switch, 4 in the hv cross pair) lie inside the boxes, and the GP may choose other counts within them.
+
+The same 360 um of varactor differs a great deal between the two forms. At tt, vtune = 0, V_GS = 1 V and L = 0.45 um, one instance of 36 fingers gives 0.757 pF and 36.9 ohm (a Q of 2.3 at 2.44 GHz), and 36 instances of one finger give 1.058 pF and 2.42 ohm (a Q of 25), in the direct runs of the tests on commit d1ada55. In the sweep of commit d76d4b2 one instance of 2, 3 and 4 fingers gives a Q of 20.3, 16.8 and 14.1. The design review holds the varactor's loss as finding F1.
 
 ### Errors
 
-221 of the 393 fits have a largest error above 10%, and `doc/fits.md` gives each one's range and worst point. Most lie at an edge of the grid:
+374 of the 463 fits of commit d76d4b2 have a largest error above 10%, and `doc/fits.md` gives each one's range and worst point. Most lie at an edge of the grid:
 
 | Fits | Largest error | Worst at |
 |---|---|---|
-| npn13G2 gm, C_bc, r_b | 10% to 15% | 3 emitters, 3 mA, V_CE 0.3 V (high injection) |
-| lv gm, g_ds, C_gs, C_gd, r_g | 13% to 43% | V_DS 0.1 V, where the switch is in triode |
-| hv gm, g_ds, C_gd, r_g | 10% to 57% | V_DS 0.3 V |
-| varactor C | above 10% in 40 of 151 pieces, at most 32% | the largest or smallest device in depletion and at the knee |
-| varactor R | above 10% in 138 of 163 pieces, at most 35% | the kit's gate resistance offset below |
+| npn13G2 gm, C_bc, r_b | 10% to 15% | 3 emitters, 3 mA (high injection) |
+| lv gm, g_ds | 24% to 43% | mostly V_DS 0.1 V and 0.2 V, where the switch is in triode |
+| lv C_gs, C_gd | 18% to 21% | 2 and 4 fingers at 60 uA/um and V_DS 0.1 V |
+| lv r_g | 15% to 16% | 1 and 4 fingers at 10 uA/um and V_DS 0.5 V |
+| hv g_ds | 51% to 56% | one finger at 24 uA/um and V_DS 0.3 V |
+| hv gm, C_gd, r_g | 9% to 36% | 32 fingers at 24 uA/um and V_DS 0.3 V (r_g at 0.6 V) |
+| varactor C | above 10% in 139 of 192 pieces, at most 36% | 36 fingers at L = 0.6 um in depletion, and one finger at the knee |
+| varactor R | above 10% in all 192 pieces and above 50% in 8, at most 85% | one finger at L = 0.6 um at the knee, V_GS 0.5 V to 0.875 V |
 | inductor2 R and C_ox | 11% | 60 um, 3 um, 6 turns |
 
-Errors within one part in 10^9 of the largest rank as equal, and the first of them is the worst point, so that rounding noise in a rerun can't move it. V_GS does not depend on W in the MOS fits, so their worst point names the least width.
+Errors within one part in 10^9 of the largest rank as equal, and the first of them is the worst point, so that rounding noise in a rerun can't move it. V_GS does not depend on the finger count in the MOS fits, so their worst point names one finger.
 
-A first grid (1 to 10 emitters and 0.5 mA to 4 mA, MOS currents over 3 uA/um to 60 uA/um, varactor W from 20 um and L to 1 um) gave errors up to 60% and some currents that the HBT never reached at 0.3 V. The grid above is narrowed to the ranges that the tile uses. g_ds and the triode edge of the switch would need pieces in V_DS like the varactor's.
+The varactor's R of one instance is about `rgo` + r/n for n fingers, which a monomial in n follows poorly. At tt, vtune = 0, V_GS = 1 V and L = 0.45 um the sweep gives 87.1 ohm at one finger and 36.9 ohm at 36 fingers. The fit of R (piece 10) is 10% low at one finger, within 5% from 2 to 12 fingers, 11% low at 18 and 24% low at 36 fingers, where the piece states 27%. In depletion R is off by up to 41% and in strong inversion (V_GS from 1.375 V) by 15% to 19%.
 
-The kit's RF cards add a gate resistance offset `rgo` of 35 ohm to each instance, whatever its finger count. A varactor of 320 um in 32 fingers at vtune = 0 and V_GS = 1 V shows 674 fF and 37.2 ohm at tt, a Q of 2.6, so the varactor's loss dominates the hand-sized tank. The design review holds this as finding F1.
+The errors above 50% do not come from the finger count. At the knee the R of a one-finger instance peaks sharply (239 ohm at V_GS = 0.625 V against 96 ohm at 0.375 V and 93 ohm at 1 V, L = 0.6 um, tt, vtune = 0), while that of 36 fingers falls steadily, and a piece of three V_GS points can't follow the peak. In fits of each finger count on its own, made once outside the target from the sweeps of the check on d1ada55, the worst R piece still kept 48%, and two pieces in the finger count left 59%. hv g_ds kept 53% with each finger count on its own and fell to 18% with each V_DS on its own. Pieces in the finger count are therefore not added. g_ds and the triode edge of the switch would need pieces in V_DS like the varactor's, and the knee of the varactor's R a finer V_GS grid.
+
+A first grid (1 to 10 emitters and 0.5 mA to 4 mA, MOS currents over 3 uA/um to 60 uA/um, varactor L to 1 um) gave errors up to 60% and some currents that the HBT never reached at 0.3 V. The grids above are narrowed to the ranges that the tile uses.
 
 ### Checks
 
-The table is read whole before it is used. A missing, unknown or garbled field, a constant that is not positive and finite, a range whose low end is not below its high end, a worst point outside the range, an RMS error above the largest error, a name that its device, quantity, corner and piece do not give, a name given twice, or varactor pieces that do not follow one another over V_GS each fail the load with the entry's name. A sweep file must hold exactly the sweep's count of points.
+The table is read whole before it is used. A missing, unknown or garbled field, a constant that is not positive and finite, variables other than those of the device's sweep, a range whose low end is not below its high end, a worst point outside the range, an RMS error above the largest error, a name that its device, quantity, corner and piece do not give, a name given twice, or varactor pieces that do not follow one another over V_GS each fail the load with the entry's name. A sweep file must hold exactly the sweep's count of points.
 
 `mamlog fit --check` runs the sweeps again and compares every field of every entry with the committed table, in both directions, so an entry that the rerun does not make fails as well as one that the table lacks. Numbers must agree to one part in a million, and exponents also to 1e-9 absolute, so that an exponent near zero compares by its effect. The whole check also holds the table of `doc/fits.md` equal to the one that `models/fits.toml` gives. With `--only` it compares the entries of the sweeps named and says how many it left out. The order of the entries and the first line of the table, which names the run, are not compared.
 
-`tests/test_fit.py` runs the whole check once, every sweep of the target, so a stale table fails CI. It alters a copy of the table in one field of each kind (constant, exponent, shift, range, vtune, piece, errors, worst point, point count, unit), adds a duplicate, an extra entry and an extra piece, removes an entry, and each copy must fail while the clean table passes. Two planted patches in `tests/cases/fit/`, applied to a copy of the package, move the lv bulk bias from 0.5 V to 0.4 V and double TopMetal2's sheet resistance, and the check of the sweep concerned must fail on each. The tests also compare one swept point with a direct ngspice run of a hand-written deck (`tests/cases/fit/`). In the run on commit 16c58a8 both agreed to the digits printed: gm 63.21 mS and C_be 37.21 fF of npn13G2 with 8 emitters at 2.4 mA and 0.5 V, and C of 673.9 fF of the varactor of 320 um at vtune = 0 and V_GS = 1 V, all at tt. The other tests recover a known monomial from synthetic points, pick the worst point in both orders, and refuse a missing, short, long or garbled sweep file, a garbled table, a failed run, a missed bias current and a point outside a range.
+`tests/test_fit.py` runs the whole check once, every sweep of the target, so a stale table fails CI. It alters a copy of the table in one field of each kind (constant, exponent, shift, range, vtune, piece, errors, worst point, point count, unit), adds a duplicate, an extra entry and an extra piece, removes an entry, and each copy must fail while the clean table passes. Two planted patches in `tests/cases/fit/`, applied to a copy of the package, move the lv bulk bias from 0.5 V to 0.4 V and double TopMetal2's sheet resistance, and the check of the sweep concerned must fail on each. A test runs the sweep runner against a stand-in for ngspice and holds every MOS instance line of every deck to `rfmode=1` and `pre_layout=1` without `m`.
+
+The tests also compare swept points with direct ngspice runs of decks in `tests/cases/fit/`, the 36 instances of one finger written as 36 instance lines. In the run on commit d1ada55 both agreed to the digits printed: gm 63.21 mS and C_be 37.21 fF of npn13G2 with 8 emitters at 2.4 mA and 0.5 V, and at tt, vtune = 0, V_GS = 1 V and L = 0.45 um 0.7570 pF and 36.94 ohm of one varactor instance of 36 fingers, and 1.0576 pF and 2.420 ohm of 36 instances of one finger. The direct runs must lie within 5% of 0.757 pF and 36.9 ohm and of 1.058 pF and 2.42 ohm, so that a lost `rfmode` or a lost division of `rgo` fails. The instance forms of the fits must lie within the largest error that the piece used states. In that run C was 4.2% and 8.3% low and R 23.7% and 10.2% low, where piece 10 of tt at vtune = 0 states 11.2% for C and 27.1% for R. The other tests recover a known monomial from synthetic points, pick the worst point in both orders, scale the instance forms both ways, and refuse a missing, short, long or garbled sweep file, a garbled table, a failed run, a missed bias current, a point outside a range, an instance count below one and a finger count that the instances do not divide.
 
 ## Simulation tests
 
