@@ -158,3 +158,22 @@ def test_a_short_or_garbled_wrdata_file_of_a_run_fails(tmp_path):
     assert runs.table(path, job, tmp_path / "sweep.log", NGSPICE) == {"v-sweep": [0.1, 0.2], "current": [1e-3, 2e-3]}
     with pytest.raises(runs.RunError, match="ngspice wrote no missing.txt"):
         runs.table(tmp_path / "missing.txt", job, tmp_path / "sweep.log", NGSPICE)
+
+
+def test_the_console_log_stays_in_the_run_folder(tmp_path, monkeypatch):
+    elsewhere = tmp_path / "elsewhere"
+    elsewhere.mkdir()
+    monkeypatch.chdir(elsewhere)
+    places = []
+    run_one = runs.run_one
+
+    def spy(job, place):
+        places.append(place)
+        return run_one(job, place)
+
+    monkeypatch.setattr(runs, "run_one", spy)
+    rows = runs.run_all([runs.Job("divider", divider(1.0), 1)], tmp_path / "runs", 1)
+    assert rows["divider"] == [[1.0, 0.5]]
+    assert list(elsewhere.iterdir()) == []
+    console = places[0] / "divider.exe.log"
+    assert console.is_file() and "ngspice" in console.read_text().lower()

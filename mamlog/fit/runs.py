@@ -155,7 +155,10 @@ def run_one(job, place):
     log = deck.with_suffix(".log")
     deck.write_text(job.deck)
     log.unlink(missing_ok=True)
-    returncode = KitNgspice.run(deck.name, cwd=place, exe_log=True)
+    # spicelib's own exe_log file would land in the working folder of the process, where two runs
+    # of the same job would share it, so the console goes to a file beside the deck instead.
+    with open(deck.with_suffix(".exe.log"), "w") as console:
+        returncode = KitNgspice.run(deck.name, cwd=place, stdout=console, stderr=subprocess.STDOUT)
     if returncode != 0:
         raise RunError(f"{executable} exited {returncode} on {job.name}; see {log}")
     rows = rows_of(log, job, executable)
