@@ -423,8 +423,8 @@ def _check_instances(record: Any) -> None:
     if each > record.most_fingers:
         raise DesignError(
             "fingers",
-            f"{record.fingers} fingers in {record.instances} instances is {each} a {record.pcell},"
-            f" above the kit's maximum of {record.most_fingers}",
+            f"{record.fingers} fingers in {record.instances} instance{'s' if record.instances > 1 else ''}"
+            f" puts {each} in each {record.pcell}, above the kit's maximum of {record.most_fingers}",
         )
 
 

@@ -24,6 +24,9 @@ from mamlog.design import (
     HvNmos,
     LvNmos,
     Npn13G2,
+    RfHvNmos,
+    RfHvVaractor,
+    RfLvNmos,
     dump,
     dumps,
     fields,
@@ -71,7 +74,8 @@ def test_lmv_loads_and_dumps_back_to_the_same_text():
     design = load(LMV)
     assert design.kit == "ihp-sg13g2"
     assert design.lmv_gm.q1.emitters == 8
-    assert design.lmv_core.cross == HvNmos(width=200, length=0.45, fingers=20)
+    assert design.lmv_core.cross == RfHvNmos(width=210, length=0.45, fingers=21, instances=7)
+    assert design.lmv_core.c_fixed is None
     assert dumps(design, header=header_of(text)) == text
 
 
@@ -99,6 +103,9 @@ def test_units_are_in_the_types_and_in_the_file():
     assert "[lmv_gm.c_ex]  # cap_cmim\nwidth = 25.8  # um\n" in text
     assert "emitters = 8  # count\n" in text
     assert CapCmim.model == "cap_cmim" and LvNmos.model == "sg13_lv_nmos" and HvNmos.pcell == "nmosHV"
+    assert RfLvNmos.pcell == "rfnmos" and RfHvNmos.pcell == "rfnmosHV" and RfHvVaractor.model == "sg13_hv_nmos"
+    assert unit_of(RfHvNmos, "instances") == ""
+    assert "fingers = 21  # count\ninstances = 7  # count\n" in text
 
 
 # --- every range limit ----------------------------------------------------------------------
@@ -108,12 +115,17 @@ LIMITS = [
     # npn13G2
     ("lmv_gm.q1.emitters", "below", {"lmv_gm.q1.emitters": "0"}, {"lmv_gm.q1.emitters": "1"}),
     ("lmv_gm.q1.emitters", "above", {"lmv_gm.q1.emitters": "11"}, {"lmv_gm.q1.emitters": "10"}),
-    # sg13_lv_nmos (switch: 40 um in 8 fingers)
+    # sg13_lv_nmos on the RF card (switch: 40 um in 8 fingers, one instance)
     ("lmv_core.switch.length", "below", {"lmv_core.switch.length": "0.125"}, {"lmv_core.switch.length": "0.13"}),
     ("lmv_core.switch.length", "above", {"lmv_core.switch.length": "10.005"}, {"lmv_core.switch.length": "10.0"}),
     ("lmv_core.switch.fingers", "below",
      {"lmv_core.switch.fingers": "0"}, {"lmv_core.switch.fingers": "1", "lmv_core.switch.width": "10.0"}),
-    ("lmv_core.switch.fingers", "above", {"lmv_core.switch.fingers": "101"}, {"lmv_core.switch.fingers": "100"}),
+    ("lmv_core.switch.fingers", "41 fingers in 1 instance puts 41 in each rfnmos, above the kit's maximum of 40",
+     {"lmv_core.switch.fingers": "41", "lmv_core.switch.width": "41.0"},
+     {"lmv_core.switch.fingers": "40", "lmv_core.switch.width": "40.0"}),
+    ("lmv_core.switch.instances", "0 instances", {"lmv_core.switch.instances": "0"}, {"lmv_core.switch.instances": "1"}),
+    ("lmv_core.switch.instances", "3 instances do not divide 8 fingers",
+     {"lmv_core.switch.instances": "3"}, {"lmv_core.switch.instances": "4"}),
     ("lmv_core.switch.width", "finger width 0.145 um", {"lmv_core.switch.width": "1.16"},
      {"lmv_core.switch.width": "1.2"}),
     ("lmv_core.switch.width", "finger width 10.005 um", {"lmv_core.switch.width": "80.04"},
@@ -122,27 +134,37 @@ LIMITS = [
      {"lmv_core.switch.width": "1.28"}),
     ("lmv_core.switch.width", "finger width 5.000625 um", {"lmv_core.switch.width": "40.005"},
      {"lmv_core.switch.width": "40.04"}),
-    # sg13_hv_nmos (cross: 200 um in 20 fingers)
+    # sg13_hv_nmos on the RF card (cross: 210 um in 21 fingers, seven instances)
     ("lmv_core.cross.length", "below", {"lmv_core.cross.length": "0.445"}, {"lmv_core.cross.length": "0.45"}),
     ("lmv_core.cross.length", "above", {"lmv_core.cross.length": "10.005"}, {"lmv_core.cross.length": "10.0"}),
     ("lmv_core.cross.fingers", "below",
-     {"lmv_core.cross.fingers": "0"}, {"lmv_core.cross.fingers": "1", "lmv_core.cross.width": "10.0"}),
-    ("lmv_core.cross.fingers", "above", {"lmv_core.cross.fingers": "101"}, {"lmv_core.cross.fingers": "100"}),
-    ("lmv_core.cross.width", "finger width 0.295 um", {"lmv_core.cross.width": "5.9"},
-     {"lmv_core.cross.width": "6.0"}),
-    ("lmv_core.cross.width", "finger width 10.005 um", {"lmv_core.cross.width": "200.1"},
-     {"lmv_core.cross.width": "200.0"}),
-    # the varactor, an sg13_hv_nmos (360 um in 36 fingers)
+     {"lmv_core.cross.fingers": "0"}, {"lmv_core.cross.fingers": "7", "lmv_core.cross.width": "70.0"}),
+    ("lmv_core.cross.fingers", "287 fingers in 7 instances puts 41 in each rfnmosHV, above the kit's maximum of 40",
+     {"lmv_core.cross.fingers": "287", "lmv_core.cross.width": "287.0"},
+     {"lmv_core.cross.fingers": "280", "lmv_core.cross.width": "280.0"}),
+    ("lmv_core.cross.instances", "0 instances", {"lmv_core.cross.instances": "0"}, {"lmv_core.cross.instances": "1"}),
+    ("lmv_core.cross.instances", "-1 instances", {"lmv_core.cross.instances": "-1"}, {"lmv_core.cross.instances": "3"}),
+    ("lmv_core.cross.instances", "8 instances do not divide 21 fingers",
+     {"lmv_core.cross.instances": "8"}, {"lmv_core.cross.instances": "21"}),
+    ("lmv_core.cross.instances", "above mamlog's practical maximum of 100",
+     {"lmv_core.cross.instances": "101", "lmv_core.cross.fingers": "101", "lmv_core.cross.width": "101.0"},
+     {"lmv_core.cross.instances": "100", "lmv_core.cross.fingers": "100", "lmv_core.cross.width": "100.0"}),
+    ("lmv_core.cross.width", "finger width 0.325 um (6.825 um / 21 fingers) is below the kit's minimum of 0.33 um",
+     {"lmv_core.cross.width": "6.825"}, {"lmv_core.cross.width": "6.93"}),
+    ("lmv_core.cross.width", "finger width 10.005 um", {"lmv_core.cross.width": "210.105"},
+     {"lmv_core.cross.width": "210.0"}),
+    # the varactor, an sg13_hv_nmos on the RF card (270 um in 27 fingers, nine instances)
     ("lmv_core.varactor.length", "below", {"lmv_core.varactor.length": "0.445"}, {"lmv_core.varactor.length": "0.45"}),
     ("lmv_core.varactor.length", "above", {"lmv_core.varactor.length": "10.005"}, {"lmv_core.varactor.length": "10.0"}),
-    ("lmv_core.varactor.fingers", "above",
-     {"lmv_core.varactor.fingers": "101"}, {"lmv_core.varactor.fingers": "100", "lmv_core.varactor.width": "400.0"}),
-    ("lmv_core.varactor.width", "finger width 0.295 um", {"lmv_core.varactor.width": "10.62"},
-     {"lmv_core.varactor.width": "10.8"}),
-    ("lmv_core.varactor.width", "finger width 10.005 um", {"lmv_core.varactor.width": "360.18"},
-     {"lmv_core.varactor.width": "360.0"}),
-    # the fixed tank capacitor, a cap_cmim
-    ("lmv_core.c_fixed.width", "below 2.4 um", {"lmv_core.c_fixed.width": "2.395"}, {"lmv_core.c_fixed.width": "2.4"}),
+    ("lmv_core.varactor.fingers", "369 fingers in 9 instances puts 41 in each rfnmosHV",
+     {"lmv_core.varactor.fingers": "369", "lmv_core.varactor.width": "369.0"},
+     {"lmv_core.varactor.fingers": "360", "lmv_core.varactor.width": "360.0"}),
+    ("lmv_core.varactor.instances", "4 instances do not divide 27 fingers",
+     {"lmv_core.varactor.instances": "4"}, {"lmv_core.varactor.instances": "27"}),
+    ("lmv_core.varactor.width", "finger width 0.325 um", {"lmv_core.varactor.width": "8.775"},
+     {"lmv_core.varactor.width": "8.91"}),
+    ("lmv_core.varactor.width", "finger width 10.005 um", {"lmv_core.varactor.width": "270.135"},
+     {"lmv_core.varactor.width": "270.0"}),
     # cap_cmim (C_ex is 25.8 um square), Cmax on C_IF, and the 5 nm grid
     ("lmv_gm.c_ex.width", "1.26 um TopMetal1 plate", {"lmv_gm.c_ex.width": "2.395"}, {"lmv_gm.c_ex.width": "2.4"}),
     ("lmv_gm.c_ex.width", "above", {"lmv_gm.c_ex.width": "100.005"}, {"lmv_gm.c_ex.width": "100.0"}),
@@ -216,6 +238,49 @@ def test_value_just_past_a_limit_fails_and_just_inside_passes(name, words, bad, 
     design = loads(patched(good))
     assert loads(dumps(design)) == design
 
+
+
+def with_fixed_capacitor(width, length):
+    """lmv.toml with a fixed tank capacitor added after the tank."""
+    text = LMV.read_text()
+    table = f"[lmv_core.c_fixed]  # cap_cmim\nwidth = {width}  # um\nlength = {length}  # um\n\n"
+    return text.replace("[lmv_core.varactor]", table + "[lmv_core.varactor]")
+
+
+def test_the_fixed_capacitor_may_be_absent_or_present():
+    absent = load(LMV)
+    assert absent.lmv_core.c_fixed is None
+    assert "c_fixed" not in LMV.read_text()
+    text = with_fixed_capacitor("6.0", "6.0")
+    present = loads(text)
+    assert present.lmv_core.c_fixed == CapCmim(width=6, length=6)
+    assert dumps(present, header=header_of(text)) == text
+    assert dataclasses.replace(present.lmv_core, c_fixed=None) == absent.lmv_core
+
+
+def test_a_fixed_capacitor_is_checked_like_any_other():
+    with pytest.raises(DesignError, match=r"^lmv_core.c_fixed.width: 2.395 um is below 2.4 um"):
+        loads(with_fixed_capacitor("2.395", "6.0"))
+    loads(with_fixed_capacitor("2.4", "6.0"))
+    with pytest.raises(DesignError, match=r"^lmv_core.c_fixed: expected a table, got 5"):
+        loads(LMV.read_text().replace("[lmv_core.varactor]", "[lmv_core]\nc_fixed = 5\n\n[lmv_core.varactor]"))
+    with pytest.raises(DesignError, match=r"^c_fixed: expected a CapCmim record, got 6"):
+        dataclasses.replace(load(LMV).lmv_core, c_fixed=6)
+    with pytest.raises(DesignError, match=r"^lmv_core.varactor: missing"):
+        loads(re.sub(r"\[lmv_core.varactor\][^\[]*", "", LMV.read_text()))
+
+
+def test_an_instance_form_is_read_whole():
+    cross = load(LMV).lmv_core.cross
+    assert (cross.instances, cross.instance_fingers, cross.instance_width) == (7, 3, 30.0)
+    varactor = RfHvVaractor(width=360, length=0.45, fingers=36, instances=36)
+    assert (varactor.instance_fingers, varactor.instance_width) == (1, 10.0)
+    with pytest.raises(DesignError, match=r"^instances: 0 instances; a device needs at least one$"):
+        RfHvVaractor(width=360, length=0.45, fingers=36, instances=0)
+    with pytest.raises(DesignError, match=r"^instances: 5 instances do not divide 36 fingers"):
+        RfHvVaractor(width=360, length=0.45, fingers=36, instances=5)
+    with pytest.raises(DesignError, match=r"^instances: expected a whole number, got 1.5"):
+        RfLvNmos(width=40, length=0.13, fingers=8, instances=1.5)
 
 def test_limit_messages_read_clearly():
     with pytest.raises(DesignError) as err:

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from mamlog import netlist
-from mamlog.design import CapCmim, DesignError, HvVaractor, LvNmos, load
+from mamlog.design import CapCmim, DesignError, LvNmos, RfHvVaractor, RfLvNmos, load
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "netlist"
@@ -127,20 +127,58 @@ def test_core_leaves_out_gm_subckt():
 
 # RF MODEL CARDS AND THE VARACTORS
 
-def test_rf_devices_use_the_rf_card():
+def rf_lines(text):
+    return [line.split() for line in text.splitlines() if "rfmode=1" in line.split()]
+
+
+def test_rf_devices_use_the_rf_card_in_every_instance():
     text = committed()["lmv_core"]
-    carded = [line.split()[0] for line in text.splitlines() if "rfmode=1" in line.split()]
-    assert carded == ["XM2", "XM3", "XM4", "XM5", "XCvp", "XCvn"]
+    design = load(ROOT / "designs" / "lmv.toml").lmv_core
+    carded = [words[0] for words in rf_lines(text)]
+    counts = {"XM2": design.switch.instances, "XM3": design.switch.instances, "XM4": design.cross.instances,
+              "XM5": design.cross.instances, "XCvp": design.varactor.instances, "XCvn": design.varactor.instances}
+    assert carded == [f"{name}_{index}" for name, count in counts.items() for index in range(1, count + 1)]
+    assert all("pre_layout=1" in words for words in rf_lines(text))
     assert sum("rfmode" in line for line in text.splitlines()) == len(carded)
     assert "rfmode" not in committed()["lmv_gm"]
+    for name, text in committed().items():
+        assert not re.search(r"\sm=", text), name
+
+
+def test_each_instance_holds_its_share_of_the_device():
+    text = expected()["lmv_core"]
+    switch = [words for words in rf_lines(text) if words[0].startswith("XM2_")]
+    assert [words[0] for words in switch] == ["XM2_1", "XM2_2", "XM2_3"]
+    assert {" ".join(words[1:]) for words in switch} == {
+        "ifa gp com vss sg13_lv_nmos w=329.835e-6 l=0.13e-6 ng=33 rfmode=1 pre_layout=1"}
+    varactors = [words for words in rf_lines(text) if words[0].startswith("XCv")]
+    assert len(varactors) == 8 and all("w=10e-6" in words and "ng=2" in words for words in varactors)
+
+
+def test_one_instance_is_written_with_its_own_name():
+    lines = [device.line() for device in netlist.instances("XM", RfLvNmos(width=40, length=0.13, fingers=8, instances=1),
+                                                            "d g s b")]
+    assert lines == ["XM_1 d g s b sg13_lv_nmos w=40e-6 l=0.13e-6 ng=8 rfmode=1 pre_layout=1"]
+    many = netlist.instances("XC", RfHvVaractor(width=360, length=0.45, fingers=36, instances=36), "t g t b")
+    assert len({device.name for device in many}) == 36
+    assert {device.line().split(" ", 1)[1] for device in many} == {
+        "t g t b sg13_hv_nmos w=10e-6 l=0.45e-6 ng=1 rfmode=1 pre_layout=1"}
 
 
 def test_varactors_tie_source_and_drain_to_vtune():
     found = {name: (nodes, model) for name, nodes, model in instances(committed()["lmv_core"])}
-    assert found["XCvp"] == (["vtune", "vp", "vtune", "vss"], "sg13_hv_nmos")
-    assert found["XCvn"] == (["vtune", "vn", "vtune", "vss"], "sg13_hv_nmos")
-    assert found["XCf"] == (["tkp", "tkn"], "cap_cmim")
+    varactors = [name for name in found if name.startswith("XCv")]
+    assert varactors
+    for name in varactors:
+        side = "vp" if name.startswith("XCvp_") else "vn"
+        assert found[name] == (["vtune", side, "vtune", "vss"], "sg13_hv_nmos"), name
     assert found["XCtp"][0] == ["tkp", "vp"] and found["XCtn"][0] == ["tkn", "vn"]
+
+
+def test_the_fixed_capacitor_is_written_only_when_present():
+    assert "XCf" not in {name for name, _, _ in instances(committed()["lmv_core"])}
+    found = {name: (nodes, model) for name, nodes, model in instances(expected()["lmv_core"])}
+    assert found["XCf"] == (["tkp", "tkn"], "cap_cmim")
 
 
 def test_no_cell_holds_the_svaricap():
@@ -149,6 +187,7 @@ def test_no_cell_holds_the_svaricap():
 
 
 def test_rf_card_is_refused_where_the_kit_has_none():
-    netlist.device("XCv", HvVaractor(width=40.0, length=0.45, fingers=8), "a b a c", rf=True)
     with pytest.raises(ValueError, match="no RF model card"):
-        netlist.device("XC", CapCmim(width=6.0, length=6.0), "a b", rf=True)
+        netlist.instances("XC", CapCmim(width=6.0, length=6.0), "a b")
+    with pytest.raises(ValueError, match="4 terminals, got 3"):
+        netlist.instances("XC", RfHvVaractor(width=40.0, length=0.45, fingers=8, instances=4), "a b a")

@@ -23,11 +23,13 @@ length = 9.5  # um
 width = 40.0  # um
 length = 0.13  # um
 fingers = 8  # count
+instances = 1  # count
 
 [lmv_core.cross]  # sg13_hv_nmos
 width = 200.0  # um
 length = 0.45  # um
 fingers = 20  # count
+instances = 1  # count
 
 [lmv_core.tank]  # inductor3
 width = 6.0  # um
@@ -43,6 +45,7 @@ length = 6.0  # um
 width = 360.0  # um
 length = 0.45  # um
 fingers = 36  # count
+instances = 1  # count
 
 [lmv_core.c_tune]  # cap_cmim
 width = 36.5  # um

@@ -1,4 +1,4 @@
-# The LMV tile with a few values changed: a seven-digit total switch width, a two-turn tank, a small fixed capacitor and a small varactor.
+# The LMV tile with a few values changed: a seven-digit total switch width in three instances, a two-turn tank, a small fixed capacitor and a small varactor of four instances.
 kit = "ihp-sg13g2"
 
 [lmv_gm.q1]  # npn13G2
@@ -22,11 +22,13 @@ length = 12.35  # um
 width = 989.505  # um
 length = 0.13  # um
 fingers = 99  # count
+instances = 3  # count
 
 [lmv_core.cross]  # sg13_hv_nmos
 width = 200.0  # um
 length = 0.45  # um
 fingers = 20  # count
+instances = 2  # count
 
 [lmv_core.tank]  # inductor3
 width = 6.0  # um
@@ -42,6 +44,7 @@ length = 3.25  # um
 width = 40.0  # um
 length = 0.45  # um
 fingers = 8  # count
+instances = 4  # count
 
 [lmv_core.c_tune]  # cap_cmim
 width = 36.5  # um
