@@ -44,8 +44,8 @@ Csb xb sub {spiral_csub(w, s, d, nr_r)}
 * conductor's shunt and lc a half. The half inductance is set so that la-lb gives the whole spiral.
 * k is the coupling of the halves, which mamlog.spiral computes from the geometry (with_coupling
 * adds it to an instance). The default is its value for the design's tank (w 6 um, s 2.1 um,
-* d 110 um, 6 turns).
-.subckt inductor3 la lc lb sub w=6e-6 s=2.1e-6 d=110e-6 nr_r=6 k=0.824 frequency=2.44e9
+* d 103 um, 6 turns).
+.subckt inductor3 la lc lb sub w=6e-6 s=2.1e-6 d=103e-6 nr_r=6 k=0.820 frequency=2.44e9
 .param l_half = {spiral_inductance(w, s, d, nr_r)/(2*(1 + k))}
 .param r_half = {spiral_resistance(w, s, d, nr_r, frequency)/2}
 L1 la mida {l_half}

@@ -11,7 +11,7 @@ from mamlog.design import min_spiral_diameter
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL_FILE = ROOT / "models" / "spiral.spice"
-TANK = (6.0, 2.1, 110.0, 6)  # w, s, d in um and turns of the design's tank
+TANK = (6.0, 2.1, 103.0, 6)  # w, s, d in um and turns of the design's tank
 
 
 def spice_figures(folder, model, geometry, coupling=None):
@@ -133,7 +133,7 @@ def test_with_coupling_adds_k_to_the_tank_alone():
     coupled = spiral.with_coupling(text)
     changed = [line for line in coupled.splitlines() if line not in text.splitlines()]
     k = spiral.filaments(*TANK).coupling
-    assert changed == [f"XLt tkp vdd tkn vss inductor3 w=6e-6 s=2.1e-6 d=110e-6 nr_r=6 k={k:.4f}"]
+    assert changed == [f"XLt tkp vdd tkn vss inductor3 w=6e-6 s=2.1e-6 d=103e-6 nr_r=6 k={k:.4f}"]
     assert spiral.with_coupling(coupled) == coupled
 
 

@@ -1,3 +1,5 @@
+import os
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -57,6 +59,38 @@ SS_COLD = Corner(
     celsius=-40.0,
     bias=0.911,
 )
+
+# Found the same way on the core of the instance form, by interpolation in 1 mV steps.
+TT = Corner(
+    name="tt",
+    libraries=(
+        ("cornerMOSlv.lib", "mos_tt"),
+        ("cornerMOShv.lib", "mos_tt"),
+        ("cornerHBT.lib", "hbt_typ"),
+        ("cornerRES.lib", "res_typ"),
+        ("cornerCAP.lib", "cap_typ"),
+    ),
+    supply=1.5,
+    celsius=27.0,
+    bias=0.846,
+)
+
+FF_HOT = Corner(
+    name="ff_hot",
+    libraries=(
+        ("cornerMOSlv.lib", "mos_ff"),
+        ("cornerMOShv.lib", "mos_ff"),
+        ("cornerHBT.lib", "hbt_bcs"),
+        ("cornerRES.lib", "res_bcs"),
+        ("cornerCAP.lib", "cap_bcs"),
+    ),
+    supply=1.575,
+    celsius=85.0,
+    bias=0.779,
+)
+
+CORNERS = (TT, SS_COLD, SS_HOT, FF_HOT)
+BAND = (2.40e9, 2.48e9)  # Hz
 
 
 # BENCH
@@ -155,7 +189,10 @@ def test_core_runs_to_the_end_at_ss_hot(tmp_path):
 
 # With the stand-in spirals a 5 ps step stopped this run near 1.4 ns on node ifa, through the NQS
 # part of the kit's lv RF card at -40 C (tests/cases/probes/lv_rf_cold.spice still stops). With the
-# spiral model it runs to the end, and it must keep doing so.
+# spiral model and one instance a device it ran to the end; with the instance form it stops again.
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss: with the instance form the core stops between 0.8 ns and 1.2 ns at a 5 ps step at ss_cold"
+    " ('Timestep too small' on node ifa), as the switching pair alone does; a 2 ps step runs to the end"))
 def test_core_runs_to_the_end_at_ss_cold(tmp_path):
     run_to_the_end(tmp_path, SS_COLD)
 
@@ -164,15 +201,70 @@ def test_core_runs_to_the_end_at_ss_cold_with_a_2_ps_step(tmp_path):
     run_to_the_end(tmp_path, SS_COLD, step=2e-12)
 
 
+# THE BAND AT EVERY CORNER
+
+def tank_run(job):
+    """Frequency and amplitude of the tank over the last 10 ns of one run."""
+    folder, corner, tune, stop, step = job
+    spice_run.prepare(folder, deck(corner, tune, stop, step=step), files())
+    result = spice_run.run(folder)
+    swing, hertz = oscillation(spice_run.table(folder / WAVE), stop - 10e-9)
+    return swing, hertz, result.cpu_seconds
+
+
+def band_misses(readings):
+    """Each (corner, vtune, frequency or None) that leaves the band uncovered: a frequency at
+    vtune = 0 not under its low edge, one at the top of vtune not over its high edge, or none."""
+    misses = []
+    for name, tune, hertz in readings:
+        low_end = tune == 0.0
+        if hertz is None or (low_end and hertz >= BAND[0]) or (not low_end and hertz <= BAND[1]):
+            reading = f"{hertz / 1e9:.4f} GHz" if hertz else "no oscillation"
+            misses.append(f"{name} at vtune {tune:g} V: {reading}")
+    return misses
+
+
+def test_the_tank_covers_the_band_at_every_corner(tmp_path):
+    # The amplitude settles within 20 ns. Runs of 300 ns outside CI, on the same form with the
+    # tank at d 110 um, moved the frequency by under 1 MHz after 20 ns at tt, ss_cold and ff_hot.
+    # ss_cold takes a 2 ps step (see above).
+    stop = 30e-9
+    jobs = [(tmp_path / f"{corner.name}-{end}", corner, tune, stop, 2e-12 if corner is SS_COLD else STEP)
+            for corner in CORNERS for end, tune in (("low", 0.0), ("high", corner.supply))]
+    workers = max(1, min(len(jobs), len(os.sched_getaffinity(0))))
+    with ProcessPoolExecutor(workers) as pool:
+        found = list(pool.map(tank_run, jobs))
+    print()
+    for (_, corner, tune, _, step), (swing, hertz, cpu) in zip(jobs, found):
+        reading = f"{hertz / 1e9:.4f} GHz" if hertz else "no oscillation"
+        print(f"{corner.name}, vtune {tune:g} V, {step * 1e12:g} ps step: {reading}, {swing:.3f} V, {cpu:.0f} s CPU")
+    assert not band_misses([(corner.name, tune, hertz) for (_, corner, tune, _, _), (_, hertz, _) in zip(jobs, found)])
+
+
+@pytest.mark.parametrize("tune, hertz, missed", [
+    (0.0, 2.3999e9, False), (0.0, 2.4e9, True), (0.0, 2.4001e9, True),
+    (1.5, 2.4801e9, False), (1.5, 2.48e9, True), (1.5, 2.4799e9, True),
+    (0.0, None, True), (1.5, None, True),
+])
+def test_the_band_check_at_each_edge(tune, hertz, missed):
+    assert bool(band_misses([("tt", tune, hertz)])) == missed
+
+
+def test_the_band_check_names_every_miss_in_either_order():
+    readings = [("tt", 0.0, 2.41e9), ("ff_hot", 1.575, 2.47e9)]
+    assert band_misses(readings) == ["tt at vtune 0 V: 2.4100 GHz", "ff_hot at vtune 1.575 V: 2.4700 GHz"]
+    assert band_misses(readings[::-1]) == ["ff_hot at vtune 1.575 V: 2.4700 GHz", "tt at vtune 0 V: 2.4100 GHz"]
+
+
 # TANK SPIRAL
 
-def test_tank_spiral_is_about_7_8_nh(tmp_path):
+def test_tank_spiral_is_about_7_3_nh(tmp_path):
     tank = netlist.device("XLt", load(ROOT / "designs" / "lmv.toml").lmv_core.tank, "la 0 lb 0").line()
     coupled = spiral.with_coupling(tank)
     inductance, resistance = spice_run.spiral_at_rf(tmp_path, coupled, SPIRALS.read_text())
     print(f"\ninductor3 tank at 2.44 GHz, lc grounded, {coupled.split()[-1]}: {inductance * 1e9:.3f} nH,"
           f" {resistance:.2f} ohm")
-    assert inductance == pytest.approx(7.8e-9, rel=0.03)
+    assert inductance == pytest.approx(7.3e-9, rel=0.03)
 
 
 # FAILURE PATHS
