@@ -536,10 +536,11 @@ checks neither frequency nor amplitude, so the tuning rows at the hot corners
 stay open until the vco bench. With the earlier stand-in spirals the same
 transient at ss_cold stopped near 1.4 ns on node ``ifa`` at a 5 ps step,
 through the NQS part of the kit's RF card of sg13_lv_nmos at -40 C. With the
-project's spiral model it runs to the end, and
-``tests/test_transient.py::test_core_runs_to_the_end_at_ss_cold`` now holds
-it there, while ``tests/cases/probes/lv_rf_cold.spice`` still stops on the
-switching pair alone. The drc and lvs of ``lmv_core`` check the varactor
+project's spiral model and one instance a device it ran to the end. With the
+instance form it stops again near 1 ns, so
+``tests/test_transient.py::test_core_runs_to_the_end_at_ss_cold`` is a
+listed miss, and ``tests/cases/probes/lv_rf_cold.spice`` still stops on the
+switching pair alone. A 2 ps step runs to the end. The drc and lvs of ``lmv_core`` check the varactor
 strap of DR17 but measure no resistance.
 
 No other finding of either table has a run or test. The step-1 sign-off run
@@ -580,12 +581,148 @@ plan's tank, from the kit's own model cards.
        7.83 nH in the spiral model), so start-up and amplitude at vtune = 0
        rest on a varactor loss that the plan did not count.
      - high
-     - The GP must take the varactor's R from its fit, which holds the floor
-       (at the high-capacitance end R falls only as W^-0.06 to W^-0.13 over
-       80 um to 640 um). The tile netlist step
-       must decide how to draw the varactor, for example as several
-       instances in parallel, each with its own offset, only where LVS of
-       the drawn layout still matches.
-     - the varactor fits in ``models/fits.toml`` and doc/fits.md, and planned:
-       the tank bench's start-up margin at vtune = 0 (step 4: tile netlist)
-     - open. The fits carry the floor and the hand-sized tank is unchanged.
+     - The varactors and both pairs are drawn as several RF instances in
+       parallel, each with its own offset, which divides by their count
+       (DR26). The fits are of one instance against its finger count, and
+       the default design puts 3 fingers in each varactor instance, where
+       one instance has a Q of 16.8 at the point above.
+     - ``tests/test_instance_form.py``, the two-form test of
+       ``tests/test_fit.py`` and the transient at the four corners in
+       ``tests/test_transient.py``. planned: the tank bench's start-up margin
+       at vtune = 0 (step 4: tile netlist)
+     - fixed by the instance form of DR26. The figures of the failing case
+       are those of the earlier sweep of whole widths, which the fits of one
+       instance replace.
+
+Review of the instance form
+---------------------------
+
+A check of the device fits against the kit's cards found DR26, and the plan
+changed how the RF devices are drawn. One review of that change, by a
+reviewer who saw only the requirements and the changed plan and worked with
+the kit's LVS scripts and ngspice, reported DR27 to DR31, and a fourth probe
+of the core reported DR32. The failing cases are the reviewer's and the
+probe's, made outside the project, except where a row names its own test or
+run. The instance form is built into the records, the netlists, the layouts
+and the fits of this step, and the default design takes it.
+
+.. list-table:: Findings of the review of the instance form
+   :header-rows: 1
+   :widths: 5 30 6 22 20 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR26
+     - The RF card of sg13_hv_nmos adds rgo = 35 ohm to each instance and
+       does not divide it by ng. The hand-sized varactor (360 um in 36
+       fingers, one instance) shows 0.757 pF and 36.9 ohm at tt, vtune = 0,
+       V_GS = 1 V and 2.44 GHz, a Q of 2.3, which dominates the tank's loss.
+       As 4 instances of 9 fingers it has a Q of 7.9, and as 36 instances of
+       one finger 25, with 1.058 pF.
+     - high
+     - The varactors and both pairs are drawn as N RF PCells and netlisted
+       as the same N instances, N is a sizing variable, and the fits are of
+       one instance against its finger count with ``pre_layout=1``.
+     - ``tests/test_fit.py`` holds the varactor's C and R from the fits in
+       both forms (1 x 36 and 36 x 1) against direct runs, and the direct
+       runs within 5% of the figures of the failing case.
+       ``tests/test_instance_form.py`` holds the default form to its rule
+       (Q of one instance at least 15, and under 15 with one finger more).
+       ``tests/test_transient.py`` runs the core at the four corners and both
+       ends of ``vtune``. The tank bench's start-up margin at vtune = 0 comes
+       with the tile netlist (step 4).
+     - built. The GP takes N as a variable at step 3.
+   * - DR27
+     - With the kit's LVS scripts, one device of W = 4 um and ng = 4 matched
+       four instances of 1 um and one finger, and one device with m = 4. In
+       ``signoff run --only drc,lvs`` two rfnmosHV PCells in parallel passed
+       against two instances, against one of twice the width and against
+       ``m=2``, an rfnmosHV passed against ``rfmode=0`` and a plain nmosHV
+       against ``rfmode=1``, and ng was not compared.
+     - high
+     - The own layout check counts the PCell instances of each MOS, with
+       kind and fingers, against the netlist.
+     - ``mamlog check`` (``mamlog.layout.check``), run by ``make test`` on
+       the default design and on every edge sizing.
+       ``tests/test_layout_check.py`` must fail a layout of one rfnmosHV of
+       36 fingers against a netlist of 36 one-finger instances, a plain
+       nmosHV against ``rfmode=1``, and one finger too few, and must pass
+       the clean tile.
+     - built, first part. The guard ring and the shield join the check with
+       the full layout (step 6).
+   * - DR28
+     - The kit deck wrote four parallel 10 um fingers as one device of
+       W = 40 um without ng. The varactor of 36 instances would simulate as
+       one device of 360 um with ng = 1, 2.4 fF and a Q of 0.05, and the
+       re-simulated VCO would be dead.
+     - high
+     - ``mamlog.extract`` takes the MOS devices from the PCell instances in
+       the GDS with their own parameters.
+     - planned: a test that holds the extracted varactor's C and Q against
+       the schematic's at one point (step 6: full layout, extraction and
+       layout faults)
+     - not built. The own extraction does not exist yet and stays open in
+       ``signoff/pending`` under ``lmv:pex``.
+   * - DR29
+     - The RF card's cfrw is rfmode x pre_layout x 0.41 fF / ng per
+       instance, and pre_layout defaults to 1. For 36 one-finger instances C
+       is 1.058 pF against 0.726 pF with pre_layout = 0, about 0.245 pF per
+       tank node behind the coupling capacitor, enough to move the third
+       probe's LO by about 11%. The kit's writer emits no pre_layout, so the
+       extracted wiring capacitance would come on top of it.
+     - high
+     - The fits and the schematic use ``pre_layout=1``, and the extracted
+       netlist sets ``pre_layout=0`` on every RF card.
+     - ``tests/test_netlist.py`` holds ``rfmode=1 pre_layout=1`` on every
+       instance line of the schematic, and ``tests/test_fit.py`` on every RF
+       line of the sweeps. planned: the extraction test above and the vco
+       bench on the extracted tile (step 6)
+     - schematic and fits built. The extracted netlist's ``pre_layout=0``
+       comes with the own extraction.
+   * - DR30
+     - The kit draws its width and length offsets once per instance. Over 40
+       samples at equal total width one 36-finger device gave a sigma of
+       1.46% in I_D and 36 instances 0.39%, and for the varactor 0.38% of C
+       against 0.07%.
+     - medium
+     - The mismatch rows run only on netlists that keep the drawn instance
+       form, and the datasheet says so.
+     - planned: the mismatch rows (step 5: benches and first three faults)
+       and DR28's extraction (step 6)
+     - not built. The schematic keeps the drawn form today.
+   * - DR31
+     - The layout drew plain nmosHV PCells while the schematic used the RF
+       card. The kit's LVS scripts extract rfmode = 0 from nmosHV, and the RF
+       card was characterised on the RF PCells, each with its own ring (one
+       finger of rfnmosHV takes 12.98 um by 4.33 um). The lv RF card's offset
+       is 40 ohm, not 35.
+     - medium
+     - The RF devices are drawn as rfnmos and rfnmosHV PCells, the own
+       layout check holds the PCell kind, and the fits take each card as it
+       is.
+     - the layouts of ``lmv_core`` and the edge sizings in ``signoff run
+       --only drc,lvs``, ``mamlog check`` with its plain-nmosHV case, and the
+       per-instance lv fits in ``models/fits.toml``
+     - built
+   * - DR32
+     - A fourth probe redrew the varactor as 15 instances of two fingers per
+       side (Q 15 to 36). At tt with two -40 dBm tones 1.01 MHz and 1.41 MHz
+       above the LO, the LO deviated by 559 kHz at the beat against 201 kHz
+       with the one-instance varactor, and the fixed-frequency IIP3 fell
+       from -36.3 dBm to -41.4 dBm. The core current pushed the LO at
+       -113 MHz/mA against +9 MHz/mA, and Q1's 6 uA at the beat predicts
+       0.68 MHz.
+     - high
+     - None to the plan's structure. The instance form stays, because the
+       tank's loss and the model's truth need it. The pushing, printed by
+       the GP, and Q1's low-frequency base impedance become the levers of
+       the recorded attempts on the iip3 row.
+     - planned: the pushing prediction (step 3: noise and GP), the conv
+       bench with its recorded attempts (step 5: benches and first three
+       faults)
+     - open. Nothing of it is measured in the project yet, and the iip3 row
+       stays in ``signoff/pending``.

@@ -49,24 +49,26 @@ A build draws every layout and formats every file in memory before it writes any
 | Cell | Contents | Ports |
 |---|---|---|
 | `lmv_gm` | Q1 (npn13G2) inside a closed substrate ring, C_ex from base to emitter, Ls (inductor2) from emitter to VSS, base bias rppd | `rf com vbb vss` |
-| `lmv_core` | `lmv_gm`, switching pair M2/M3 (sg13_lv_nmos), cross-coupled pair M4/M5 (sg13_hv_nmos), centre-tapped tank (inductor3) with a fixed cap_cmim across it, two inversion-mode varactors (sg13_hv_nmos, source and drain on `vtune`, bulk on VSS) AC-coupled to the tank through cap_cmim and biased from `vvar` through rppd, LO coupling cap_cmim with gate bias rppd, IF load R_L with C_IF | `rf ifa ifb vtune vbb vlo vvar vdd vss` |
+| `lmv_core` | `lmv_gm`, switching pair M2/M3 (sg13_lv_nmos), cross-coupled pair M4/M5 (sg13_hv_nmos), centre-tapped tank (inductor3) with an optional fixed cap_cmim across it, two inversion-mode varactors (sg13_hv_nmos, source and drain on `vtune`, bulk on VSS) AC-coupled to the tank through cap_cmim and biased from `vvar` through rppd, LO coupling cap_cmim with gate bias rppd, IF load R_L with C_IF | `rf ifa ifb vtune vbb vlo vvar vdd vss` |
 
 Until the bias cell exists, the three bias voltages (`vbb` for the base of Q1, `vlo` for the gates of M2/M3, `vvar` for the varactor gates, each referred to VSS) are ports of `lmv_core`.
 
 The kit's sg13_hv_svaricap is not used. Its well diode stops every transient at the first time point from about 53 C up, so neither hot corner could be simulated. `tests/cases/probes/svaricap_hot.spice` holds the single-device case, and `tests/test_probes.py` reruns it at 27, 50, 60 and 85 C.
 
-### Model cards
+### Model cards and the instance form
 
-The RF devices use the kit's RF model card, selected in the schematic by `rfmode=1`. The kit's LVS ignores the parameter: the layout matched the schematic with `rfmode=1` and, in one run outside CI, with `rfmode=0` on a varactor.
+The RF devices use the kit's RF model card, selected in the schematic by `rfmode=1`. The card adds a gate resistance offset to each instance whatever its finger count (35 ohm in sg13_hv_nmos, 40 ohm in sg13_lv_nmos) and a fringe capacitance that `pre_layout` scales, so it is true only of the device as drawn. Each RF device is therefore sized as a count of identical instances (`instances` in its record, beside `width` and `fingers`, which are totals), drawn as that many RF PCells and netlisted as that many lines, each with its own name and `rfmode=1 pre_layout=1` (`XM4_1` to `XM4_7`). A netlist never writes `m`. `pre_layout=1` is the card's default and is written because an extracted netlist will set it to 0, where the wiring capacitance takes the place of the estimate. A record whose count is 0 or does not divide its fingers, or that puts more than 40 fingers in one instance (the RF PCells' limit), is refused by field. An rfnmosHV finger must be at least 0.33 um wide, not the 0.30 um of nmosHV.
 
-| Device | Subcircuit | Card |
-|---|---|---|
-| M2, M3 | sg13_lv_nmos | RF (`rfmode=1`) |
-| M4, M5 | sg13_hv_nmos | RF (`rfmode=1`) |
-| varactors XCvp, XCvn | sg13_hv_nmos | RF (`rfmode=1`) |
-| Q1 | npn13G2 | no `rfmode` in the kit |
-| capacitors, resistors | cap_cmim, rppd | no `rfmode` in the kit (cap_rfcmim, the kit's RF capacitor with its own guard ring, is not used) |
-| spirals | inductor2, inductor3 | none in the kit; our own model, `models/spiral.spice` |
+| Device | Subcircuit | Card | Drawn as |
+|---|---|---|---|
+| M2, M3 | sg13_lv_nmos | RF (`rfmode=1`) | rfnmos |
+| M4, M5 | sg13_hv_nmos | RF (`rfmode=1`) | rfnmosHV |
+| varactors XCvp, XCvn | sg13_hv_nmos | RF (`rfmode=1`) | rfnmosHV |
+| Q1 | npn13G2 | no `rfmode` in the kit | npn13G2 |
+| capacitors, resistors | cap_cmim, rppd | no `rfmode` in the kit (cap_rfcmim, the kit's RF capacitor with its own guard ring, is not used) | cmim, rppd |
+| spirals | inductor2, inductor3 | none in the kit; our own model, `models/spiral.spice` | inductor2, inductor3 |
+
+The kit's LVS ignores `rfmode` and merges parallel devices, so the instance form is held by the instance check below.
 
 ### Floorplan
 
@@ -140,7 +142,15 @@ The check prints one line a cell, `pass` or each fault, and exits with 1 on any 
 
 ### Sizes
 
-`designs/lmv.toml` is hand-sized and the GP will replace it. The tank is the one of the third probe in the architecture: inductor3 of 6 turns (w 6 um, s 2.1 um, d 110 um), varactors of 360 um in 36 fingers at L = 0.45 um, C_tune 60 um square, R_tune 0.5 um by 40 um and C_fixed 6 um square. That probe covered the band at all four corners with `vvar` at 1.2 V, `vlo` at 1.1 V and Q1 at 2.4 mA. The rest is sized from the architecture's figures (Q1 with 8 emitters, C_ex about 1 pF, Ls about 0.65 nH).
+`designs/lmv.toml` is hand-sized and the GP will replace it. Each RF device takes the most fingers in one instance that keep the instance's Q at 2.44 GHz and tt at 15 or more, and the instance count follows from the device's fingers. For the varactor the Q is that of the series RC at vtune = 0 and V_GS = 1 V, and for each pair that of its gate at the pair's operating point (2.4 mA split between the sides, V_DS 0.7 V on M4/M5 and 0.2 V on M2/M3). `tests/test_instance_form.py` holds the design to the rule with direct ngspice runs of one instance, whose figures below were printed in a pytest run on commit 43349c6:
+
+| Device | Instance | Q of one instance | Q with one finger more | Instances |
+|---|---|---|---|---|
+| varactor, each side | 3 fingers of 10 um, L 0.45 um | 16.8 | 14.1 | 9 (270 um) |
+| M4, M5 | 3 fingers of 10 um, L 0.45 um | 16.3 | 14.2 | 7 (210 um) |
+| M2, M3 | 8 fingers of 5 um, L 0.13 um | 27.3 | | 1 (40 um) |
+
+The tank was then re-sized for the band at the four corners. The instance form carries more capacitance than one device of the same width, both in the varactors and in the cross pair, so the third probe's tank (varactors of 360 um in 36 fingers, C_fixed 6 um square, inductor3 of 6 turns at d 110 um) would ring low. The design has inductor3 of 6 turns (w 6 um, s 2.1 um, d 103 um, 7.3 nH), nine varactor instances a side, C_tune 60 um square, R_tune 0.5 um by 40 um and no fixed capacitor, because the kit's least legal cap_cmim (2.4 um square, 9 fF) is more than the tank needs. The rest is sized from the architecture's figures (Q1 with 8 emitters, C_ex about 1 pF, Ls about 0.65 nH), and the transient of the core below gives the band at each corner.
 
 ## Device fits
 
@@ -170,7 +180,7 @@ The whole target took 56 s with three workers (`--jobs 3`) on commit d76d4b2, 2.
 
 The kit's RF cards (`rfmode=1`) add a gate resistance offset `rgo` to each instance whatever its finger count (35 ohm in sg13_hv_nmos, 40 ohm in sg13_lv_nmos) and a fringe capacitance `cfrw` that the instance parameter `pre_layout` scales. A fit of the whole width would therefore hold for one way of drawing the device only. The fits are made for a tile that draws the varactors and both MOS pairs as N identical RF PCells, netlisted as N instance lines and not with `m`, so every MOS and varactor fit is of one instance against its finger count at a fixed finger width. Every MOS instance line of the sweeps writes `rfmode=1 pre_layout=1`, as the schematic does. The MOS current is fitted per um of width (the fingers times the finger width), so that one box of the grid covers every instance.
 
-`mamlog.fit.forms` gives a device of N instances from the fits of one. It takes the device's fingers in all and N, and gives C, gm, g_ds, C_gs and C_gd times N, R and r_g over N, and V_GS as of one instance. It refuses N below 1 and a finger count that is not a whole multiple of N. The tile's present sizes (8 fingers an instance in the lv switch, 4 in the hv cross pair) lie inside the boxes, and the GP may choose other counts within them.
+`mamlog.fit.forms` gives a device of N instances from the fits of one. It takes the device's fingers in all and N, and gives C, gm, g_ds, C_gs and C_gd times N, R and r_g over N, and V_GS as of one instance. It refuses N below 1 and a finger count that is not a whole multiple of N. The tile's present sizes (8 fingers an instance in the lv switch, 3 in the hv cross pair and in the varactor) lie inside the boxes, and the GP may choose other counts within them.
 
 The same 360 um of varactor differs a great deal between the two forms. At tt, vtune = 0, V_GS = 1 V and L = 0.45 um, one instance of 36 fingers gives 0.757 pF and 36.9 ohm (a Q of 2.3 at 2.44 GHz), and 36 instances of one finger give 1.058 pF and 2.42 ohm (a Q of 25), in the direct runs of the tests on commit d1ada55. In the sweep of commit d76d4b2 one instance of 2, 3 and 4 fingers gives a Q of 20.3, 16.8 and 14.1. The design review holds the varactor's loss as finding F1.
 
@@ -222,11 +232,11 @@ The kit has no inductor model and no field solver is installed, so inductor2 and
 | R_sub and C_sub, each side | IHP's openEMS stack-up of SG13G2 (EPI of 3.75 um at 5 S/m on bulk at 2 S/m, er 11.9), counted to half the outer diameter below the EPI |
 | coupling k of the halves of inductor3 | Neumann's integral over the centre lines of the two halves |
 
-Each half of inductor3 is L / (2 (1 + k)), so the differential inductance la-lb equals the current-sheet value. ngspice needs k as a constant, so it is an instance parameter of inductor3. Its default (0.824) is the value at the design's tank, and `mamlog.spiral.with_coupling` adds the value for each instance's own geometry to a netlist, which the transient bench does. The schematics in `cells/` carry no k.
+Each half of inductor3 is L / (2 (1 + k)), so the differential inductance la-lb equals the current-sheet value. ngspice needs k as a constant, so it is an instance parameter of inductor3. Its default (0.820) is the value at the design's tank, and `mamlog.spiral.with_coupling` adds the value for each instance's own geometry to a netlist, which the transient bench does. The schematics in `cells/` carry no k.
 
 The model leaves out the leads, the crossings and their vias, current on the side walls of the track and its crowding towards the inner turns. The resistance is fixed at the instance's `frequency` (2.44 GHz by default), so a simulation at another frequency does not move it.
 
-For the design's tank (w 6 um, s 2.1 um, d 110 um, 6 turns) k is 0.824, and the filament integral over the whole spiral gives 7.435 nH, 4.7 % under the current sheet's 7.799 nH (`test_coupling_of_the_tank_halves`). ngspice gives 7.828 nH and 8.74 ohm between la and lb at 2.44 GHz with lc grounded (`test_tank_spiral_is_about_7_8_nh`).
+For the design's tank (w 6 um, s 2.1 um, d 103 um, 6 turns) k is 0.820, and the filament integral over the whole spiral gives 6.950 nH, 4.7 % under the current sheet's 7.290 nH (`test_coupling_of_the_tank_halves`). ngspice gives 7.315 nH and 8.30 ohm between la and lb at 2.44 GHz with lc grounded (`test_tank_spiral_is_about_7_3_nh`), in a pytest run on commit 43349c6.
 
 The PCells carry fixed estimates for their default geometry (w 2 um, s 2.1 um, least d). `test_model_against_the_pcell_estimates` compares the model at DC with them, because the PCells take no frequency:
 
@@ -241,19 +251,23 @@ The inductance is held to 5 % and the resistance to 25 %. The one-turn resistanc
 
 ### Transient of the core
 
-`tests/test_transient.py` runs the generated `lmv_core` netlist at ss_hot (ss, wcs, 1.425 V, 85 C) with `vtune` at VDD, the board's IF load, `vvar` at 1.2 V, `vlo` at 1.1 V and `vbb` at 0.832 V (about 2.4 mA in Q1), for 20 ns at a 5 ps maximum step. It fails if the run stops before 20 ns. It checks neither frequency nor amplitude.
+`tests/test_transient.py` runs the generated `lmv_core` netlist with the board's IF load, `vvar` at 1.2 V, `vlo` at 1.1 V and `vbb` set for about 2.4 mA in Q1 at each corner (0.846 V at tt, 0.911 V at ss_cold, 0.832 V at ss_hot, 0.779 V at ff_hot, each found by a DC sweep of `vbb` reading Q1's collector current). The tank's frequency comes from the rising zero crossings of v(tkp, tkn) and its amplitude is half its peak-to-peak, both over the last 10 ns.
 
-At ss_cold, with the stand-in spirals that the tests used before this model, the same bench stopped near 1.4 ns at a 5 ps step ("Timestep too small" on node `ifa`). The stop went away when M2 and M3 used the default card, and in a copy of the card outside the project it went away with the card's NQS switch (`swnqs`) at 0 and came back with it at 5 (the kit's value), so the NQS part of the kit's sg13_lv_nmos RF card at -40 C causes it. `tests/cases/probes/lv_rf_cold.spice` reproduces it on the switching pair alone, and `test_lv_rf_card_stops_when_cold` reruns it at -40, -20, 0 and 27 C. A 2 ps step runs to the end (`test_core_runs_to_the_end_at_ss_cold_with_a_2_ps_step`), while gear integration at 5 ps still stopped the pair alone at -40 C in one run outside CI.
+- `test_the_tank_covers_the_band_at_every_corner` runs 30 ns at each corner and each end of `vtune`, in parallel, and fails unless the frequency lies under 2.40 GHz at vtune = 0 and over 2.48 GHz at VDD at every corner. The amplitude settles within 20 ns, and runs of 300 ns outside CI on the same form (with the tank at d 110 um) moved the frequency by under 1 MHz after that.
+- `test_core_runs_to_the_end_at_ss_hot` and the two runs at ss_cold run 20 ns with `vtune` at VDD and fail if ngspice stops early.
 
-With the spiral model the core runs to 20 ns at a 5 ps step at ss_cold, and one run of this build with the stand-in put back stopped at 1.37 ns, so the change of spiral model is what moved it. The stop is not understood beyond that, and the pair alone still stops at -40 C, so `test_core_runs_to_the_end_at_ss_cold`, once a listed miss, is now an ordinary test that must keep passing, and the vco bench must still choose its step by comparing 5 ps with 2 ps.
+At ss_cold a 5 ps step stops the run near 1 ns ("Timestep too small" on node `ifa`). With the stand-in spirals that the tests used before the spiral model, it stopped near 1.4 ns. The stop went away when M2 and M3 used the default card, and in a copy of the card outside the project it went away with the card's NQS switch (`swnqs`) at 0 and came back with it at 5 (the kit's value), so the NQS part of the kit's sg13_lv_nmos RF card at -40 C causes it. `tests/cases/probes/lv_rf_cold.spice` reproduces it on the switching pair alone, and `test_lv_rf_card_stops_when_cold` reruns it at -40, -20, 0 and 27 C. With the spiral model and one instance a device the core ran to the end at 5 ps. With the instance form it stops again, so `test_core_runs_to_the_end_at_ss_cold` is a listed miss, and the band test and `test_core_runs_to_the_end_at_ss_cold_with_a_2_ps_step` take a 2 ps step at ss_cold. The vco bench must choose its step by comparing 5 ps with 2 ps.
 
-| Run, vtune = VDD, spiral model | Step | Result |
-|---|---|---|
-| ss_hot, 20 ns (`test_core_runs_to_the_end_at_ss_hot`) | 5 ps | runs to 20 ns; 1.065 V at 2.670 GHz over the last 5 ns, 4.5 s of one core |
-| ss_cold, 20 ns (`test_core_runs_to_the_end_at_ss_cold`) | 5 ps | runs to 20 ns; 1.117 V at 2.684 GHz, 4.2 s of one core |
-| ss_cold, 20 ns | 2 ps | runs to 20 ns; 1.117 V at 2.685 GHz, 7.2 s of one core |
+The runs of 100 ns below were made outside CI on commit 43349c6 with the same decks (5 ps, except ss_cold at VDD at 2 ps), beside the fourth probe of the architecture, whose varactors were 15 instances of 2 fingers a side with a 1 um fixed capacitor, one device a pair and the tank at d 110 um.
 
-The figures are those that pytest printed with `-s` in one run on this build.
+| Corner | vtune = 0 | vtune = VDD | Fourth probe, vtune = 0 | Fourth probe, vtune = VDD |
+|---|---|---|---|---|
+| tt | 2.293 GHz, 1.45 V | 2.567 GHz, 1.56 V | 2.257 GHz, 1.43 V | 2.582 GHz, 1.49 V |
+| ss_cold | 2.333 GHz, 1.52 V | 2.594 GHz, 1.63 V (2 ps) | 2.304 GHz, 1.50 V | 2.608 GHz, 1.57 V |
+| ss_hot | 2.331 GHz, 1.49 V | 2.594 GHz, 1.61 V | 2.296 GHz, 1.45 V | 2.608 GHz, 1.52 V |
+| ff_hot | 2.259 GHz, 1.37 V | 2.537 GHz, 1.48 V | 2.219 GHz, 1.34 V | 2.550 GHz, 1.40 V |
+
+The band is covered at every corner with at least 67 MHz below (ss_cold) and 57 MHz above (ff_hot). The 30 ns runs of the band test in one pytest run of the same commit agree with these to 4 MHz. Each 100 ns run took 140 s to 160 s of one core at a 5 ps step and 260 s at 2 ps, with other runs sharing the machine, against about 10 s for the third probe's core of one instance a device. Each of the 34 RF instances carries the card's own internal nodes, so the benches' budget in the architecture, which rested on the third probe's run rate, must be measured again on this form.
 
 ## Run time
 
