@@ -3,7 +3,7 @@ import math
 import klayout.db as db
 
 from mamlog.layout import devices
-from mamlog.layout.draw import Canvas, box
+from mamlog.layout.draw import Canvas, box, snap
 
 
 PLATE = 0.6  # Metal5 bottom plate beyond the MIM
@@ -93,17 +93,24 @@ def lmv_gm(layout, cell):
 # LMV_CORE
 
 SWITCH_Y = 10.0
-AXIS_GAP = 1.5
 BUS_HEIGHT = 6.0  # tank node buses on TopMetal1
 VLO_BUS = (-7.6, -5.4)  # switch gate bias on TopMetal2, where r_lo is short enough
 IF_LOW_Y = (11.5, 12.5)  # IF runs below the right-hand c_tune
-VARACTOR_GAP = 1.23  # each varactor's active area starts this far from the axis
 DRAIN_COLUMN = 12.0  # least inner edge of the Metal5 columns from the cross drains to the buses
+DRAIN_WIDTH = 6.0
 
 
 def stack_half(resistor):
     """Half width of the via stack from a resistor head up to its TopMetal2 bus."""
     return max(2.0, resistor.width / 2 + 0.2)
+
+
+def bands(bottom, top, most=25.0, gap=2.0):
+    """Equal bands from bottom to top, none taller than most, so that a wide plate needs no slits
+    (Slt.c: 30 um)."""
+    count = math.ceil((top - bottom + gap) / (most + gap) - 1e-9)
+    height = (top - bottom - (count - 1) * gap) / count
+    return [(bottom + index * (height + gap), bottom + index * (height + gap) + height) for index in range(count)]
 
 
 def extent(layout, cell, transform, area):
@@ -136,66 +143,62 @@ def lmv_core(layout, cell, gm, gm_ports):
     ls = next(instance for instance in gm.each_inst() if layout.cell(instance.cell_index).name.startswith("inductor2"))
     ls_top = ls.dbbox().transformed(flip).top
 
-    # QUAD
-    switch_width = max(shape.right for shape in canvas.local(devices.mos_cell(canvas, "nmos", cell.switch), (1, 0)))
-    cross_width = max(shape.right for shape in canvas.local(devices.mos_cell(canvas, "nmosHV", cell.cross), (1, 0)))
-    drain_column = max(DRAIN_COLUMN, math.ceil((cell.c_fixed.width / 2 + 0.6 + PLATE) / 0.05) * 0.05)
-    m2 = devices.mos(canvas, "nmos", cell.switch, -AXIS_GAP - switch_width, SWITCH_Y)
-    m3 = devices.mos(canvas, "nmos", cell.switch, AXIS_GAP + switch_width, SWITCH_Y, mirror=True)
-    if_y = (m2["g"].top + 0.95, m2["g"].top + 1.95)  # IF runs above the switch gates
-    cross_y = if_y[1] + 2.5
-    m4 = devices.mos(canvas, "nmosHV", cell.cross, -AXIS_GAP - cross_width, cross_y)
-    m5 = devices.mos(canvas, "nmosHV", cell.cross, AXIS_GAP + cross_width, cross_y, mirror=True)
-    routes = m4["g"].top + 3.45  # cross-coupled gate routes, Metal4 and then Metal3 above it
-    quad_top = routes + 5.0
+    # RF UNITS
+    # Each unit is one instance of its device with its own routes, so that the units of a column
+    # abut and the right column is the mirror image of the left.
+    switch = devices.rf_unit(layout, "lmv_core_switch", cell.switch, "lmv_core.switch", "source", "drain", "spine", "strap")
+    cross = devices.rf_unit(layout, "lmv_core_cross", cell.cross, "lmv_core.cross", "drain", "source", "spine", "drain")
+    varactor = devices.rf_unit(layout, "lmv_core_varactor", cell.varactor, "lmv_core.varactor", "both", None, "plate", "strap")
+    if cell.c_fixed is None:
+        drain_column = DRAIN_COLUMN
+    else:
+        drain_column = max(DRAIN_COLUMN, math.ceil((cell.c_fixed.width / 2 + 0.6 + PLATE) / 0.05) * 0.05)
+
+    # QUAD, SWITCHING PAIR BELOW THE CROSS PAIR
+    switch_top = devices.columns(canvas, switch, cell.switch.instances, SWITCH_Y)
+    gate_wire = (switch_top + 0.5, switch_top + 1.5)  # switch gates out to r_lo and c_lo
+    if_y = (gate_wire[1] + 0.95, gate_wire[1] + 1.95)  # IF runs to the IF load
+    if_jog = (if_y[1] + 0.95, if_y[1] + 1.95)  # each IF node from the switch's outer spine to the cross's
+    cross_y = if_jog[1] + 1.0
+    cross_top = devices.columns(canvas, cross, cell.cross.instances, cross_y)
+    route_a = (cross_top + 1.0, cross_top + 2.5)  # M4 gate to the tkn column, on Metal4
+    route_b = (route_a[1] + 1.0, route_a[1] + 2.5)  # M5 gate to the tkp column, on Metal3
+    quad_top = route_b[1]
 
     # FLOORPLAN ABOVE THE QUAD
-    reach = AXIS_GAP + max(cross_width, switch_width) + 2.8  # outer edge of the quad's substrate ties
-    lo_inner = max(reach, drain_column + 7.0) + 2.0
+    reach = max(switch.width, cross.width)  # outer edge of the quad's IF spines
+    lo_inner = max(reach, drain_column + DRAIN_WIDTH + 1.0) + 2.0
     lo_y = cross_y + 1.0  # bottom of the LO coupling capacitors
     lo_top = lo_y + cell.c_lo.length + PLATE
-    varactor_active = canvas.local(devices.mos_cell(canvas, "nmosHV", cell.varactor), (1, 0))
-    varactor_width = max(shape.right for shape in varactor_active)
-    varactor_y = max(quad_top + 4.0, lo_top + 3.0)  # active bottom, clear of the quad and of c_lo
-    fixed_y = varactor_y + max(shape.top for shape in varactor_active) + 3.5
+    varactor_y = max(quad_top + 4.0, lo_top + 3.0)  # clear of the quad and of c_lo
     floor = max(if_y[1] + 1.5, gm_outline.top + 1.0)  # lowest point of c_tune and r_tune
     # vvar runs 11.7 um above the bus bottom and r_tune hangs 1.5 um below it
     r_tune_reach = cell.r_tune.length + 1.5 + 0.61 - (BUS_HEIGHT + 5.7)
+
+    # COM, SWITCH SOURCES TO THE COLLECTOR
+    com = gm_box["com"]
+    canvas.rect("Metal3", box(com.left, com.bottom, devices.AXIS_GAP, com.top))
+    canvas.rect("Metal3", box(-devices.AXIS_GAP, com.bottom, devices.AXIS_GAP, SWITCH_Y + 1.0))
+
+    # GUARD RINGS JOINED ON METAL1 ALONG THE AXIS
+    for bottom, top in ((switch_top, cross_y), (cross_top, varactor_y)):
+        canvas.rect("Metal1", box(-devices.AXIS_GAP, bottom - 0.5, devices.AXIS_GAP, top + 0.5))
+
+    # VARACTOR PAIR, BACK TO BACK ON ONE STRAP
+    varactor_top = devices.columns(canvas, varactor, cell.varactor.instances, varactor_y)
+    middle = snap((varactor_y + varactor_top) / 2)
+    fixed_y = varactor_top + 3.5
     bus_bottom = max(
-        fixed_y + cell.c_fixed.length + 2.5,
+        varactor_top + 2.5 if cell.c_fixed is None else fixed_y + cell.c_fixed.length + 2.5,
         floor + PLATE + cell.c_tune.length + 1.0,
         floor + 1.0 + r_tune_reach,
     )
     bus = (bus_bottom, bus_bottom + BUS_HEIGHT)
 
-    # COM, SWITCH SOURCES TO THE COLLECTOR
-    sources = canvas.rect("Metal2", box(m2["s"].left, m2["s"].bottom, m3["s"].right, m2["s"].top))
-    canvas.via("Metal2", "Metal3", box(-0.5, sources.bottom, 0.5, sources.top))
-    com = gm_box["com"]
-    canvas.rect("Metal3", box(com.left, com.bottom, 0.5, com.top))
-    canvas.rect("Metal3", box(-0.5, com.bottom, 0.5, sources.top))
-
-    # SUBSTRATE TIES AROUND THE QUAD
-    devices.tie(canvas, box(-reach, 7.0, reach, 7.8))
-    for sign in (-1, 1):
-        devices.tie(canvas, box(sign * reach, 7.8, sign * (reach - 0.8), m4["g"].top + 1.0))
-
-    # VARACTOR PAIR, BACK TO BACK ON ONE STRAP
-    left = devices.varactor(canvas, cell.varactor, -VARACTOR_GAP - varactor_width, varactor_y)
-    right = devices.varactor(canvas, cell.varactor, VARACTOR_GAP + varactor_width, varactor_y, mirror=True)
-    strap = box(left["sd"].left, left["sd"].bottom, right["sd"].right, left["sd"].top)
-    canvas.via("Metal2", "Metal4", strap)
-    active = left["active"] + right["active"]
-    for y in (active.bottom - 2.65, active.top + 1.85):
-        devices.tie(canvas, box(active.left, y, active.right, y + 0.8))
-
-    # COUPLING CAPACITORS AND BIAS RESISTORS OUTSIDE THE VARACTORS' GATE STACKS AND C_LO
-    tune_inner = max(right.outline.right + 1.5, lo_inner + cell.c_lo.width + PLATE + 1.5) + PLATE
+    # COUPLING CAPACITORS AND BIAS RESISTORS OUTSIDE THE VARACTORS' GATE PLATES AND C_LO
+    tune_inner = max(varactor.width + 1.5, lo_inner + cell.c_lo.width + PLATE + 1.5) + PLATE
     tune_outer = tune_inner + cell.c_tune.width
     r_tune_x = tune_outer + PLATE + 2.0 + cell.r_tune.width / 2
-
-    # FIXED CAPACITOR ON THE AXIS, BETWEEN THE DRAIN COLUMNS
-    fixed = devices.cmim(canvas, cell.c_fixed, -cell.c_fixed.width / 2, fixed_y)
 
     # TANK
     tune_wire = (bus[1] + 1.5, bus[1] + 3.7)  # vtune and vvar on TopMetal2 between the buses and the tank
@@ -204,65 +207,66 @@ def lmv_core(layout, cell, gm, gm_ports):
     tank = devices.spiral(canvas, "inductor3", cell.tank, 0.0, tank_y)
     canvas.rect("TopMetal2", box(tank["lc"].left, tank["lc"].bottom - 1.0, tank["lc"].right, tank["lc"].top))
 
-    for sign, lead, drain in ((-1, tank["la"], m4["d"]), (1, tank["lb"], m5["d"])):
-        # tank node bus and the drain column under it
+    for sign, lead in ((-1, tank["la"]), (1, tank["lb"])):
+        # tank node bus, and the cross drains up to it on Metal5 from the spine beside the axis
         canvas.rect("TopMetal1", box(lead.left, bus[0], lead.right, lead.top))
         inner = min(abs(lead.right if sign < 0 else lead.left), drain_column)
         canvas.rect("TopMetal1", box(sign * tune_outer, bus[0], sign * inner, bus[1]))
-        column = box(sign * (drain_column + 6.0), drain.bottom, sign * drain_column, bus[1] - 2.0)
-        inner_end = min(abs(drain.left), abs(drain.right))
-        canvas.rect("Metal2", box(sign * min(inner_end, drain_column), drain.bottom, sign * (drain_column + 6.0), drain.top))
-        canvas.via("Metal2", "Metal5", box(column.left, drain.bottom, column.right, drain.top))
-        canvas.rect("Metal5", column)
-        canvas.via("Metal5", "TopMetal1", box(sign * (drain_column + 6.0), bus[0] + 0.5, sign * (drain_column + 2.5), bus[1] - 2.0))
+        outer = drain_column + DRAIN_WIDTH
+        for bottom, top in bands(cross_y, cross_top):
+            canvas.rect("Metal5", box(sign * outer, bottom, sign * 0.3, top))
+        canvas.rect("Metal5", box(sign * outer, cross_y, sign * drain_column, bus[1] - 2.0))
+        canvas.via("Metal5", "TopMetal1", box(sign * outer, bus[0] + 0.5, sign * (drain_column + 2.5), bus[1] - 2.0))
 
-    # FIXED CAPACITOR, TOP PLATE TO THE TKP COLUMN AND BOTTOM PLATE TO THE TKN COLUMN
-    plate = fixed["top"]
-    canvas.rect("TopMetal1", box(-drain_column - 1.0, plate.bottom, plate.left + 0.5, plate.top))
-    canvas.via("Metal5", "TopMetal1", box(-drain_column - 5.5, plate.bottom, -drain_column - 0.5, plate.top))
-    bottom_plate = fixed["bottom"]
-    canvas.rect("Metal5", box(bottom_plate.right - 0.5, bottom_plate.bottom, drain_column + 0.5, bottom_plate.top))
+    # FIXED CAPACITOR ON THE AXIS, TOP PLATE TO THE TKP COLUMN AND BOTTOM PLATE TO THE TKN COLUMN
+    if cell.c_fixed is not None:
+        fixed = devices.cmim(canvas, cell.c_fixed, -cell.c_fixed.width / 2, fixed_y)
+        plate = fixed["top"]
+        canvas.rect("TopMetal1", box(-drain_column - 1.0, plate.bottom, plate.left + 0.5, plate.top))
+        canvas.via("Metal5", "TopMetal1", box(-drain_column - 5.5, plate.bottom, -drain_column - 0.5, plate.top))
+        bottom_plate = fixed["bottom"]
+        canvas.rect("Metal5", box(bottom_plate.right - 0.5, bottom_plate.bottom, drain_column + 0.5, bottom_plate.top))
 
     # VTUNE, FED AT THE STRAP'S MIDPOINT
-    canvas.rect("Metal4", box(-1.0, strap.bottom, 1.0, tune_wire[1]))
+    # Metal4 rises over the upper half of the Metal3 strap and meets it only at the midpoint.
+    canvas.via("Metal3", "Metal4", box(-1.0, middle - 1.0, 1.0, middle + 1.0))
+    canvas.rect("Metal4", box(-1.0, middle - 1.0, 1.0, tune_wire[1]))
     canvas.via("Metal4", "TopMetal2", box(-1.1, tune_wire[0], 1.1, tune_wire[1]))
     canvas.rect("TopMetal2", box(-tune_outer, tune_wire[0], tune_outer, tune_wire[1]))
 
     # CROSS-COUPLED GATES, EACH TO THE OTHER SIDE'S DRAIN COLUMN
-    gate = m4["g"]
-    tap = min(10.0, abs(gate.left))  # outer edge of each gate's tap, on its gate bar
-    canvas.via("Metal1", "Metal4", box(-tap, gate.bottom, -tap + 2.0, gate.top))
-    canvas.rect("Metal4", box(-tap, gate.bottom, -tap + 2.0, routes + 1.5))
-    canvas.rect("Metal4", box(-tap, routes, drain_column + 5.0, routes + 1.5))
-    canvas.via("Metal4", "Metal5", box(drain_column + 1.0, routes, drain_column + 5.0, routes + 1.5))
-    gate = m5["g"]
-    canvas.via("Metal1", "Metal3", box(tap - 2.0, gate.bottom, tap, gate.top))
-    canvas.rect("Metal3", box(tap - 2.0, gate.bottom, tap, quad_top))
-    canvas.rect("Metal3", box(-drain_column - 5.0, quad_top - 1.5, tap, quad_top))
-    canvas.via("Metal3", "Metal5", box(-drain_column - 5.0, quad_top - 1.5, -drain_column - 1.0, quad_top))
+    inner_edge, outer_edge = cross.gate
+    canvas.rect("Metal3", box(-outer_edge, cross_top - 0.5, -inner_edge, route_a[1]))
+    canvas.via("Metal3", "Metal4", box(-outer_edge, route_a[0], -inner_edge, route_a[1]))
+    canvas.rect("Metal4", box(-outer_edge, route_a[0], drain_column + 5.0, route_a[1]))
+    canvas.via("Metal4", "Metal5", box(drain_column + 1.0, route_a[0], drain_column + 5.0, route_a[1]))
+    canvas.rect("Metal3", box(inner_edge, cross_top - 0.5, outer_edge, route_b[1]))
+    canvas.rect("Metal3", box(-drain_column - 5.0, route_b[0], outer_edge, route_b[1]))
+    canvas.via("Metal3", "Metal5", box(-drain_column - 5.0, route_b[0], -drain_column - 1.0, route_b[1]))
 
-    # IF NODES, SWITCH DRAINS TO CROSS SOURCES
-    # Each column starts at the inner end of its bar, which a long channel moves out, and the two
-    # halves meet at the IF runs.
-    if_columns = {}
-    for sign, switch, cross, net in ((-1, m2, m4, "ifa"), (1, m3, m5, "ifb")):
-        lower = max(3.0, min(abs(switch["d"].left), abs(switch["d"].right)))
-        upper = max(3.0, min(abs(cross["s"].left), abs(cross["s"].right)))
-        for bar, column in ((switch["d"], lower), (cross["s"], upper)):
-            inner_end = min(abs(bar.left), abs(bar.right))
-            canvas.rect("Metal2", box(sign * min(inner_end, column), bar.bottom, sign * max(inner_end, column + 1.5), bar.top))
-        canvas.via("Metal2", "Metal3", box(sign * lower, switch["d"].bottom, sign * (lower + 1.5), switch["d"].top))
-        canvas.rect("Metal3", box(sign * lower, switch["d"].bottom, sign * (lower + 1.5), if_y[1]))
-        canvas.rect("Metal3", box(sign * min(lower, upper), if_y[0], sign * (max(lower, upper) + 1.5), if_y[1]))
-        canvas.rect("Metal3", box(sign * upper, if_y[0], sign * (upper + 1.5), cross["s"].top))
-        canvas.via("Metal2", "Metal3", box(sign * upper, cross["s"].bottom, sign * (upper + 1.5), cross["s"].top))
-        canvas.label(net, "Metal3", sign * (lower + 0.75), (switch["d"].top + if_y[0]) / 2)
-        if_columns[net] = lower
+    # IF NODES, SWITCH DRAINS TO CROSS SOURCES ON THE OUTER SPINES
+    spines = {}
+    for sign, net in ((-1, "ifa"), (1, "ifb")):
+        lower, upper = switch.outer, cross.outer
+        canvas.rect("Metal2", box(sign * lower[0], switch_top - 0.5, sign * lower[1], if_jog[1]))
+        canvas.rect("Metal2", box(sign * upper[0], if_jog[0], sign * upper[1], cross_y + 0.5))
+        canvas.rect("Metal2", box(sign * min(lower[0], upper[0]), if_jog[0], sign * max(lower[1], upper[1]), if_jog[1]))
+        canvas.label(net, "Metal2", sign * (lower[0] + lower[1]) / 2, SWITCH_Y + 0.5)
+        spines[net] = box(sign * lower[0], if_y[0], sign * lower[1], if_y[1])
+
+    # SWITCH GATES OVER THE IF SPINES, DOWN TO METAL2 BEYOND THEM
+    inner_edge, outer_edge = switch.gate
+    hop = switch.width + 0.5  # Metal2 starts here, 0.5 um off the IF spine
+    switch_gates = {}
+    for sign in (-1, 1):
+        canvas.rect("Metal3", box(sign * inner_edge, switch_top - 0.5, sign * outer_edge, gate_wire[1]))
+        canvas.rect("Metal3", box(sign * inner_edge, gate_wire[0], sign * (hop + 1.0), gate_wire[1]))
+        switch_gates[sign] = canvas.via("Metal2", "Metal3", box(sign * hop, gate_wire[0], sign * (hop + 1.0), gate_wire[1]))
 
     # LO GATE BIAS: R_LO BELOW THE SWITCH GATE WIRE, OUTSIDE THE QUAD AND LMV_GM
     r_lo = cell.r_lo
     half = stack_half(r_lo)
-    lo_body_top = m2["g"].top - 1.0
+    lo_body_top = gate_wire[1] - 1.0
     head_bottom = lo_body_top - r_lo.length - 0.43
     if head_bottom - 0.4 >= VLO_BUS[1]:
         vlo_bus = VLO_BUS
@@ -277,13 +281,15 @@ def lmv_core(layout, cell, gm, gm_ports):
     # EACH SIDE: LO COUPLING, VARACTOR COUPLING AND THEIR BIAS
     places = {"lo_inner": lo_inner, "tune_inner": tune_inner, "r_tune_x": r_tune_x, "bus": bus, "vvar": vvar_wire,
               "r_lo_x": r_lo_x, "lo_body_top": lo_body_top, "vlo_bus": vlo_bus, "half": half, "lo_y": lo_y}
-    for sign, switch, varactor in ((-1, m2, left), (1, m3, right)):
-        _side(canvas, cell, sign, switch["g"], varactor["g"], places)
+    gate_run = (max(varactor_y, varactor_top - 2.0), varactor_top)  # varactor gates out to c_tune, on Metal4
+    for sign in (-1, 1):
+        varactor_gate = box(sign * varactor.gate[1], gate_run[0], sign * (varactor.outer[0] + 0.3), gate_run[1])
+        _side(canvas, cell, sign, switch_gates[sign], varactor_gate, places)
 
     # IF LOAD, RIGHT OF WHERE THE IF RUNS DROP BESIDE C_LO
     jog = lo_inner + cell.c_lo.width + PLATE + 0.75
     load_x = max(r_lo_x + half + 3.0, gm_outline.right + 5.0, jog + 3.0)
-    _if_load(canvas, cell, load_x, jog, if_y, if_columns)
+    _if_load(canvas, cell, load_x, jog, if_y, spines)
 
     # BIAS BUSES
     r_tune_half = stack_half(cell.r_tune)
@@ -295,7 +301,7 @@ def lmv_core(layout, cell, gm, gm_ports):
         area = gm_box[net]
         canvas.rect(metal, area)
         canvas.label(net, metal, area.center().x, area.center().y)
-    canvas.label("vss", "Metal1", 0.0, 7.4)
+    canvas.label("vss", "Metal1", 0.0, SWITCH_Y + 0.2)
     canvas.label("vdd", "TopMetal2", 0.0, tank["lc"].bottom - 0.5)
     canvas.label("vtune", "TopMetal2", 0.0, sum(tune_wire) / 2)
     canvas.label("vvar", "TopMetal2", 0.0, sum(vvar_wire) / 2)
@@ -323,9 +329,8 @@ def _side(canvas, cell, sign, switch_gate, varactor_gate, places):
 
     # SWITCH GATE WIRE OUT TO R_LO
     r_lo, r_lo_x, stack = cell.r_lo, places["r_lo_x"], places["half"]
-    inner = switch_gate.left if sign < 0 else switch_gate.right
-    canvas.via("Metal1", "Metal2", box(inner, switch_gate.bottom, inner - sign * 0.94, switch_gate.top))
-    canvas.rect("Metal2", box(sign * (r_lo_x + stack), switch_gate.bottom, inner - sign * 0.6, switch_gate.top))
+    inner = switch_gate.right if sign < 0 else switch_gate.left
+    canvas.rect("Metal2", box(sign * (r_lo_x + stack), switch_gate.bottom, inner, switch_gate.top))
 
     # R_LO, HANGING FROM THE GATE WIRE DOWN TO THE VLO BUS
     placed = devices.rppd(canvas, r_lo, sign * r_lo_x - r_lo.width / 2, places["lo_body_top"] - r_lo.length)
@@ -375,7 +380,7 @@ def _side(canvas, cell, sign, switch_gate, varactor_gate, places):
         canvas.rect("Metal5", box(outer_plate - sign * 1.0, head, outer_plate, bottom_plate.bottom + 1.0))
 
 
-def _if_load(canvas, cell, left, jog, if_y, columns):
+def _if_load(canvas, cell, left, jog, if_y, spines):
     """R_L and C_IF right of everything below the quad, R_L beside C_IF and both growing
     down. ifa comes down on Metal4 to the top plate and to R_L's upper head, ifb on Metal3
     to the bottom plate and to R_L's lower head. The IF runs drop below the right-hand
@@ -391,8 +396,8 @@ def _if_load(canvas, cell, left, jog, if_y, columns):
     ifa = top.center().x - 1.0  # ifa column, over the top plate
 
     # IFA ON METAL4
-    canvas.via("Metal3", "Metal4", box(-columns["ifa"] - 1.5, if_y[0], -columns["ifa"], if_y[1]))
-    canvas.rect("Metal4", box(-columns["ifa"] - 1.5, if_y[0], jog + 1.0, if_y[1]))
+    canvas.via("Metal2", "Metal4", spines["ifa"])
+    canvas.rect("Metal4", box(spines["ifa"].left, if_y[0], jog + 1.0, if_y[1]))
     canvas.rect("Metal4", box(jog, IF_LOW_Y[0], jog + 1.0, if_y[1]))
     canvas.rect("Metal4", box(jog, IF_LOW_Y[0], ifa + 2.0, IF_LOW_Y[1]))
     canvas.rect("Metal4", box(ifa, -14.0, ifa + 2.0, IF_LOW_Y[1]))
@@ -403,7 +408,8 @@ def _if_load(canvas, cell, left, jog, if_y, columns):
     canvas.rect("Metal4", box(left, upper.bottom, ifa + 2.0, upper.bottom + 2.0))
 
     # IFB ON METAL3
-    canvas.rect("Metal3", box(columns["ifb"], if_y[0], jog + 1.0, if_y[1]))
+    canvas.via("Metal2", "Metal3", spines["ifb"])
+    canvas.rect("Metal3", box(spines["ifb"].left, if_y[0], jog + 1.0, if_y[1]))
     canvas.rect("Metal3", box(jog, IF_LOW_Y[0], jog + 1.0, if_y[1]))
     canvas.rect("Metal3", box(jog, IF_LOW_Y[0], ifb + 1.0, IF_LOW_Y[1]))
     low = min(bottom.top - 3.0, lower.top - 1.5)

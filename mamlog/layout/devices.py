@@ -1,6 +1,10 @@
+import math
 from dataclasses import dataclass
 
-from mamlog.layout.draw import box, snap
+import klayout.db as db
+
+from mamlog.design import DesignError
+from mamlog.layout.draw import LAYERS, Canvas, box, snap
 
 PSD_ENCLOSURE = 0.1
 
@@ -20,17 +24,7 @@ class Terminals:
         return self.boxes[name]
 
 
-# SUBSTRATE TIES
-
-def tie(canvas, area, margin=0.15):
-    """A p+ substrate tie over the area, contacted to Metal1 along its length."""
-    canvas.rect("Activ", area)
-    canvas.rect("pSD", area.enlarged(PSD_ENCLOSURE, PSD_ENCLOSURE))
-    canvas.rect("Metal1", area)
-    inner = area.enlarged(-(margin - 0.07), -(margin - 0.07))
-    canvas.cuts("Activ", "Metal1", inner)
-    return area
-
+# SUBSTRATE RING
 
 def ring(canvas, inner, width):
     """A closed substrate ring around the inner box; returns its outer box."""
@@ -58,57 +52,6 @@ def ring(canvas, inner, width):
     return outer
 
 
-# MOS WITH ROUTED FINGERS
-
-def mos_cell(canvas, pcell_name, record):
-    return canvas.pcell(pcell_name, w=micron(record.width), l=micron(record.length), ng=str(record.fingers))
-
-
-def fingers(canvas, pcell_name, record, x, y, mirror=False):
-    """Place a multi-finger MOS PCell. Returns the instance, its active area, and its source and
-    drain strips and gate fingers from left to right. A mirrored device is flipped about x = X."""
-    placed = canvas.place(mos_cell(canvas, pcell_name, record), x, y, 180 if mirror else 0, mirror)
-    active = placed.shapes((1, 0))
-    area = box(min(shape.left for shape in active), min(shape.bottom for shape in active),
-               max(shape.right for shape in active), max(shape.top for shape in active))
-    strips = sorted((shape for shape in placed.shapes((8, 0)) if shape.height() >= 0.8 * area.height()),
-                    key=lambda shape: shape.left)
-    gates = sorted(placed.shapes((5, 0)), key=lambda shape: shape.left)
-    if len(strips) != record.fingers + 1 or len(gates) != record.fingers:
-        raise RuntimeError(f"{pcell_name}: found {len(strips)} strips and {len(gates)} gates for {record.fingers} fingers")
-    return placed, area, strips, gates
-
-
-def mos(canvas, pcell_name, record, x, y, mirror=False):
-    """A multi-finger MOS with sources joined on Metal2 below, drains on Metal2 above and
-    gates on a poly bar above the drains."""
-    placed, area, strips, gates = fingers(canvas, pcell_name, record, x, y, mirror)
-    bottom, top = area.bottom, area.top
-
-    sources, drains = strips[0::2], strips[1::2]
-    for strip in sources:
-        centre = strip.center().x
-        canvas.rect("Metal1", box(strip.left, bottom - 0.85, strip.right, strip.bottom + 0.1))
-        canvas.via("Metal1", "Metal2", box(centre - 0.155, bottom - 0.85, centre + 0.155, bottom - 0.4))
-    for strip in drains:
-        centre = strip.center().x
-        canvas.rect("Metal1", box(strip.left, strip.top - 0.1, strip.right, top + 0.85))
-        canvas.via("Metal1", "Metal2", box(centre - 0.155, top + 0.4, centre + 0.155, top + 0.85))
-    source_bar = canvas.rect("Metal2", box(sources[0].center().x - 0.155, bottom - 0.85,
-                                          sources[-1].center().x + 0.155, bottom - 0.4))
-    drain_bar = canvas.rect("Metal2", box(drains[0].center().x - 0.155, top + 0.4,
-                                         drains[-1].center().x + 0.155, top + 0.85))
-
-    for gate in gates:
-        canvas.rect("GatPoly", box(gate.left, gate.top - 0.05, gate.right, top + 1.35))
-    # one short finger gets a bar wide enough for its contact
-    middle = (gates[0].left + gates[-1].right) / 2
-    gate_bar = box(min(gates[0].left, middle - 0.25), top + 1.15, max(gates[-1].right, middle + 0.25), top + 1.55)
-    canvas.contact("GatPoly", gate_bar)
-    outline = placed.bbox() + source_bar + drain_bar + gate_bar
-    return Terminals({"d": drain_bar, "g": gate_bar, "s": source_bar}, outline)
-
-
 # BIPOLAR
 
 def npn(canvas, record, x, y, clearance=1.6, ring_width=0.8):
@@ -132,6 +75,173 @@ def npn(canvas, record, x, y, clearance=1.6, ring_width=0.8):
                                                  emitter_strip.right - 0.2, emitter_strip.top))
     outer = ring(canvas, placed.bbox().enlarged(clearance, clearance), ring_width)
     return Terminals({"c": collector, "b": base, "e": emitter, "ring": outer}, outer)
+
+
+# RF MOS UNITS
+
+# rfmosfet_base_code.py with one contact row: the Metal1 gate ring starts 0.13 um beside the
+# active and 0.235 um above and below it, and each side is 0.3 um wide.
+GATE_RING_SIDE = 0.3
+GUARD_RING_SIDE = 0.32
+ROW_METAL1 = 0.28  # height of a source or drain row's Metal1
+
+RING_GAP = 0.7  # between the guard rings of stacked instances, so that their ThickGateOx overlaps
+AXIS_GAP = 1.5  # from the axis to an instance's outline
+SPINE_GAP = 0.3  # from an instance's outline to its outer spine
+SPINE_WIDTH = 1.0
+GATE_PAD = 0.23  # Metal2 over a gate ring side, tall enough for one row of Via2 with end caps
+LANDING = 0.4  # Metal2 under the strap's Via2 on each row that reaches the axis
+
+
+@dataclass
+class Unit:
+    """One RF PCell and its own routes, drawn left of the axis (x <= 0) from y = 0 to y = pitch.
+    Units stack into a column, and the right column is their mirror image. Distances are from
+    the axis."""
+
+    cell: object
+    pitch: float
+    width: float  # to the outer edge of the outer spine
+    gate: tuple  # inner and outer edge of the Metal3 gate spine, or of the Metal2 gate plate
+    outer: tuple  # of the outer spine
+
+
+def rf_cell(canvas, record):
+    return canvas.pcell(record.pcell, w=micron(record.instance_width), l=micron(record.length),
+                        ng=str(record.instance_fingers), rfmode=1, Met2Cont="Yes", gat_ring="Yes", guard_ring="Yes")
+
+
+def rf_unit(layout, name, record, where, inward, outward, gate, inner):
+    """One instance of an RF MOS with its rows, gate and guard ring brought out of its rings.
+
+    Rows of kind ``inward`` ("source", "drain" or "both") run to the axis side and those of kind
+    ``outward`` to the outer spine. ``gate`` is "spine" (a Metal3 spine over the channel, fed from
+    the top and bottom sides of the gate ring) or "plate" (Metal2 from the outer side of the gate
+    ring over the outer spine, taken up to Metal4). ``inner`` is "strap" (the inward rows cross the
+    axis and a Metal3 strap joins them) or "drain" (a Metal2 spine beside the axis with its stack to
+    Metal5). The guard ring is joined on Metal1 to the unit's top and bottom edges and to the axis.
+    """
+    canvas = Canvas(layout, name)
+    cell = rf_cell(canvas, record)
+    outline = cell.dbbox()
+    found = sorted(canvas.local(cell, LAYERS["Activ"]), key=lambda shape: shape.area())
+    if len(found) != 2:
+        raise RuntimeError(f"{record.pcell}: expected the channel's active and the guard ring, found {len(found)} Activ shapes")
+    shift = db.DVector(snap(-AXIS_GAP - outline.right), snap(RING_GAP / 2 - found[1].bottom))
+    canvas.place(cell, shift.x, shift.y)
+    active, guard = (shape.moved(shift) for shape in found)
+    pitch = snap(guard.height() + RING_GAP)
+    rows = sorted((shape.moved(shift) for shape in canvas.local(cell, LAYERS["Metal2"])), key=lambda shape: shape.bottom)
+    rings = [shape.moved(shift) for shape in canvas.local(cell, LAYERS["Metal1"])]
+    rings = sorted((shape for shape in rings if active.inside(shape) and shape != active), key=lambda shape: shape.area())
+    if len(rows) != record.instance_fingers + 1 or not rings:
+        raise RuntimeError(f"{record.pcell}: found {len(rows)} source and drain rows and {len(rings)} gate rings "
+                           f"for {record.instance_fingers} fingers")
+    gate_ring = rings[0]
+    outer = snap(AXIS_GAP + outline.width() + SPINE_GAP)
+    width = outer + SPINE_WIDTH
+
+    # ROWS THAT THE PCELL LEAVES WITHOUT CONTACT OR VIA
+    contacts = [shape.moved(shift) for shape in canvas.local(cell, LAYERS["Cont"])]
+    vias = [shape.moved(shift) for shape in canvas.local(cell, LAYERS["Via1"])]
+    # Metal1 that a row may add above and below, 0.18 um (M1.b) off the next row and the gate ring
+    room = min(0.07, (rows[1].bottom - rows[0].bottom - ROW_METAL1 - 0.18) / 2)
+    for row in rows:
+        _finish_row(canvas, row, active, room, contacts, vias, where, record.pcell)
+
+    # ROWS OUT OF THE RINGS
+    inner_end = 0.0 if inner == "strap" else -(AXIS_GAP + 0.3) / 2
+    for index, row in enumerate(rows):
+        kind = "source" if index % 2 == 0 else "drain"
+        if inward in (kind, "both"):
+            canvas.rect("Metal2", box(row.left, row.bottom, inner_end, row.top))
+            if inner == "strap":
+                landing = canvas.rect("Metal2", box(-AXIS_GAP, row.center().y - LANDING / 2, 0.0, row.center().y + LANDING / 2))
+                canvas.cuts("Metal2", "Metal3", landing)
+        elif outward == kind:
+            canvas.rect("Metal2", box(-outer - SPINE_WIDTH / 2, row.bottom, row.right, row.top))
+
+    # INNER SIDE
+    if inner == "strap":
+        canvas.rect("Metal3", box(-AXIS_GAP, 0.0, 0.0, pitch))
+    else:
+        spine = box(-AXIS_GAP, 0.0, -0.3, pitch)
+        canvas.via("Metal2", "Metal5", box(spine.left, 0.1, spine.right, pitch - 0.1))
+        for metal in ("Metal2", "Metal3", "Metal4", "Metal5"):
+            canvas.rect(metal, spine)
+
+    # GATE
+    if gate == "spine":
+        canvas.rect("Metal2", box(-width, 0.0, -outer, pitch))
+        spine_width = min(2.0, max(0.5, math.floor(active.width() / 0.01) * 0.01))
+        left = snap(active.center().x - spine_width / 2)
+        spine = canvas.rect("Metal3", box(left, 0.0, left + spine_width, pitch))
+        for side in (box(gate_ring.left, gate_ring.bottom, gate_ring.right, gate_ring.bottom + GATE_RING_SIDE),
+                     box(gate_ring.left, gate_ring.top - GATE_RING_SIDE, gate_ring.right, gate_ring.top)):
+            canvas.cuts("Metal1", "Metal2", side)
+            middle = side.center().y
+            pad = canvas.rect("Metal2", box(side.left, middle - GATE_PAD / 2, side.right, middle + GATE_PAD / 2))
+            canvas.cuts("Metal2", "Metal3", box(spine.left, pad.bottom, spine.right, pad.top))
+        gate_edges = (-spine.right, -spine.left)
+    else:
+        side = box(gate_ring.left, gate_ring.bottom, gate_ring.left + GATE_RING_SIDE, gate_ring.top)
+        canvas.cuts("Metal1", "Metal2", side)
+        # the plate stops 0.05 um inside the ring side, 0.23 um off the rows
+        plate = canvas.rect("Metal2", box(-width, 0.0, side.right - 0.05, pitch))
+        canvas.via("Metal2", "Metal4", box(-width, 0.1, -outer, pitch - 0.1))
+        for metal in ("Metal3", "Metal4"):
+            canvas.rect(metal, box(-width, 0.0, -outer, pitch))
+        gate_edges = (-plate.right, width)
+
+    # GUARD RING TO THE UNIT'S EDGES AND THE AXIS
+    canvas.rect("Metal1", box(guard.left, guard.top - GUARD_RING_SIDE, 0.0, pitch))
+    canvas.rect("Metal1", box(guard.left, 0.0, 0.0, guard.bottom + GUARD_RING_SIDE))
+    canvas.rect("Metal1", box(guard.right - GUARD_RING_SIDE, 0.0, 0.0, pitch))
+    return Unit(canvas.cell, pitch, width, gate_edges, (outer, width))
+
+
+def _finish_row(canvas, row, active, room, contacts, vias, where, pcell):
+    """Cont, Via1 and Metal1 that a narrow row lacks. The PCell draws a row's contacts from a
+    finger of 0.36 um and its vias from 0.39 um, and its Metal1 reaches M1.d (0.09 um2) from
+    0.425 um."""
+    centre = row.center()
+    finger = active.width()
+    contacted = any(shape.overlaps(row.enlarged(0.0, 0.05)) for shape in contacts)
+    via = any(shape.overlaps(row) for shape in vias)
+    metal1 = row.width()
+    height = ROW_METAL1
+    if metal1 * height < 0.09 + 1e-9:
+        height = math.ceil(0.09 / metal1 / 0.01 - 1e-9) * 0.01
+    if not via:
+        height = max(height, 0.29)
+    reasons = []
+    if not contacted and finger < 0.3 - 1e-9:
+        reasons.append("no contact fits its active (Cnt.c) under 0.3 um")
+    if not via and metal1 < 0.21 - 1e-9:
+        reasons.append("no Via1 fits its Metal1 row under 0.31 um")
+    if height > ROW_METAL1 + 2 * room + 1e-9:
+        reasons.append(f"its Metal1 rows can't reach M1.d (0.09 um2) in the {round(room * 2 + 0.18, 3):g} um between rows")
+    if reasons:
+        raise DesignError(f"{where}.width", f"finger width {finger:g} um is too narrow for the {pcell} PCell: " + ", and ".join(reasons))
+    if height > ROW_METAL1:
+        canvas.rect("Metal1", box(row.left, centre.y - height / 2, row.right, centre.y + height / 2))
+    if not contacted:
+        left = snap(centre.x - 0.08)
+        canvas.rect("Cont", box(left, centre.y - 0.08, left + 0.16, centre.y + 0.08))
+    if not via:
+        left = snap(centre.x - 0.095)
+        canvas.rect("Via1", box(left, centre.y - 0.095, left + 0.19, centre.y + 0.095))
+        canvas.rect("Metal2", box(left - 0.005, centre.y - 0.145, left + 0.195, centre.y + 0.145))
+
+
+def columns(canvas, unit, count, y):
+    """count units stacked up from y on each side of the axis, the right column mirrored.
+    Returns the top of the columns."""
+    for index in range(count):
+        bottom = snap(y + index * unit.pitch)
+        for transform in (db.DCplxTrans(1, 0, False, 0.0, bottom), db.DCplxTrans(1, 180, True, 0.0, bottom)):
+            canvas.cell.insert(db.DCellInstArray(unit.cell.cell_index(), transform))
+    return snap(y + count * unit.pitch)
 
 
 # PASSIVES
@@ -158,46 +268,6 @@ def rppd(canvas, record, x, y, rotation=0):
     else:
         heads.sort(key=lambda shape: shape.left)
     return Terminals({"a": heads[0], "b": heads[1]}, placed.bbox())
-
-
-def varactor(canvas, record, x, y, mirror=False, stack_width=1.5):
-    """An nmosHV varactor with its gate contacted at both ends of every finger and each
-    source and drain strip brought up to Metal2 over the channel, ready for a strap. The two
-    gate bars meet in a Metal1 to Metal4 stack at the outer end (left, or right when mirrored)."""
-    placed, area, strips, gates = fingers(canvas, "nmosHV", record, x, y, mirror)
-    left, bottom, right, top = area.left, area.bottom, area.right, area.top
-
-    # STRIPS TO METAL2
-    # The vias keep 0.3 um off the channel's ends, or less on a narrow finger, down to one row of
-    # cuts with their end enclosure (0.23 um) at the kit's least finger of 0.3 um.
-    inset = min(0.3, (top - bottom - 0.24) / 2)
-    for strip in strips:
-        centre = strip.center().x
-        canvas.via("Metal1", "Metal2", box(centre - 0.155, bottom + inset, centre + 0.155, top - inset))
-        if (top - bottom - 2 * inset) * 0.31 < 0.095:  # M1.d, 0.09 um2 of Metal1
-            canvas.rect("Metal1", box(centre - 0.2, bottom, centre + 0.2, top))
-
-    # GATE BARS AT BOTH ENDS
-    for gate in gates:
-        canvas.rect("GatPoly", box(gate.left, bottom - 1.35, gate.right, gate.bottom + 0.05))
-        canvas.rect("GatPoly", box(gate.left, gate.top - 0.05, gate.right, top + 1.35))
-    bars = [box(gates[0].left, bottom - 1.55, gates[-1].right, bottom - 1.15),
-            box(gates[0].left, top + 1.15, gates[-1].right, top + 1.55)]
-    for bar in bars:
-        canvas.contact("GatPoly", bar)
-
-    # GATE STACK AT THE OUTER END
-    if mirror:
-        stack = box(right + 0.6, bottom - 1.55, right + 0.6 + stack_width, top + 1.55)
-        for bar in bars:
-            canvas.rect("Metal1", box(bar.right - 0.1, bar.bottom, stack.left + 0.1, bar.top))
-    else:
-        stack = box(left - 0.6 - stack_width, bottom - 1.55, left - 0.6, top + 1.55)
-        for bar in bars:
-            canvas.rect("Metal1", box(stack.right - 0.1, bar.bottom, bar.left + 0.1, bar.top))
-    canvas.via("Metal1", "Metal4", stack)
-    channel = box(strips[0].center().x - 0.155, bottom + inset, strips[-1].center().x + 0.155, top - inset)
-    return Terminals({"g": stack, "sd": channel, "active": area}, placed.bbox() + stack + bars[0] + bars[1])
 
 
 def spiral_cell(canvas, pcell_name, record):

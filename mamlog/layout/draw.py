@@ -1,6 +1,7 @@
 import math
 
 import klayout.db as db
+import klayout.tl as tl
 
 from mamlog.kit import pcell_library
 
@@ -111,9 +112,11 @@ class Canvas:
         pitch = size + space
         across, along = margin, margin
         # Via1 to Via4 need the wide enclosure on two opposite sides only, so a narrow strip
-        # takes one row with the end caps along it.
+        # takes one row or column with the end caps along it.
         if cut.startswith("Via") and area.height() < size + 2 * margin:
             across = ENDLESS_ENCLOSURE
+        elif cut.startswith("Via") and area.width() < size + 2 * margin:
+            along = ENDLESS_ENCLOSURE
         columns = math.floor((area.width() - 2 * along + space) / pitch + 1e-9)
         rows = math.floor((area.height() - 2 * across + space) / pitch + 1e-9)
         if columns < 1 or rows < 1:
@@ -149,7 +152,14 @@ class Canvas:
         if unknown:
             raise ValueError(f"PCell {name} has no parameter {sorted(unknown)}")
         values.update(parameters)
-        return self.layout.create_cell(name, "SG13_dev", values)
+        # The rf PCells print a warning on stdout for every box they free twice, which would mix
+        # with the build's own lines, so KLayout's log is held back while a variant is made.
+        verbosity = tl.Logger.verbosity
+        tl.Logger.set_verbosity(-1)
+        try:
+            return self.layout.create_cell(name, "SG13_dev", values)
+        finally:
+            tl.Logger.set_verbosity(verbosity)
 
     def local(self, cell, layer):
         """Shapes of a cell on a layer, in the cell's own coordinates."""
