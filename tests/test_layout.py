@@ -1,13 +1,18 @@
 import dataclasses
+from collections import Counter
+from decimal import Decimal
+from fractions import Fraction
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from mamlog import layout
+from mamlog import layout, netlist
 from mamlog.cli import main
-from mamlog.design import DesignError, Inductor2, Inductor3, load, loads
+from mamlog.design import CapCmim, DesignError, Inductor2, Inductor3, load, loads
 from mamlog.kit import KitError, kit_root
+from mamlog.layout import check as layout_check
+from mamlog.layout.check import Mos
 
 ROOT = Path(__file__).resolve().parents[1]
 LMV = ROOT / "designs" / "lmv.toml"
@@ -117,28 +122,34 @@ GROWN = [
     ("lmv_core", "c_tune", {"width": 72.965, "length": 72.965}),
     ("lmv_core", "c_if", {"width": 2.4, "length": 2.4}),
     ("lmv_core", "c_fixed", {"width": 21.6, "length": 40.0}),
-    ("lmv_core", "varactor", {"width": 1000.0, "fingers": 100, "length": 2.0}),
-    ("lmv_core", "varactor", {"width": 1.0, "fingers": 1}),
-    ("lmv_core", "varactor", {"width": 0.3, "fingers": 1}),
-    ("lmv_core", "varactor", {"width": 30.0, "fingers": 100, "length": 10.0}),
-    ("lmv_core", "switch", {"width": 0.15, "fingers": 1}),
+    ("lmv_core", "varactor", {"width": 1000.0, "fingers": 100, "length": 2.0, "instances": 4}),
+    ("lmv_core", "varactor", {"width": 1.0, "fingers": 1, "instances": 1}),
+    ("lmv_core", "varactor", {"width": 0.33, "fingers": 1, "instances": 1}),
+    ("lmv_core", "varactor", {"width": 33.0, "fingers": 100, "length": 10.0, "instances": 4}),
+    ("lmv_core", "varactor", {"width": 0.66, "fingers": 2, "instances": 2}),
+    ("lmv_core", "switch", {"width": 0.375, "fingers": 1}),
     ("lmv_core", "switch", {"width": 35.0, "fingers": 7}),
-    ("lmv_core", "switch", {"width": 165.0, "fingers": 33}),
-    ("lmv_core", "switch", {"width": 80.0, "fingers": 8, "length": 10.0}),
-    ("lmv_core", "cross", {"width": 190.0, "fingers": 19}),
-    ("lmv_core", "cross", {"width": 0.3, "fingers": 1}),
-    ("lmv_core", "cross", {"width": 210.0, "fingers": 21, "length": 10.0}),
+    ("lmv_core", "switch", {"width": 165.0, "fingers": 33, "instances": 3}),
+    ("lmv_core", "switch", {"width": 80.0, "fingers": 8, "length": 10.0, "instances": 2}),
+    ("lmv_core", "cross", {"width": 190.0, "fingers": 19, "instances": 1}),
+    ("lmv_core", "cross", {"width": 0.33, "fingers": 1, "instances": 1}),
+    ("lmv_core", "cross", {"width": 210.0, "fingers": 21, "length": 10.0, "instances": 3}),
+    ("lmv_core", "cross", {"width": 40.0, "fingers": 100, "instances": 100}),
     ("lmv_core", "c_fixed", {"width": 30.0, "length": 30.0}),
     ("lmv_core", "c_fixed", {"width": 100.0, "length": 53.235}),
 ]
 
 
+def resized(design, cell, field, values):
+    part = getattr(design, cell)
+    record = getattr(part, field)
+    record = CapCmim(**values) if record is None else dataclasses.replace(record, **values)
+    return dataclasses.replace(design, **{cell: dataclasses.replace(part, **{field: record})})
+
+
 @pytest.mark.parametrize("cell, field, values", GROWN, ids=[f"{case[1]}-{case[2]}" for case in GROWN])
 def test_the_floorplan_grows_with_the_size(cell, field, values):
-    design = load(LMV)
-    part = getattr(design, cell)
-    part = dataclasses.replace(part, **{field: dataclasses.replace(getattr(part, field), **values)})
-    _, drawn = layout.draw(dataclasses.replace(design, **{cell: part}))
+    _, drawn = layout.draw(resized(load(LMV), cell, field, values))
     assert sorted(drawn) == ["lmv_core", "lmv_gm"]
 
 
@@ -228,7 +239,78 @@ def test_a_metal_under_its_minimum_width_is_refused():
     canvas.via("TopMetal1", "TopMetal2", box(0.0, 3.0, 2.1, 5.1))
 
 
-# VARACTOR PAIR
+# RF DEVICES AS THEIR INSTANCES
+
+CASES = ROOT / "tests" / "cases" / "layout"
+RF_PCELLS = ("rfnmos", "rfnmosHV")
+MIRROR = db.Trans(db.Trans.M90)
+
+
+def exact(value):
+    return Fraction(Decimal(repr(value)))
+
+
+def expected_devices(design):
+    """The MOS PCell instances that lmv_core must hold, counted from the design records alone."""
+    core = design.lmv_core
+    found = Counter()
+    for record in (core.switch, core.cross, core.varactor):
+        finger = exact(record.instance_width) / record.instance_fingers
+        found[Mos(record.pcell, record.instance_fingers, finger, exact(record.length))] += 2 * record.instances
+    return found
+
+
+@pytest.mark.parametrize("name", ["lmv", "hundred", "apart", "jog"])
+def test_each_rf_device_is_drawn_as_its_instances(tmp_path, name):
+    design = load(LMV if name == "lmv" else CASES / f"{name}.toml")
+    layout.write(design, tmp_path / "gds")
+    netlist.write(design, tmp_path / "cells")
+    faults = []
+    assert layout_check.layout_devices("lmv_core", tmp_path / "gds" / "lmv_core.gds", faults) == expected_devices(design)
+    assert faults == []
+    assert layout_check.check("lmv_core", tmp_path / "gds", tmp_path / "cells") == []
+
+
+def rf_instances(cell):
+    """Cell name, box and mirror flag of every RF PCell instance below a cell."""
+    found = []
+    iterator = db.RecursiveInstanceIterator(cell.layout(), cell)
+    while not iterator.at_end():
+        if iterator.inst_cell().name.split("$")[0] in RF_PCELLS:
+            transform = iterator.dtrans() * iterator.inst_dtrans()
+            found.append((iterator.inst_cell().name, iterator.inst_cell().dbbox().transformed(transform), transform.is_mirror()))
+        iterator.next()
+    return found
+
+
+def unit_windows(cell):
+    """Box of each unit column pair in lmv_core, by unit name."""
+    windows = {}
+    for instance in cell.each_inst():
+        if instance.cell.name.startswith("lmv_core_"):
+            windows[instance.cell.name] = windows.get(instance.cell.name, db.DBox()) + instance.dbbox()
+    return windows
+
+
+@pytest.mark.parametrize("name", ["lmv", "apart", "fixed", "varied"])
+def test_pairs_and_varactors_are_mirrored_about_the_axis(name):
+    drawn_layout, drawn = layout.draw(load(LMV if name == "lmv" else CASES / f"{name}.toml"))
+    core = drawn["lmv_core"]
+    instances = rf_instances(core)
+    assert instances
+    for cell_name, area, mirrored in instances:
+        assert area.right < 0.0 or area.left > 0.0, area
+        image = db.DBox(-area.right, area.bottom, -area.left, area.top)
+        assert (cell_name, image, not mirrored) in instances, area
+
+    windows = unit_windows(core)
+    assert sorted(windows) == ["lmv_core_cross", "lmv_core_switch", "lmv_core_varactor"]
+    for unit, window in windows.items():
+        assert window.center().x == pytest.approx(0.0)
+        for layer in [(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)]:
+            region = merged(core, layer, window.to_itype(drawn_layout.dbu))
+            assert (region ^ region.transformed(MIRROR)).is_empty(), (unit, layer)
+
 
 def merged(cell, layer, window):
     layout = cell.layout()
@@ -238,35 +320,93 @@ def merged(cell, layer, window):
     return (db.Region(cell.begin_shapes_rec(index)) & db.Region(window)).merged()
 
 
-def test_varactors_sit_back_to_back_on_the_axis():
+def test_vtune_meets_the_varactor_strap_only_at_its_midpoint():
     drawn_layout, drawn = layout.draw(load(LMV))
     core = drawn["lmv_core"]
-    dbu = drawn_layout.dbu
-    gates = [inst for inst in core.each_inst() if inst.cell.name.startswith("nmosHV")]
-    varactors = sorted((inst.dbbox() for inst in gates if inst.dbbox().width() > 25.0), key=lambda area: area.left)
-    assert len(varactors) == 2
-    left, right = varactors
-    assert left.right < 0.0 < right.left
-    assert left.left == pytest.approx(-right.right) and left.bottom == pytest.approx(right.bottom)
-
-    # the source and drain strap runs across the axis, and vtune is labelled at its midpoint
-    row = db.DBox(left.left - 5.0, left.bottom - 3.0, right.right + 5.0, left.top + 3.0).to_itype(dbu)
-    strap = merged(core, (50, 0), row)
-    assert any(polygon.bbox().left < row.center().x < polygon.bbox().right for polygon in strap.each())
+    window = unit_windows(core)["lmv_core_varactor"]
+    middle = window.center().y
+    strap = db.DBox(-1.5, window.bottom, 1.5, window.top).to_itype(drawn_layout.dbu)
+    vias = merged(core, (49, 0), strap)
+    assert not vias.is_empty()
+    for polygon in vias.each():
+        area = polygon.bbox().to_dtype(drawn_layout.dbu)
+        assert middle - 1.0 <= area.bottom and area.top <= middle + 1.0, area
     labels = [text for text in db.Texts(core.begin_shapes_rec(drawn_layout.find_layer(134, 25))).each()
               if text.string == "vtune"]
     assert len(labels) == 1 and labels[0].x == 0
 
-    # mirror images of each other on every layer of the row
-    mirror = db.Trans(db.Trans.M90)
-    for layer in [(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)]:
-        region = merged(core, layer, row)
-        assert (region ^ region.transformed(mirror)).is_empty(), layer
+
+def axis_capacitors(core):
+    return [instance.dbbox() for instance in core.each_inst()
+            if instance.cell.name.startswith("cmim") and instance.dbbox().center().x == pytest.approx(0.0)]
 
 
-def test_fixed_capacitor_sits_on_the_axis():
-    drawn_layout, drawn = layout.draw(load(LMV))
-    core = drawn["lmv_core"]
-    fixed = [inst.dbbox() for inst in core.each_inst()
-             if inst.cell.name.startswith("cmim") and inst.dbbox().width() < 10.0]
-    assert len(fixed) == 1 and fixed[0].center().x == pytest.approx(0.0)
+def test_a_design_without_c_fixed_draws_none():
+    design = load(LMV)
+    assert design.lmv_core.c_fixed is None
+    _, drawn = layout.draw(design)
+    assert axis_capacitors(drawn["lmv_core"]) == []
+    assert load(CASES / "nofixed.toml").lmv_core.c_fixed is None
+    _, drawn = layout.draw(load(CASES / "nofixed.toml"))
+    assert axis_capacitors(drawn["lmv_core"]) == []
+
+
+def test_c_fixed_sits_on_the_axis_above_the_varactors():
+    _, drawn = layout.draw(load(CASES / "fixed.toml"))
+    fixed = axis_capacitors(drawn["lmv_core"])
+    assert len(fixed) == 1
+    assert fixed[0].bottom > unit_windows(drawn["lmv_core"])["lmv_core_varactor"].top
+
+
+# NARROW FINGERS
+
+@pytest.mark.parametrize("width, length", [(0.375, 0.13), (0.325, 0.2)])
+def test_the_narrowest_rfnmos_finger_that_takes_its_contacts_is_drawn(width, length):
+    design = resized(load(LMV), "lmv_core", "switch", {"width": width, "length": length, "fingers": 1})
+    _, drawn = layout.draw(design)
+    assert sorted(drawn) == ["lmv_core", "lmv_gm"]
+
+
+@pytest.mark.parametrize("width, length", [(0.37, 0.13), (0.32, 0.2), (0.3, 0.5), (0.15, 0.13)])
+def test_an_rfnmos_finger_too_narrow_for_its_contacts_is_refused(width, length):
+    design = resized(load(LMV), "lmv_core", "switch", {"width": width, "length": length, "fingers": 1})
+    with pytest.raises(DesignError, match=r"^lmv_core\.switch\.width: finger width .* is too narrow for the rfnmos PCell"):
+        layout.draw(design)
+
+
+def test_build_names_a_finger_too_narrow_and_writes_nothing(tmp_path, capsys):
+    toml = tmp_path / "narrow.toml"
+    text = LMV.read_text().replace("width = 40.0  # um\nlength = 0.13  # um\nfingers = 8", "width = 2.96  # um\nlength = 0.13  # um\nfingers = 8")
+    assert "width = 2.96" in text
+    toml.write_text(text)
+    assert main(["build", str(toml), "--cells", str(tmp_path / "cells"), "--gds", str(tmp_path / "gds")]) == 2
+    assert capsys.readouterr().err.startswith("mamlog: lmv_core.switch.width: finger width 0.37 um is too narrow")
+    assert [path.name for path in tmp_path.rglob("*")] == ["narrow.toml"]
+
+
+def test_the_least_rfnmoshv_finger_is_drawn():
+    design = resized(load(LMV), "lmv_core", "cross", {"width": 0.33, "fingers": 1, "instances": 1})
+    design = resized(design, "lmv_core", "varactor", {"width": 0.33, "fingers": 1, "instances": 1})
+    _, drawn = layout.draw(design)
+    assert sorted(drawn) == ["lmv_core", "lmv_gm"]
+
+
+# BUILD OUTPUT AND DRAWING HELPERS
+
+def test_build_prints_no_pcell_warning(tmp_path, capfd):
+    assert main(["build", str(LMV), "--cells", str(tmp_path / "cells"), "--gds", str(tmp_path / "gds")]) == 0
+    out, err = capfd.readouterr()
+    assert "Box.destroy" not in out + err
+    assert out.split() == [str(tmp_path / "gds" / "lmv_gm.gds"), str(tmp_path / "gds" / "lmv_core.gds"),
+                           str(tmp_path / "cells" / "lmv_gm.spice"), str(tmp_path / "cells" / "lmv_core.spice")]
+
+
+@pytest.mark.parametrize("height, count", [(20.0, 1), (25.0, 1), (25.5, 2), (52.0, 2), (52.5, 3), (837.0, 32)])
+def test_drain_bands_stay_under_the_slit_width(height, count):
+    from mamlog.layout.cells import bands
+
+    found = bands(10.0, 10.0 + height)
+    assert len(found) == count
+    assert found[0][0] == pytest.approx(10.0) and found[-1][1] == pytest.approx(10.0 + height)
+    assert all(top - bottom <= 25.0 + 1e-9 for bottom, top in found)
+    assert all(upper[0] - lower[1] == pytest.approx(2.0) for lower, upper in zip(found, found[1:]))
