@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 
 # sizings at the edges of the floorplans, each signed off for drc and lvs by make edges
-EDGES = least most long edge jog large small varied
+EDGES = least most long edge jog large small varied one hundred apart fixed nofixed
 
 .PHONY: build setup views fits test edges lock clean
 

@@ -1,4 +1,5 @@
-# lmv_core at the edges of its floorplan with the default quad: C_fixed 22.4 um by 2.4 um, the widest that the drain columns of a 16.9 um cross pair hold, C_tune 2.4 um wide, R_tune 70.37 um and R_lo 21.12 um.
+# lmv_core at the edges of its floorplan with the default quad: C_fixed 22.4 um by 2.4 um, which moves the
+# drain columns out, C_tune 2.4 um wide, R_tune 70.37 um and R_lo 21.12 um.
 kit = "ihp-sg13g2"
 
 [lmv_gm.q1]  # npn13G2
@@ -22,11 +23,13 @@ length = 9.5  # um
 width = 40.0  # um
 length = 0.13  # um
 fingers = 8  # count
+instances = 1  # count
 
 [lmv_core.cross]  # sg13_hv_nmos
 width = 200.0  # um
 length = 0.45  # um
 fingers = 20  # count
+instances = 5  # count
 
 [lmv_core.tank]  # inductor3
 width = 6.0  # um
@@ -39,9 +42,10 @@ width = 22.4  # um
 length = 2.4  # um
 
 [lmv_core.varactor]  # sg13_hv_nmos
-width = 360.0  # um
+width = 330.0  # um
 length = 0.45  # um
-fingers = 36  # count
+fingers = 33  # count
+instances = 11  # count
 
 [lmv_core.c_tune]  # cap_cmim
 width = 2.4  # um

@@ -1,5 +1,6 @@
 # Random sizing 85 of seed 12 from tests/random_sizings.py: a wide quad and C_lo put the drop of the IF runs
 # beside C_lo over the ifb column of the IF load, and a drawing guard refused a 0.165 um Metal3 sliver.
+# Its RF devices are now one instance each of the quad and 89 one-finger varactor instances of 0.33 um.
 kit = "ihp-sg13g2"
 
 [lmv_gm.q1]  # npn13G2
@@ -23,11 +24,13 @@ length = 6.145  # um
 width = 42.56  # um
 length = 6.17  # um
 fingers = 19  # count
+instances = 1  # count
 
 [lmv_core.cross]  # sg13_hv_nmos
 width = 41.58  # um
 length = 0.995  # um
 fingers = 21  # count
+instances = 1  # count
 
 [lmv_core.tank]  # inductor3
 width = 18.74  # um
@@ -43,6 +46,7 @@ length = 18.97  # um
 width = 29.37  # um
 length = 1.365  # um
 fingers = 89  # count
+instances = 89  # count
 
 [lmv_core.c_tune]  # cap_cmim
 width = 11.785  # um

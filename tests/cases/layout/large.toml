@@ -1,4 +1,5 @@
-# Large lmv_core parts: C_lo 60 um, C_tune 72.965 um (the largest square under 8 pF), C_fixed 21.6 um by 40 um, varactors of 1000 um in 100 fingers at L = 2 um, R_lo 21.12 um and R_tune 70.37 um.
+# Large lmv_core parts: C_lo 60 um, C_tune 72.965 um (the largest square under 8 pF), C_fixed 21.6 um by
+# 40 um, varactors of 1000 um as four instances of 25 fingers at L = 2 um, R_lo 21.12 um and R_tune 70.37 um.
 kit = "ihp-sg13g2"
 
 [lmv_gm.q1]  # npn13G2
@@ -22,11 +23,13 @@ length = 9.5  # um
 width = 40.0  # um
 length = 0.13  # um
 fingers = 8  # count
+instances = 1  # count
 
 [lmv_core.cross]  # sg13_hv_nmos
 width = 200.0  # um
 length = 0.45  # um
 fingers = 20  # count
+instances = 5  # count
 
 [lmv_core.tank]  # inductor3
 width = 6.0  # um
@@ -42,6 +45,7 @@ length = 40.0  # um
 width = 1000.0  # um
 length = 2.0  # um
 fingers = 100  # count
+instances = 4  # count
 
 [lmv_core.c_tune]  # cap_cmim
 width = 72.965  # um

@@ -1,6 +1,7 @@
 # Every part at the least size that the kit and the floorplans hold: cap_cmim 2.4 um square, rppd 0.5 um
-# square, one-emitter Q1, one-turn Ls and two-turn tank at their least diameter, a one-finger varactor of
-# 0.3 um, and a quad of one finger each at the kit's least width and length.
+# square, one-emitter Q1, one-turn Ls and two-turn tank at their least diameter, and one instance of one
+# finger in each pair and each varactor: rfnmosHV at the kit's least 0.33 um, and rfnmos at 0.375 um, the
+# narrowest finger whose rows take a contact, a via and the least Metal1 at L = 0.13 um.
 kit = "ihp-sg13g2"
 
 [lmv_gm.q1]  # npn13G2
@@ -21,14 +22,16 @@ width = 0.5  # um
 length = 0.5  # um
 
 [lmv_core.switch]  # sg13_lv_nmos
-width = 0.15  # um
+width = 0.375  # um
 length = 0.13  # um
 fingers = 1  # count
+instances = 1  # count
 
 [lmv_core.cross]  # sg13_hv_nmos
-width = 0.3  # um
+width = 0.33  # um
 length = 0.45  # um
 fingers = 1  # count
+instances = 1  # count
 
 [lmv_core.tank]  # inductor3
 width = 2.0  # um
@@ -36,14 +39,11 @@ spacing = 2.1  # um
 diameter = 25.84  # um
 turns = 2  # count
 
-[lmv_core.c_fixed]  # cap_cmim
-width = 2.4  # um
-length = 2.4  # um
-
 [lmv_core.varactor]  # sg13_hv_nmos
-width = 0.3  # um
+width = 0.33  # um
 length = 0.45  # um
 fingers = 1  # count
+instances = 1  # count
 
 [lmv_core.c_tune]  # cap_cmim
 width = 2.4  # um

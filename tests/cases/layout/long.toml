@@ -23,11 +23,13 @@ length = 100.0  # um
 width = 40.0  # um
 length = 0.13  # um
 fingers = 8  # count
+instances = 1  # count
 
 [lmv_core.cross]  # sg13_hv_nmos
 width = 200.0  # um
 length = 0.45  # um
 fingers = 20  # count
+instances = 5  # count
 
 [lmv_core.tank]  # inductor3
 width = 6.0  # um
@@ -35,14 +37,11 @@ spacing = 2.1  # um
 diameter = 110.0  # um
 turns = 6  # count
 
-[lmv_core.c_fixed]  # cap_cmim
-width = 6.0  # um
-length = 6.0  # um
-
 [lmv_core.varactor]  # sg13_hv_nmos
-width = 360.0  # um
+width = 330.0  # um
 length = 0.45  # um
-fingers = 36  # count
+fingers = 33  # count
+instances = 11  # count
 
 [lmv_core.c_tune]  # cap_cmim
 width = 60.0  # um

@@ -1,6 +1,6 @@
 # Every part at its largest: cap_cmim 100 um by 53.235 um (the kit's 8 pF), rppd 10 um by 500 um, ten
-# emitters, Ls 29.99 um wide, Ls and tank with a 400 um nofill octagon (GFil.i), and 100 fingers of 10 um at L = 10 um in
-# the switch, the cross pair and each varactor.
+# emitters, Ls 29.99 um wide, Ls and tank with a 400 um nofill octagon (GFil.i), and two instances of the
+# largest RF PCell, 40 fingers of 10 um at L = 10 um, in the switch, the cross pair and each varactor.
 kit = "ihp-sg13g2"
 
 [lmv_gm.q1]  # npn13G2
@@ -21,14 +21,16 @@ width = 10.0  # um
 length = 500.0  # um
 
 [lmv_core.switch]  # sg13_lv_nmos
-width = 1000.0  # um
+width = 800.0  # um
 length = 10.0  # um
-fingers = 100  # count
+fingers = 80  # count
+instances = 2  # count
 
 [lmv_core.cross]  # sg13_hv_nmos
-width = 1000.0  # um
+width = 800.0  # um
 length = 10.0  # um
-fingers = 100  # count
+fingers = 80  # count
+instances = 2  # count
 
 [lmv_core.tank]  # inductor3
 width = 6.0  # um
@@ -41,9 +43,10 @@ width = 100.0  # um
 length = 53.235  # um
 
 [lmv_core.varactor]  # sg13_hv_nmos
-width = 1000.0  # um
+width = 800.0  # um
 length = 10.0  # um
-fingers = 100  # count
+fingers = 80  # count
+instances = 2  # count
 
 [lmv_core.c_tune]  # cap_cmim
 width = 53.235  # um

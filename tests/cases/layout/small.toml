@@ -1,4 +1,5 @@
-# Small lmv_core parts: C_lo 6 um, C_tune and C_fixed 2.4 um square, a varactor of one 1 um finger, bias resistors 0.5 um long.
+# Small lmv_core parts: C_lo 6 um, C_tune and C_fixed 2.4 um square, a varactor of one 1 um finger, bias
+# resistors 0.5 um long.
 kit = "ihp-sg13g2"
 
 [lmv_gm.q1]  # npn13G2
@@ -22,11 +23,13 @@ length = 9.5  # um
 width = 40.0  # um
 length = 0.13  # um
 fingers = 8  # count
+instances = 1  # count
 
 [lmv_core.cross]  # sg13_hv_nmos
 width = 200.0  # um
 length = 0.45  # um
 fingers = 20  # count
+instances = 5  # count
 
 [lmv_core.tank]  # inductor3
 width = 6.0  # um
@@ -42,6 +45,7 @@ length = 2.4  # um
 width = 1.0  # um
 length = 0.45  # um
 fingers = 1  # count
+instances = 1  # count
 
 [lmv_core.c_tune]  # cap_cmim
 width = 2.4  # um

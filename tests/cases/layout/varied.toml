@@ -1,4 +1,5 @@
-# A second sizing for the layout tests: Q1, C_ex, r_base, the tank, the fixed capacitor, the varactor, c_tune and R_L differ from designs/lmv.toml.
+# A second sizing for the layout tests: Q1, C_ex, r_base, the tank, the fixed capacitor, the varactor (six
+# instances of five fingers at L = 0.6 um), c_tune and R_L differ from designs/lmv.toml.
 kit = "ihp-sg13g2"
 
 [lmv_gm.q1]  # npn13G2
@@ -22,11 +23,13 @@ length = 12.35  # um
 width = 40.0  # um
 length = 0.13  # um
 fingers = 8  # count
+instances = 1  # count
 
 [lmv_core.cross]  # sg13_hv_nmos
 width = 200.0  # um
 length = 0.45  # um
 fingers = 20  # count
+instances = 5  # count
 
 [lmv_core.tank]  # inductor3
 width = 6.0  # um
@@ -42,6 +45,7 @@ length = 9.5  # um
 width = 150.0  # um
 length = 0.6  # um
 fingers = 30  # count
+instances = 6  # count
 
 [lmv_core.c_tune]  # cap_cmim
 width = 36.5  # um
