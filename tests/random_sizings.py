@@ -35,11 +35,20 @@ def rppd(rng):
     return design.Rppd(on_grid(log_uniform(rng, 0.5, 10.0)), on_grid(log_uniform(rng, 0.5, 500.0)))
 
 
-def mos(rng, record, least_finger, least_length):
+def mos(rng, record, least_length):
+    """An RF MOS of instances that divide its fingers. A column of its instances is held under
+    1 mm, so that a sizing's DRC runs in minutes."""
+    least_finger, most_finger = record.finger_width_range
+
     def make():
-        fingers = rng.randint(1, 100)
-        finger = on_grid(log_uniform(rng, least_finger, 10.0), 0.01)
-        return record(round(fingers * finger, 6), on_grid(log_uniform(rng, least_length, 10.0)), fingers)
+        while True:
+            instances = round(log_uniform(rng, 1, 100))
+            each = round(log_uniform(rng, 1, record.most_fingers))
+            length = on_grid(log_uniform(rng, least_length, 10.0))
+            if instances * (each * (length + 0.38) + 3.2) <= 1000.0:
+                break
+        finger = on_grid(log_uniform(rng, least_finger, most_finger), 0.01)
+        return record(round(instances * each * finger, 6), length, instances * each, instances)
     return drawn(rng, make)
 
 
@@ -56,11 +65,11 @@ def spiral(rng, record):
 def sizing(rng, base):
     gm = design.GmCell(design.Npn13G2(rng.randint(1, 10)), cmim(rng), spiral(rng, design.Inductor2), rppd(rng))
     core = design.CoreCell(
-        switch=mos(rng, design.LvNmos, 0.15, 0.13),
-        cross=mos(rng, design.HvNmos, 0.3, 0.45),
+        switch=mos(rng, design.RfLvNmos, 0.13),
+        cross=mos(rng, design.RfHvNmos, 0.45),
         tank=spiral(rng, design.Inductor3),
-        c_fixed=cmim(rng),
-        varactor=mos(rng, design.HvVaractor, 0.3, 0.45),
+        c_fixed=cmim(rng) if rng.random() < 0.5 else None,
+        varactor=mos(rng, design.RfHvVaractor, 0.45),
         c_tune=cmim(rng),
         r_tune=rppd(rng),
         c_lo=cmim(rng),
