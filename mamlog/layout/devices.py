@@ -18,7 +18,6 @@ class Terminals:
     """Terminal shapes of a drawn device, by terminal name, each on its metal."""
 
     boxes: dict
-    outline: object
 
     def __getitem__(self, name):
         return self.boxes[name]
@@ -74,7 +73,7 @@ def npn(canvas, record, x, y, clearance=1.6, ring_width=0.8):
     emitter = canvas.via("Metal2", "Metal4", box(emitter_strip.left + 0.2, emitter_strip.bottom,
                                                  emitter_strip.right - 0.2, emitter_strip.top))
     outer = ring(canvas, placed.bbox().enlarged(clearance, clearance), ring_width)
-    return Terminals({"c": collector, "b": base, "e": emitter, "ring": outer}, outer)
+    return Terminals({"c": collector, "b": base, "e": emitter, "ring": outer})
 
 
 # RF MOS UNITS
@@ -252,7 +251,7 @@ def cmim(canvas, record, x, y):
     placed = canvas.place(cell, x, y)
     top = placed.shapes((126, 0))[0]
     bottom = placed.shapes((67, 0))[0]
-    return Terminals({"top": top, "bottom": bottom}, placed.bbox())
+    return Terminals({"top": top, "bottom": bottom})
 
 
 def rppd(canvas, record, x, y, rotation=0):
@@ -267,7 +266,7 @@ def rppd(canvas, record, x, y, rotation=0):
         heads.sort(key=lambda shape: shape.bottom)
     else:
         heads.sort(key=lambda shape: shape.left)
-    return Terminals({"a": heads[0], "b": heads[1]}, placed.bbox())
+    return Terminals({"a": heads[0], "b": heads[1]})
 
 
 def spiral_cell(canvas, pcell_name, record):
@@ -283,5 +282,4 @@ def spiral(canvas, pcell_name, record, x, y):
     if len(leads) != len(names):
         raise RuntimeError(f"{pcell_name}: expected {len(names)} leads, found {len(leads)}")
     boxes = dict(zip(names, leads))
-    area = placed.shapes((27, 0))[0]
-    return Terminals(boxes, area)
+    return Terminals(boxes)

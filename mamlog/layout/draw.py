@@ -32,7 +32,6 @@ PIN_DATATYPE = 2
 # cut, size, space, enclosure; spaces are the array values, wider than the single-cut rules
 CUTS = {
     ("Activ", "Metal1"): ("Cont", 0.16, 0.20, 0.07),
-    ("GatPoly", "Metal1"): ("Cont", 0.16, 0.20, 0.08),
     ("Metal1", "Metal2"): ("Via1", 0.19, 0.29, 0.06),
     ("Metal2", "Metal3"): ("Via2", 0.19, 0.29, 0.06),
     ("Metal3", "Metal4"): ("Via3", 0.19, 0.29, 0.06),
@@ -101,9 +100,6 @@ class Canvas:
         self.cell.shapes(self.layer(name)).insert(area)
         return area
 
-    def hwire(self, name, x1, x2, y, width):
-        return self.rect(name, box(x1, y - width / 2, x2, y + width / 2))
-
     def vwire(self, name, x, y1, y2, width):
         return self.rect(name, box(x - width / 2, y1, x + width / 2, y2))
 
@@ -137,12 +133,6 @@ class Canvas:
         for below, above in zip(stack, stack[1:]):
             self.cuts(below, above, area)
         return area
-
-    def contact(self, lower, area):
-        """Cont from Activ or GatPoly up to Metal1 over the area."""
-        self.rect(lower, area)
-        self.rect("Metal1", area)
-        self.cuts(lower, "Metal1", area)
 
     def pcell(self, name, **parameters):
         library = pcell_library()
