@@ -70,14 +70,22 @@ The RF devices use the kit's RF model card, selected in the schematic by `rfmode
 
 ### Floorplan
 
-The quad sits on the vertical axis of `lmv_core` with `lmv_gm` below it, flipped so that Ls points away from the quad. Above the quad the two varactors sit back to back on the axis. Their sources and drains share one strap on Metal2 to Metal4 across both devices, and `vtune` is fed at its midpoint and labelled there on TopMetal2. The RF currents of the two varactors are in antiphase, so they close on the strap rather than through the `vtune` wiring. Each gate is contacted at both ends of every finger and runs out on Metal4, under the drain columns, to its coupling capacitor. The fixed capacitor sits on the axis above the varactors, between the Metal5 drain columns that carry the tank nodes up to the TopMetal1 buses. Each coupling capacitor hangs from its bus beside its varactor, and each LO coupling capacitor sits beside the quad, close to its switch gate. The tank spiral sits above the buses.
+The quad sits on the vertical axis of `lmv_core` with `lmv_gm` below it, flipped so that Ls points away from the quad. Each RF device is drawn as its instances, one kit RF PCell for each (rfnmos for M2 and M3, rfnmosHV for M4, M5 and the varactors), each with its own gate ring and guard ring, Metal2 over its rows and `rfmode=1`. Both rings are closed Metal1, so each instance sits in a unit cell of its own that also holds the routes that take its rows and its gate out on Metal2 and above. The units of a device are stacked into a column beside the axis, and the other device of the pair is the same column mirrored about the axis. The switching pair sits at the bottom of the quad and the cross-coupled pair above it:
+
+- Source and drain rows leave each instance sideways on Metal2, one kind toward the axis and the other out to an IF spine on the outer side.
+- The sources of M2 and M3 cross the axis into the mirrored instance, and a Metal3 strap on the axis takes `com` down to the collector of Q1. Their drains run out to the IF spines.
+- The drains of M4 and M5 end on a spine beside the axis, stacked up to Metal5, and their sources run out to the IF spines. The Metal5 over the pair carries each drain out to its column, in bands no taller than 25 um so that it needs no slits (Slt.c).
+- The gates of both pairs are contacted on the top and bottom sides of each gate ring and joined by a Metal3 spine over the channels. Each cross gate rises above the pair to the other side's drain column, one on Metal4 and the other on Metal3.
+- Every guard ring is joined on Metal1 to the rings above and below it and to the axis, and Metal1 along the axis joins the columns of the tile. `vss` is labelled there.
+
+Above the quad the two varactors sit back to back on the axis. Every row of each instance crosses the axis into its mirror image, so the RF currents of the two sides, which are in antiphase, close on those rows. One Metal3 strap on the axis joins all the rows, and `vtune` meets it only at its midpoint, on Metal4 that rises to TopMetal2 above the buses, where it is labelled. Each gate is contacted on the outer side of its gate ring, and a Metal2 plate stacked up to Metal4 joins the gates of a column and runs out on Metal4, under the drain columns, to its coupling capacitor. When the design has a fixed capacitor it sits on the axis above the varactors, between the Metal5 drain columns that carry the tank nodes up to the TopMetal1 buses. Each coupling capacitor hangs from its bus beside its varactor, and each LO coupling capacitor sits beside the quad, close to its switch gate. The tank spiral sits above the buses.
 
 Every part is placed from its size, and the floorplans grow with the parts:
 
 - In `lmv_gm`, C_ex and the base resistor grow from the base row away from the quad, with the resistor left of C_ex, or left of Ls once it is long enough to reach Ls. Ls moves up to clear C_ex.
-- The quad's rows are stacked from the drawn heights of the switching and cross pairs. The drain columns move out when C_fixed is wider than they leave room for, and every bar is extended to its column, so a pair of any width and channel length is joined.
+- Each column is as tall as its instances, and the quad and the varactors widen with the finger width. The drain columns move out when C_fixed is wider than they leave room for.
 - The buses and the tank move up as C_tune, R_tune, C_lo, C_fixed and the varactors grow. R_tune may be longer than C_tune, and then a Metal5 spur joins its lower head to the plate.
-- R_lo hangs from the switch gate wire outside the quad and everything of `lmv_gm` beside it. Its `vlo` bus sits below it, above Ls, or below the whole of `lmv_gm` when R_lo is long enough to reach Ls.
+- The switch gates leave the top of the switching pair on Metal3, cross the IF spines and run out on Metal2. R_lo hangs from that wire outside the quad and everything of `lmv_gm` beside it. Its `vlo` bus sits below it, above Ls, or below the whole of `lmv_gm` when R_lo is long enough to reach Ls.
 - R_L and C_IF sit right of R_lo and of `lmv_gm`, both growing down.
 
 The kit itself bounds some sizes, and a design past one is refused by `mamlog.design` with the field's name before anything is drawn:
@@ -92,20 +100,26 @@ The kit itself bounds some sizes, and a design past one is refused by `mamlog.de
 | inductor2, inductor3 | nofill octagon at most 400 um across | GFil.i; the octagon is the outer turn plus 30 um on each side |
 | inductor2 of two turns or more, inductor3 | at least 0.02 um beside the TopVia2 columns of each crossing | the PCell fits round((w + 0.06) / 1.96 - 0.5) vias across a crossing, and the kit's DRC flagged TV2.c at 0 um and 0.015 um and passed from 0.02 um |
 
-No bound of the floorplan remains. Every size inside the kit's bounds is drawn, down to one varactor finger of 0.3 um, whose strap vias then sit in one row over the channel.
+The RF PCells leave the rows of a narrow finger short. They draw a row's contact from a finger of 0.36 um, its Via1 from 0.39 um and enough Metal1 for M1.d (0.09 um²) from 0.425 um, and below that the unit adds what is missing: the contact, the via and Metal1 above and below the row. That draws the kit's least rfnmosHV finger of 0.33 um. An rfnmos finger needs 0.3 um for its contact (Cnt.c), and at L = 0.13 um its rows leave only 0.23 um between them, so its Metal1 meets M1.d from 0.375 um. `mamlog.design` takes rfnmos fingers down to the kit's 0.15 um, and the layout refuses a finger that it can't contact with the field's name before anything is written.
 
-`tests/test_layout.py` draws a sizing for each size that once broke the layout or was refused by a bound that is gone. `make edges`, which `make test` runs after the sign-off of the default design, builds each sizing of its `EDGES` list from `tests/cases/layout/` into `build/edges/NAME` and runs `signoff run signoff/lmv.toml --only drc,lvs` on it as `lmv-NAME`, with `[vars]` pointing the layouts and schematics at that folder. A failure of either check fails CI. Each sizing's first lines say what it changes:
+Apart from that, every size inside the kit's bounds is drawn.
+
+`tests/test_layout.py` draws a sizing for each size that once broke the layout or was refused by a bound that is gone. `make edges`, which `make test` runs after the sign-off of the default design, builds each sizing of its `EDGES` list from `tests/cases/layout/` into `build/edges/NAME`, runs `mamlog check` on it and then `signoff run signoff/lmv.toml --only drc,lvs` as `lmv-NAME`, with `[vars]` pointing the layouts and schematics at that folder. A failure of any check fails CI. Each sizing's first lines say what it changes:
 
 | Sizing | Parts at the edge |
 |---|---|
-| `least` | every part at its least size: cap_cmim 2.4 um, rppd 0.5 um, one emitter, the least spirals, one finger of the kit's least width in each pair and each varactor |
-| `most` | every part at its largest: cap_cmim at 8 pF, rppd 10 um by 500 um, ten emitters, spirals with a 400 um nofill octagon, 100 fingers of 10 um at L = 10 um |
+| `least` | every part at its least size: cap_cmim 2.4 um, rppd 0.5 um, one emitter, the least spirals, one instance of one finger in each pair and each varactor, 0.33 um in rfnmosHV and 0.375 um in rfnmos |
+| `most` | every part at its largest: cap_cmim at 8 pF, rppd 10 um by 500 um, ten emitters, spirals with a 400 um nofill octagon, two instances of the largest RF PCell (40 fingers of 10 um at L = 10 um) in each pair and each varactor |
 | `long` | the sizes that once broke the layout (C_ex 8 um long, R_base 100 um, R_lo 200 um) with R_tune and R_L 200 um and C_IF at 8 pF |
-| `edge` | C_fixed 22.4 um wide, the widest that the default drain columns hold, and C_tune 2.4 um wide |
-| `jog` | a random sizing whose IF runs once dropped onto the IF load's column |
+| `edge` | C_fixed 22.4 um wide, which moves the drain columns out, and C_tune 2.4 um wide |
+| `jog` | a random sizing whose IF runs once dropped onto the IF load's column, with 89 one-finger varactor instances |
 | `large`, `small`, `varied` | large and small parts of `lmv_core`, and a second sizing of every cell |
+| `one` | one instance of one finger in each pair and each varactor |
+| `hundred` | 100 instances of one finger in each pair and each varactor, the most that `mamlog.design` takes |
+| `apart` | two-finger devices drawn as two instances, at fingers whose rows the PCell leaves without a contact or a via |
+| `fixed`, `nofixed` | 13 varactor instances, with a 6 um C_fixed and without one |
 
-Outside CI, `tests/random_sizings.py 120 FOLDER --seed 12` wrote 120 sizings drawn at random within the kit's ranges, and each was built and run through `signoff run --only drc,lvs` on commit 7fc5985. 119 were clean in both checks. The build of one stopped on a drawing guard with a traceback, because the IF runs dropped onto the IF load's column. The next commit moves the IF load right of that drop, the sizing is kept as `jog`, and it is clean. A random draw is a score and gates nothing.
+Outside CI, `tests/random_sizings.py 30 FOLDER --seed 21` wrote 30 sizings drawn at random within the ranges of `mamlog.design`, with up to 98 instances of a device and a C_fixed in 12 of them. Each was built, checked with `mamlog check` and run through `signoff run --only drc,lvs` on commit 5e29982. 26 were clean in all three. The layout refused the other four at the build with the field's name, because their rfnmos fingers (0.22 um to 0.3 um) are narrower than it can contact. A random draw is a score and gates nothing.
 
 ### Instance check
 
