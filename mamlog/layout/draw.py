@@ -1,6 +1,7 @@
 import math
 
 import klayout.db as db
+import klayout.tl as tl
 
 from mamlog.kit import pcell_library
 
@@ -31,7 +32,6 @@ PIN_DATATYPE = 2
 # cut, size, space, enclosure; spaces are the array values, wider than the single-cut rules
 CUTS = {
     ("Activ", "Metal1"): ("Cont", 0.16, 0.20, 0.07),
-    ("GatPoly", "Metal1"): ("Cont", 0.16, 0.20, 0.08),
     ("Metal1", "Metal2"): ("Via1", 0.19, 0.29, 0.06),
     ("Metal2", "Metal3"): ("Via2", 0.19, 0.29, 0.06),
     ("Metal3", "Metal4"): ("Via3", 0.19, 0.29, 0.06),
@@ -100,9 +100,6 @@ class Canvas:
         self.cell.shapes(self.layer(name)).insert(area)
         return area
 
-    def hwire(self, name, x1, x2, y, width):
-        return self.rect(name, box(x1, y - width / 2, x2, y + width / 2))
-
     def vwire(self, name, x, y1, y2, width):
         return self.rect(name, box(x - width / 2, y1, x + width / 2, y2))
 
@@ -111,9 +108,11 @@ class Canvas:
         pitch = size + space
         across, along = margin, margin
         # Via1 to Via4 need the wide enclosure on two opposite sides only, so a narrow strip
-        # takes one row with the end caps along it.
+        # takes one row or column with the end caps along it.
         if cut.startswith("Via") and area.height() < size + 2 * margin:
             across = ENDLESS_ENCLOSURE
+        elif cut.startswith("Via") and area.width() < size + 2 * margin:
+            along = ENDLESS_ENCLOSURE
         columns = math.floor((area.width() - 2 * along + space) / pitch + 1e-9)
         rows = math.floor((area.height() - 2 * across + space) / pitch + 1e-9)
         if columns < 1 or rows < 1:
@@ -135,12 +134,6 @@ class Canvas:
             self.cuts(below, above, area)
         return area
 
-    def contact(self, lower, area):
-        """Cont from Activ or GatPoly up to Metal1 over the area."""
-        self.rect(lower, area)
-        self.rect("Metal1", area)
-        self.cuts(lower, "Metal1", area)
-
     def pcell(self, name, **parameters):
         library = pcell_library()
         declaration = library.layout().pcell_declaration(name)
@@ -149,7 +142,14 @@ class Canvas:
         if unknown:
             raise ValueError(f"PCell {name} has no parameter {sorted(unknown)}")
         values.update(parameters)
-        return self.layout.create_cell(name, "SG13_dev", values)
+        # The rf PCells print a warning on stdout for every box they free twice, which would mix
+        # with the build's own lines, so KLayout's log is held back while a variant is made.
+        verbosity = tl.Logger.verbosity
+        tl.Logger.set_verbosity(-1)
+        try:
+            return self.layout.create_cell(name, "SG13_dev", values)
+        finally:
+            tl.Logger.set_verbosity(verbosity)
 
     def local(self, cell, layer):
         """Shapes of a cell on a layer, in the cell's own coordinates."""
