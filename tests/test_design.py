@@ -199,7 +199,8 @@ LIMITS = [
     ("lmv_gm.ls.width", "leaves 0.015 um beside the TopVia2 columns", {"lmv_gm.ls.width": "7.81"},
      {"lmv_gm.ls.width": "7.85"}),
     ("lmv_core.tank.width", "leaves 0.01 um beside the TopVia2 columns", {"lmv_core.tank.width": "11.72",
-     "lmv_core.tank.turns": "2"}, {"lmv_core.tank.width": "11.74", "lmv_core.tank.turns": "2"}),
+     "lmv_core.tank.turns": "2", "lmv_core.tank.diameter": "110.0"},
+     {"lmv_core.tank.width": "11.74", "lmv_core.tank.turns": "2", "lmv_core.tank.diameter": "110.0"}),
     ("lmv_gm.ls.diameter", "315.77 um with width 5 um, spacing 2.1 um and 2 turns gives a 400.01 um nofill",
      {"lmv_gm.ls.diameter": "315.77"}, {"lmv_gm.ls.diameter": "315.76"}),
     ("lmv_gm.ls.diameter", "not on the spiral PCell's 0.01 um grid", {"lmv_gm.ls.diameter": "75.005"},
@@ -210,7 +211,7 @@ LIMITS = [
     ("lmv_gm.ls.turns", "below", {"lmv_gm.ls.turns": "0"}, {"lmv_gm.ls.turns": "1"}),
     ("lmv_gm.ls.turns", "above", {"lmv_gm.ls.turns": "7", "lmv_gm.ls.diameter": "84.76"},
      {"lmv_gm.ls.turns": "6", "lmv_gm.ls.diameter": "84.76"}),
-    # inductor3 (tank: w 6, s 2.1, d 98, 4 turns)
+    # inductor3 (tank: w 6, s 2.1, d 103, 6 turns)
     ("lmv_core.tank.turns", "below", {"lmv_core.tank.turns": "1"}, {"lmv_core.tank.turns": "2"}),
     ("lmv_core.tank.turns", "is odd", {"lmv_core.tank.turns": "5"}, {"lmv_core.tank.turns": "4"}),
     ("lmv_core.tank.turns", "above", {"lmv_core.tank.turns": "7"}, {"lmv_core.tank.turns": "6"}),
