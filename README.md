@@ -285,21 +285,24 @@ The band is covered at every corner with at least 67 MHz below (ss_cold) and 57 
 
 ## Run time
 
-The whole `.ci/run` and `pytest` were timed in one clean-clone run on commit 7ca7855 on this machine (8 cores), with an empty HOME. The sign-off and the edge sizings were timed one by one in a clean clone of commit d58ad76, and nothing they run has changed since. The kit's DRC and LVS use several cores each. `pytest` reruns every sweep of `make fits` once, in the whole stale check of the fit table, and the row of that check was timed alone with `/usr/bin/time mamlog fit --check` twice on commit 16c58a8.
+The whole `.ci/run` and `pytest` were timed in one clean-clone run on commit 100482e on this machine (8 cores), with an empty HOME, and the DRC and LVS times below are those that the sign-off printed in that run. The kit's DRC and LVS use several cores each, and the sign-off runs them side by side. `pytest` reruns every sweep of `make fits` once, in the whole stale check of the fit table, and runs the core's transient at every corner. The stale check and `mamlog check` were timed alone with `/usr/bin/time` on the same commit.
 
 | Step | Wall time | CPU |
 |---|---|---|
 | `make setup` and `make build` | the whole run less the steps below | |
-| `pytest` (303 passed and one listed miss, the simulation tests and the whole stale check included) | 165 s | |
-| the whole stale check of the fit table, 26 sweeps and 393 fits | 20 s and 21 s | 1.8 core-minutes in each run |
-| `signoff run signoff/lmv.toml` | 12 s | |
-| `make edges`, eight sizings | 127 s | |
-| `least`, `long`, `varied` | 10 s to 11 s each | |
-| `small`, `jog` | 7 s and 9 s | |
-| `edge`, `large` | 12 s and 14 s | |
-| `most` | 49 s, most of it the DRC of an `lmv_core` of 3.5 mm² | |
-| the whole `.ci/run` | 507 s | 16.7 core-minutes |
-| `make fits`, 26 sweeps and 393 fits, outside CI | 20 s and 21 s in two runs | 1.8 core-minutes in each |
+| `mamlog check` of the default design, after the build | 1.8 s and 1.9 s in two runs | 1.7 s |
+| `pytest` (430 passed and two listed misses, the simulation tests and the whole stale check included) | 334 s | |
+| the band test, eight transients of 30 ns of the core in parallel (in `pytest`) | not timed alone; its runs took 47 s to 81 s of one core each on commit 43349c6 | 7.6 core-minutes |
+| the whole stale check of the fit table, 26 sweeps and 463 fits (in `pytest`) | 31 s with 8 workers | 2.8 core-minutes |
+| `signoff run signoff/lmv.toml` | DRC 17 s, LVS 10 s | |
+| `make edges`, 13 sizings, each built, checked and signed off for DRC and LVS | the rest of the run, about 5 minutes | |
+| `most` | DRC 52 s, LVS 16 s | |
+| `hundred` | DRC 26 s, LVS 14 s | |
+| the other eleven sizings | DRC 9 s to 19 s, LVS 6 s to 10 s | |
+| the whole `.ci/run` | 745 s | 29.5 core-minutes |
+| `make fits`, 26 sweeps and 463 fits, outside CI | 56 s with three workers on commit d76d4b2 | 2.5 core-minutes |
+
+The transients of the instance form run about fifteen times slower than those of the third probe's core (see Transient of the core), which moves the benches' budget of the architecture. It must be measured again when the benches are written.
 
 ## Status
 
@@ -308,8 +311,9 @@ The sign-off run of this build (`signoff run signoff/lmv.toml`) ends in `SIGNOFF
 | Check | lmv_gm | lmv_core |
 |---|---|---|
 | drc (kit deck, density not run on cells) | no violation | no violation |
-| lvs (kit KLayout deck, for the spirals) | 4 devices and 4 ports match | 22 devices and 9 ports match |
-| pex | open: needs the project's own extraction | open: needs the project's own extraction, which now has only the spirals to add as devices |
+| lvs (kit KLayout deck, for the spirals) | 4 devices and 4 ports match | 49 devices and 9 ports match |
+| instance check (`mamlog check`) | pass | pass: 2 rfnmos of 8 fingers and 32 rfnmosHV of 3 fingers (14 in the cross pair, 18 in the varactors) |
+| pex | open: needs the project's own extraction | open: needs the project's own extraction, which must take the MOS devices from the PCell instances and set `pre_layout=0` |
 | rebuilt | the committed schematic equals the built one | the committed schematic equals the built one |
 
 Every specification row is open, because no bench and no tile netlist exists yet. `signoff/pending` lists each open item with its reason, and no release is cut while it holds a row.
