@@ -428,9 +428,19 @@ def _check_instances(record: Any) -> None:
         )
 
 
+@dc.dataclass(frozen=True)
 class _RfMos(_Record):
     """A MOS on the kit's RF model card, drawn as ``instances`` identical RF PCells and netlisted
-    as the same instances. ``width`` and ``fingers`` are totals over every instance."""
+    as the same instances. ``width`` and ``fingers`` are totals over every instance. Each kind
+    gives the range of its length."""
+
+    # tech.json: rfnmos_maxNG and rfnmosHV_maxNG, per instance
+    most_fingers: ClassVar[int] = 40
+
+    width: Micrometres
+    length: Micrometres
+    fingers: Annotated[Count, _kit(1, None)]
+    instances: Annotated[Count, _kit_practical(None, 100)]
 
     @property
     def instance_fingers(self) -> int:
@@ -451,15 +461,10 @@ class RfLvNmos(_RfMos):
 
     model: ClassVar[str] = "sg13_lv_nmos"
     pcell: ClassVar[str] = "rfnmos"
-    # tech.json: rfnmos_minW 0.15u and rfnmos_maxW 10u (per finger), rfnmos_minL 0.13u,
-    # rfnmos_maxL 10u and rfnmos_maxNG 40 (per instance).
+    # tech.json: rfnmos_minW 0.15u and rfnmos_maxW 10u per finger, rfnmos_minL 0.13u, rfnmos_maxL 10u
     finger_width_range: ClassVar[tuple[float, float]] = (0.15, 10.0)
-    most_fingers: ClassVar[int] = 40
 
-    width: Micrometres
     length: Annotated[Micrometres, _kit(0.13, 10.0)]
-    fingers: Annotated[Count, _kit(1, None)]
-    instances: Annotated[Count, _kit_practical(None, 100)]
 
 
 @dc.dataclass(frozen=True)
@@ -469,14 +474,10 @@ class RfHvNmos(_RfMos):
     model: ClassVar[str] = "sg13_hv_nmos"
     pcell: ClassVar[str] = "rfnmosHV"
     # tech.json: rfnmosHV_minW 0.33u (not the 0.30u of nmosHV) and rfnmosHV_maxW 10u per finger,
-    # rfnmosHV_minL 0.45u, rfnmosHV_maxL 10u and rfnmosHV_maxNG 40 per instance.
+    # rfnmosHV_minL 0.45u, rfnmosHV_maxL 10u
     finger_width_range: ClassVar[tuple[float, float]] = (0.33, 10.0)
-    most_fingers: ClassVar[int] = 40
 
-    width: Micrometres
     length: Annotated[Micrometres, _kit(0.45, 10.0)]
-    fingers: Annotated[Count, _kit(1, None)]
-    instances: Annotated[Count, _kit_practical(None, 100)]
 
 
 @dc.dataclass(frozen=True)

@@ -52,15 +52,21 @@ def wrapper(folder, body):
 
 # RUN FOLDERS
 
-def test_two_calls_use_run_folders_of_their_own(tmp_path, monkeypatch):
-    places = []
+@pytest.fixture
+def places(monkeypatch):
+    """The run folder of every deck that run_all runs, in order."""
+    found = []
     run_one = runs.run_one
 
     def spy(job, place):
-        places.append(place)
+        found.append(place)
         return run_one(job, place)
 
     monkeypatch.setattr(runs, "run_one", spy)
+    return found
+
+
+def test_two_calls_use_run_folders_of_their_own(tmp_path, places):
     for value in (1, 2):
         rows = runs.run_all([runs.Job("divider", divider(value), 1)], tmp_path)
         assert rows == {"divider": [[value, value / 2]]}
@@ -160,18 +166,10 @@ def test_a_short_or_garbled_wrdata_file_of_a_run_fails(tmp_path):
         runs.table(tmp_path / "missing.txt", job, tmp_path / "sweep.log", NGSPICE)
 
 
-def test_the_console_log_stays_in_the_run_folder(tmp_path, monkeypatch):
+def test_the_console_log_stays_in_the_run_folder(tmp_path, monkeypatch, places):
     elsewhere = tmp_path / "elsewhere"
     elsewhere.mkdir()
     monkeypatch.chdir(elsewhere)
-    places = []
-    run_one = runs.run_one
-
-    def spy(job, place):
-        places.append(place)
-        return run_one(job, place)
-
-    monkeypatch.setattr(runs, "run_one", spy)
     rows = runs.run_all([runs.Job("divider", divider(1.0), 1)], tmp_path / "runs", 1)
     assert rows["divider"] == [[1.0, 0.5]]
     assert list(elsewhere.iterdir()) == []
