@@ -106,9 +106,11 @@ finding and the step that adds it.
      - C_IF is a GP variable (5 pF to 10 pF expected), the start-up
        constraint carries the factor and the ripple is in the headroom sum.
        C_IF is present, hand-sized, in the ``lmv_core`` netlist of step 1.
-     - planned: a test of the start-up factor against a small-signal ngspice
-       run at one point (step 3: noise and GP), the vco_amplitude row at
-       ss_hot (step 5: benches and first three faults)
+     - ``tests/test_startup.py`` holds ``mamlog.startup.net_conductance``
+       against Re(y) at a tank node of the core's active part in an ngspice
+       .ac at 2.44 GHz (tt), at the design's C_IF and at 0.60 pF. planned:
+       the vco_amplitude row at ss_hot (step 5: benches and first three
+       faults)
    * - DR6
      - A 2 us window has 0.5 MHz bins, and IM3 sits one bin from a tone at
        -48 dBc. A tone 0.01 bin off (2 ppm of the LO) leaks -40 dBc into the
