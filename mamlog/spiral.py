@@ -83,6 +83,11 @@ class PiModel:
     frequency: float  # Hz, of the resistance
 
     @property
+    def g_shunt(self):
+        """Conductance (S) of one side's shunt branch to the substrate at the model's frequency."""
+        return _shunt(self, 1.0, 2 * math.pi * self.frequency).real
+
+    @property
     def half_inductance(self):
         """Self inductance (H) of each half of inductor3, so that la-lb gives the whole."""
         return self.inductance / (2 * (1 + self.coupling))

@@ -17,7 +17,7 @@ from mamlog.fit.runs import corners, run_all
 HEADER = "# sweep {name}, written by mamlog.fit; not for editing"
 SPIRALS = tuple(spiral.RECORDS)
 SPIRAL_QUANTITIES = (("inductance", "H"), ("resistance", "ohm"), ("c_oxide", "F"), ("r_substrate", "ohm"),
-                     ("c_substrate", "F"), ("coupling", "1"))
+                     ("c_substrate", "F"), ("g_shunt", "S"), ("coupling", "1"))
 SPIRAL_VARIABLES = {
     "inductor2": (Variable("diameter", "um", 40, 300), Variable("width", "um", 2, 15), Variable("turns", "count", 1, 6)),
     "inductor3": (Variable("diameter", "um", 40, 300), Variable("width", "um", 2, 15), Variable("turns", "count", 2, 6)),
