@@ -1,6 +1,6 @@
 # Device fits
 
-These fits were made by `make fits` (`mamlog fit`) from the sweeps of commit d76d4b2, and the table is generated from `models/fits.toml`, which holds every coefficient. The ngspice runs of that target took 141 s of CPU.
+These fits were made by `make fits` (`mamlog fit`) from the sweeps of commit 0b90150, and the table is generated from `models/fits.toml`, which holds every coefficient. The ngspice runs of that target took 161 s of CPU.
 Each fit is K times the product of its variables to their exponents, in the units shown, least squares in log space. The MOS and varactor fits are of one RF instance (`rfmode=1 pre_layout=1`) against its finger count. Each varactor fit takes V_GS + 3 V in place of V_GS, and the C-V curve is fitted in pieces of V_GS. The errors are relative, over the fitted points, and the worst point is given in the order of the variables.
 
 | Fit | Unit | K | Exponents | Range | Points | Max error | RMS error | Worst point |
@@ -462,11 +462,13 @@ Each fit is K times the product of its variables to their exponents, in the unit
 | inductor2.c_oxide | F | 7.676e-18 | 0.908, 1.071, 1.108 | diameter 40 to 300 um, width 2 to 15 um, turns 1 to 6 | 679 | 11.2% | 2.7% | 60, 3, 6 |
 | inductor2.r_substrate | ohm | 2.265e+05 | -0.088, -0.947, -0.920 | diameter 40 to 300 um, width 2 to 15 um, turns 1 to 6 | 679 | 7.2% | 1.6% | 300, 2, 1 |
 | inductor2.c_substrate | F | 2.001e-16 | 0.111, 0.950, 0.925 | diameter 40 to 300 um, width 2 to 15 um, turns 1 to 6 | 679 | 7.4% | 1.6% | 300, 2, 1 |
+| inductor2.g_shunt | S | 9.005e-08 | 0.668, 1.033, 1.054 | diameter 40 to 300 um, width 2 to 15 um, turns 1 to 6 | 679 | 51.2% | 6.3% | 40, 2, 1 |
 | inductor3.inductance | H | 1.493e-12 | 1.170, -0.137, 1.818 | diameter 40 to 300 um, width 2 to 15 um, turns 2 to 6 | 310 | 6.2% | 1.7% | 100, 6, 6 |
 | inductor3.resistance | ohm | 0.08222 | 0.885, -0.916, 1.135 | diameter 40 to 300 um, width 2 to 15 um, turns 2 to 6 | 310 | 8.4% | 2.4% | 60, 3, 6 |
 | inductor3.c_oxide | F | 8.144e-18 | 0.885, 1.084, 1.135 | diameter 40 to 300 um, width 2 to 15 um, turns 2 to 6 | 310 | 8.4% | 2.4% | 60, 3, 6 |
 | inductor3.r_substrate | ohm | 2.337e+05 | -0.100, -0.939, -0.905 | diameter 40 to 300 um, width 2 to 15 um, turns 2 to 6 | 310 | 5.3% | 1.3% | 300, 2, 2 |
 | inductor3.c_substrate | F | 1.964e-16 | 0.120, 0.943, 0.911 | diameter 40 to 300 um, width 2 to 15 um, turns 2 to 6 | 310 | 5.4% | 1.3% | 300, 2, 2 |
+| inductor3.g_shunt | S | 1.109e-07 | 0.624, 1.039, 1.061 | diameter 40 to 300 um, width 2 to 15 um, turns 2 to 6 | 310 | 42.9% | 5.0% | 40, 2, 2 |
 | inductor3.coupling | 1 | 0.3713 | 0.099, -0.078, 0.258 | diameter 40 to 300 um, width 2 to 15 um, turns 2 to 6 | 310 | 8.6% | 2.4% | 280, 2, 6 |
 
-374 of 463 fits have a largest error above 10%.
+376 of 465 fits have a largest error above 10%.
