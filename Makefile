@@ -5,11 +5,19 @@ MAMLOG ?= $(VENV)/bin/mamlog
 DESIGN ?= designs/lmv.toml
 JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
+# one thread a process: numpy's BLAS would otherwise take every core from the ngspice runs
+export OMP_NUM_THREADS = 1
+export OPENBLAS_NUM_THREADS = 1
 
 # sizings at the edges of the floorplans, each signed off for drc and lvs by make edges
 EDGES = least most long edge jog large small varied one hundred apart fixed nofixed
 
-.PHONY: build setup views fits test edges lock clean
+.PHONY: build setup views fits size test edges lock clean
+
+# the GP's sized instance over the fits and the frozen commutation factor, with its predictions and the
+# optuna cross-check
+size:
+	$(MAMLOG) size --base $(DESIGN) --out $(DESIGN) --report build/size/predictions.md --cross-check 2000
 
 # every netlist and layout of the design, into build/
 build:

@@ -33,6 +33,21 @@ def parser():
     command.add_argument("--check", action="store_true",
                          help="compare the fits with the table and write nothing; exit 1 on a difference")
 
+    text = "size the tile by geometric programming over the fits and write the sized instance"
+    command = commands.add_parser("size", help=text, description=text[0].upper() + text[1:] + ".")
+    command.add_argument("--base", default="designs/lmv.toml",
+                         help="design whose records the GP does not size (default: %(default)s)")
+    command.add_argument("--out", default="designs/lmv.toml", help="sized instance (default: %(default)s)")
+    command.add_argument("--report", help="prediction table in Markdown")
+    command.add_argument("--fits", default="models/fits.toml", help="fit table (default: %(default)s)")
+    command.add_argument("--commutation", default="models/commutation.toml",
+                         help="frozen commutation factor (default: %(default)s)")
+    command.add_argument("--limits", default="signoff/lmv.limits.toml",
+                         help="the specification's limits (default: %(default)s)")
+    command.add_argument("--cross-check", type=int, default=0, metavar="TRIALS",
+                         help="run the optuna cross-check with this many trials after the GP")
+    command.add_argument("--trace", action="store_true", help="print the solver's progress")
+
     text = "compare the MOS PCell instances of each layout with its netlist"
     command = commands.add_parser("check", help=text, description=text[0].upper() + text[1:] + ".")
     command.add_argument("names", nargs="*", metavar="CELL", help="cells to check (default: every cell of the tile)")
@@ -47,6 +62,8 @@ def main(argv=None):
         return fit(arguments)
     if arguments.command == "check":
         return check(arguments)
+    if arguments.command == "size":
+        return size(arguments)
     netlists = arguments.command in ("build", "netlist")
     layouts = arguments.command in ("build", "layout")
 
@@ -88,6 +105,18 @@ def fit(arguments):
     except OSError as error:
         where = f"{error.filename}: " if error.filename else ""
         return fail(f"{where}{error.strerror or error}", 1)
+
+
+def size(arguments):
+    from mamlog.gp import command
+
+    try:
+        return command.main(arguments)
+    except command.SizeFailure as error:
+        print("mamlog: " + str(error), file=sys.stderr)
+        return 1
+    except (KitError, files.WriteError) as error:
+        return fail(error, 1)
 
 
 def check(arguments):

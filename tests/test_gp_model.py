@@ -1,0 +1,190 @@
+import dataclasses
+import math
+
+import pytest
+
+import spice_run
+from mamlog import design, startup
+from mamlog.fit import table
+from mamlog.gp import model as lmv
+from mamlog.gp import size
+from mamlog.gp.posy import Posy, PosyError, from_sympy
+
+ROOT = spice_run.CASES.parent.parent
+FITS = table.load(ROOT / "models" / "fits.toml")
+BASE = design.load(ROOT / "designs" / "lmv.toml")
+FACTOR = 0.376  # a commutation factor for the tests that do not read the frozen fit
+
+
+def constant_factor(value=FACTOR):
+    """A commutation fit that is flat over a wide range, for tests that need only a number."""
+    from mamlog.fit.monomial import Monomial, Variable
+
+    variables = (Variable("r_load", "ohm", 1.0, 1e5), Variable("r_series", "ohm", 1.0, 1e5),
+                 Variable("c_if", "F", 1e-15, 1e-9))
+    return Monomial("k", "1", value, (0.0, 0.0, 0.0), variables, 0.0, 0.0, (1.0, 1.0, 1e-12), 4)
+
+
+@pytest.fixture(scope="module")
+def model():
+    return lmv.Model(FITS, constant_factor(), BASE, lmv.corners(ROOT / "signoff" / "lmv.limits.toml"),
+                     lmv.limits(ROOT / "signoff" / "lmv.limits.toml"))
+
+
+@pytest.fixture(scope="module")
+def hand(model):
+    """Every variable at the hand-sized design, the sums worked out."""
+    return size.start_point(model)
+
+
+# THE MODEL AT THE HAND-SIZED DESIGN
+
+def test_the_sums_meet_their_equalities(model, hand):
+    equalities = [(name, left, right) for name, left, right, equal in model.constraints(hand) if equal]
+    assert equalities
+    for name, left, right in equalities:
+        assert left == pytest.approx(right, rel=1e-9), name
+
+
+def test_symbolic_and_numeric_forms_agree(model, hand):
+    # every constraint written over Posy variables, evaluated at the hand point, equals the numeric form
+    model.pieces = size.choose_pieces(model, hand)
+    symbolic = model.constraints(size.symbols(model))
+    numeric = model.constraints(hand)
+    assert [row[0] for row in symbolic] == [row[0] for row in numeric]
+    for (name, left, right, _), (_, value_left, value_right, _) in zip(symbolic, numeric):
+        for form, value in ((left, value_left), (right, value_right)):
+            if isinstance(form, Posy):
+                total = sum(coefficient * math.prod(hand[n] ** p for n, p in powers.items())
+                            for coefficient, powers in form.items())
+                assert total == pytest.approx(value, rel=1e-9), name
+    assert isinstance(model.objective(size.symbols(model)), Posy)
+
+
+def test_gain_expression_against_a_hand_calculation(model, hand):
+    # ss_hot: G_v = 2 G_m k R_L R_b / (R_b + 2 R_o), with G_m = g_m / (omega C_in (R_s + R_in)) and both
+    # resistors at the corner's sheet resistance, worked here from the model's own parts
+    corner = model.corners["ss_hot"]
+    point = dict(hand, r_load=1000.0, r_series=500.0)
+    gm = model.npn(point, "gm", "ss_hot")
+    r_in = model.input_resistance(point, "ss_hot")
+    transconductance = gm / (2 * math.pi * 2.44e9 * point["c_in.ss_hot"] * (50 + r_in))
+    scale = corner.resistance
+    expected = 2 * transconductance * FACTOR * 1000 * scale * 10e3 / (10e3 + 2 * 500 * scale)
+    assert model.gain(point, "ss_hot", FACTOR) == pytest.approx(expected, rel=1e-12)
+    # and (4/pi) G_m R_L with nothing on the pins but R_L, k = 2/pi, as the architecture states it
+    ideal = model.gain(dict(point, r_series=1e-9), "ss_hot", 2 / math.pi) * (10e3 + 2e-9 * scale) / 10e3
+    assert ideal == pytest.approx(4 / math.pi * transconductance * 1000 * scale, rel=1e-9)
+
+
+def test_the_start_up_constraint_is_the_loop_gain_of_mamlog_startup(model, hand):
+    for corner in model.corners:
+        for end in (0, 1):
+            gm2, gm4 = model.switch(hand, "gm", corner), model.cross(hand, "gm", corner)
+            loss = model.tank_loss(hand, corner, end)
+            c_if = model.corners[corner].cap * hand["c_if"]
+            gain = startup.loop_gain(gm2, gm4, c_if, model.omega(), loss)
+            name = f"start-up at {corner}, vtune {model.tune(corner, end):g} V"
+            row = next(row for row in model.constraints(hand) if row[0] == name)
+            assert (row[1] <= row[2]) == (gain >= lmv.ALPHA_LO), name
+            assert row[2] / row[1] == pytest.approx(gain / lmv.ALPHA_LO, rel=0.2), name
+
+
+def test_the_swing_follows_the_tank_loss(model, hand):
+    for corner in model.corners:
+        swing = hand[f"swing.{corner}.0"]
+        assert swing == pytest.approx(4 * hand["i_b"] / (math.pi * model.tank_loss(hand, corner, 0)))
+        assert 0.3 < swing < 2.0
+
+
+def test_the_hand_sized_tank_is_near_its_transient(model, hand):
+    # tests/test_transient.py ran this tank at 2.293 GHz (vtune 0) and 2.567 GHz (VDD) at tt over 100 ns,
+    # outside CI on commit 43349c6; the model must put it within 5 %, which catches a factor of 2 in C or L
+    from mamlog.gp import report
+
+    assert report.tank_frequency(model, hand, "tt", 0) == pytest.approx(2.293e9, rel=0.05)
+    assert report.tank_frequency(model, hand, "tt", 1) == pytest.approx(2.567e9, rel=0.05)
+
+
+# PASSIVES
+
+@pytest.mark.parametrize("capacitance", [20e-15, 0.5e-12, 6e-12])
+def test_cap_side_gives_the_capacitance_back(capacitance):
+    side = size.cap_side(capacitance)
+    drawn = design.CapCmim(width=side, length=side).capacitance_ff * 1e-15
+    assert drawn == pytest.approx(capacitance, rel=2e-3, abs=0.05e-15)
+
+
+def test_rppd_length_inverts_the_resistance():
+    tt = lmv.corners(ROOT / "signoff" / "lmv.limits.toml")["tt"]
+    for resistance, width in ((250.0, 2.0), (1400.0, 2.0), (500.0, 1.0)):
+        length = size.rppd_length(resistance, width)
+        assert lmv.rppd(length, width, tt) == pytest.approx(resistance, rel=2e-3)
+
+
+def test_rppd_against_ngspice(tmp_path):
+    # the kit's rppd of 2 um by 5 um at ss_hot (res_wcs, 85 C), from an .op of the kit's own card
+    corner = lmv.corners(ROOT / "signoff" / "lmv.limits.toml")["ss_hot"]
+    deck = "\n".join([
+        "rppd of 2 um by 5 um", ".lib cornerRES.lib res_wcs", ".temp 85", "V1 a 0 1", "XR a 0 0 rppd w=2e-6 l=5e-6",
+        ".control", "set num_threads=1", "op", "let resistance = -1 / i(v1)", "print resistance", ".endc", ".end", ""])
+    spice_run.prepare(tmp_path, deck)
+    result = spice_run.run(tmp_path)
+    assert result.returncode == 0, result.log[-2000:]
+    measured = spice_run.values(result.log, ["resistance"])["resistance"]
+    assert lmv.rppd(5.0, 2.0, corner) == pytest.approx(measured, rel=0.03)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ss_hot", "ff_hot"])
+def test_the_current_gain_of_q1_is_the_model_s(tmp_path, corner):
+    found = lmv.corners(ROOT / "signoff" / "lmv.limits.toml")[corner]
+    deck = (spice_run.CASES / "gp" / "beta.spice").read_text().format(passives=found.passives,
+                                                                      celsius=f"{found.celsius:g}")
+    spice_run.prepare(tmp_path, deck)
+    result = spice_run.run(tmp_path)
+    assert result.returncode == 0, result.log[-2000:]
+    base_current = spice_run.values(result.log, ["base_current"])["base_current"]
+    assert 2.4e-3 / base_current == pytest.approx(lmv.BETA[corner], rel=0.02)
+
+
+# POSYNOMIALS
+
+def test_posy_arithmetic():
+    x, y = Posy.variable("x"), Posy.variable("y")
+    form = (x + 2 * y) ** 2 / x
+    assert sorted((round(c, 12), tuple(sorted(p.items()))) for c, p in form.items()) == sorted([
+        (1.0, (("x", 1.0),)), (4.0, (("y", 1.0),)), (4.0, (("x", -1.0), ("y", 2.0)))])
+
+
+@pytest.mark.parametrize("operation", [
+    lambda x, y: x - y,
+    lambda x, y: 1 / (x + y),
+    lambda x, y: (x + y) ** 0.5,
+    lambda x, y: x * -1.0,
+])
+def test_what_is_not_a_posynomial_is_refused(operation):
+    with pytest.raises(PosyError):
+        operation(Posy.variable("x"), Posy.variable("y"))
+
+
+def test_from_sympy_refuses_a_negative_term():
+    import sympy
+
+    a, b = sympy.symbols("a b", positive=True)
+    assert from_sympy(a + b, {"a": 2.0, "b": 3.0}) == 5.0
+    with pytest.raises(PosyError):
+        from_sympy(a - b, {"a": Posy.variable("a"), "b": Posy.variable("b")})
+
+
+# THE SIZED INSTANCE
+
+def test_the_counts_round_to_legal_values(model):
+    values = {variable.name: (variable.low + variable.high) / 2 for variable in model.variables}
+    values.update(tank_turns=4.9, ls_turns=2.4, emitters=7.6, ls_width=6.0, tank_width=6.0)
+    counts = size.rounded_counts(model, values)
+    assert counts["tank_turns"] == 4.0 and counts["ls_turns"] == 2.0 and counts["emitters"] == 8.0
+
+
+def test_a_missing_limit_table_fails(tmp_path):
+    with pytest.raises(lmv.ModelError, match="cannot read"):
+        lmv.limits(tmp_path / "missing.toml")
