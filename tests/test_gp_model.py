@@ -188,3 +188,89 @@ def test_the_counts_round_to_legal_values(model):
 def test_a_missing_limit_table_fails(tmp_path):
     with pytest.raises(lmv.ModelError, match="cannot read"):
         lmv.limits(tmp_path / "missing.toml")
+
+
+# PREDICTION COMPARISON
+
+@pytest.mark.parametrize("predicted, simulated, miss", [
+    (23.0, 20.0, False), (23.01, 20.0, True), (17.0, 20.0, False), (16.99, 20.0, True),
+    (20.0, 23.01, True), (20.0, 16.99, True),
+])
+def test_a_gap_just_past_3_db_either_way_is_a_miss(predicted, simulated, miss):
+    from mamlog.gp import report
+
+    assert report.compare("gain", "ss_hot", predicted, simulated).miss == miss
+
+
+def test_misses_are_listed_in_the_order_given():
+    from mamlog.gp import report
+
+    rows = [report.compare("gain", "tt", 30.0, 20.0), report.compare("gain", "ss_hot", 21.0, 20.0),
+            report.compare("NF", "tt", 1.0, 5.0)]
+    assert report.misses(rows) == ["gain at tt: predicted 30.00 dB, ngspice 20.00 dB",
+                                   "NF at tt: predicted 1.00 dB, ngspice 5.00 dB"]
+    assert report.misses(rows[::-1]) == ["NF at tt: predicted 1.00 dB, ngspice 5.00 dB",
+                                         "gain at tt: predicted 30.00 dB, ngspice 20.00 dB"]
+
+
+@pytest.mark.parametrize("predicted, simulated", [(None, 20.0), (20.0, None), (float("nan"), 20.0),
+                                                  (20.0, float("inf"))])
+def test_a_missing_value_can_not_be_compared(predicted, simulated):
+    from mamlog.gp import report
+
+    with pytest.raises(ValueError, match="can't be compared"):
+        report.compare("gain", "tt", predicted, simulated)
+
+
+# MATCH AND LINEARITY
+
+def test_recast_match_against_a_hand_calculation(model, hand):
+    # Re Z_in = R_Lg + R_Ls + g_m L_s / C_in + r_b (C_be / C_in)^2 and Im Z_in = omega (L_g + L_s)
+    # - (1 + g_m R_Ls) / (omega C_in), worked from the parts
+    from mamlog.gp import report
+
+    point = dict(hand, lg=3.3e-9)
+    omega = 2 * math.pi * 2.40e9
+    gm, r_b = model.npn(point, "gm", "ss_hot"), model.npn(point, "r_b", "ss_hot")
+    l_s = model.spiral(point, "inductor2", "inductance")
+    r_ls = model.spiral(point, "inductor2", "resistance")
+    c_be = model.npn(point, "c_be", "ss_hot")
+    c_in = c_be + 1.1 * point["c_ex"]
+    resistance = 2 * math.pi * 2.44e9 * 3.3e-9 / 30 + r_ls + gm * l_s / c_in + r_b * (c_be / c_in) ** 2
+    reactance = omega * (3.3e-9 + l_s) - (1 + gm * r_ls) / (omega * c_in)
+    gamma = (complex(resistance, reactance) - 50) / (complex(resistance, reactance) + 50)
+    assert model.input_resistance(point, "ss_hot") == pytest.approx(resistance, rel=1e-9)
+    assert report.s11(model, point, "ss_hot", 2.40e9) == pytest.approx(20 * math.log10(abs(gamma)), abs=1e-9)
+
+
+@pytest.mark.parametrize("corner, bias", [("tt", 0.846), ("ss_hot", 0.832)])
+def test_input_impedance_against_ngspice(tmp_path, model, hand, corner, bias):
+    # lmv_gm of the hand-sized design in an .ac at 2.44 GHz with its collector on 0.6 V; the model at the
+    # same current must agree within 10 % in each part, which catches a factor of 2 or a lost r_b share
+    from mamlog import netlist, spiral
+
+    found = model.corners[corner]
+    deck = (spice_run.CASES / "gp" / "zin.spice").read_text().format(passives=found.passives,
+                                                                     celsius=f"{found.celsius:g}", bias=bias)
+    cell = spiral.with_coupling(netlist.cell_text(BASE, "lmv_gm"))
+    spice_run.prepare(tmp_path, deck, {"lmv_gm.spice": cell, "spiral.spice": (ROOT / "models" / "spiral.spice").read_text()})
+    result = spice_run.run(tmp_path)
+    assert result.returncode == 0, result.log[-2000:]
+    read = spice_run.values(result.log, ["collector", "resistance", "reactance"])
+    point = size.complete(model, dict(size.independent(model, hand), i_b=read["collector"], v_ce=0.6, lg=0.1e-9))
+    inductive, capacitive = model.input_reactance_terms(point, corner, 2.44e9)
+    resistance = model.input_resistance(point, corner) - model.omega() * point["lg"] / lmv.LG_QUALITY
+    reactance = inductive - model.omega() * point["lg"] - capacitive
+    print(f"\n{corner}: ngspice {read['resistance']:.2f} {read['reactance']:+.2f}j ohm at "
+          f"{read['collector'] * 1e3:.3f} mA, model {resistance:.2f} {reactance:+.2f}j ohm")
+    assert resistance == pytest.approx(read["resistance"], rel=0.1)
+    assert reactance == pytest.approx(read["reactance"], rel=0.1)
+
+
+@pytest.mark.parametrize("scale, broken", [(0.999, True), (1.001, False)])
+def test_the_linearity_bound_just_past_its_limit(model, hand, scale, broken, monkeypatch):
+    # set the bound a hair under and over the hand point's own G_m / I_C, in both directions
+    ratio = model.transconductance(hand, "tt") / hand["i_b"]
+    monkeypatch.setattr(lmv, "LINEARITY", ratio * scale)
+    row = next(row for row in model.constraints(hand) if row[0].startswith("G_m <=") and row[0].endswith("at tt"))
+    assert (row[1] > row[2]) == broken

@@ -266,9 +266,20 @@ class Model:
         return 2 * math.pi * frequency
 
     def input_resistance(self, v, corner):
-        return (self.omega() * v["lg"] / LG_QUALITY + self.npn(v, "r_b", corner)
-                + self.spiral(v, "inductor2", "resistance")
-                + self.npn(v, "gm", corner) * self.spiral(v, "inductor2", "inductance") / v[f"c_in.{corner}"])
+        """Re Z_in of Q1 as drawn, C_ex from the base pin to the emitter outside r_b, to first order in
+        omega C_be r_b: r_b counts only through C_be's share of C_in."""
+        c_in = v[f"c_in.{corner}"]
+        return (self.omega() * v["lg"] / LG_QUALITY + self.spiral(v, "inductor2", "resistance")
+                + self.npn(v, "gm", corner) * self.spiral(v, "inductor2", "inductance") / c_in
+                + self.npn(v, "r_b", corner) * (self.npn(v, "c_be", corner) / c_in) ** 2)
+
+    def input_reactance_terms(self, v, corner, frequency):
+        """(inductive, capacitive) parts of Im Z_in, equation 4 with Q1's g_m R_Ls."""
+        omega = self.omega(frequency)
+        inductive = omega * (v["lg"] + self.spiral(v, "inductor2", "inductance"))
+        capacitive = (1 + self.npn(v, "gm", corner) * self.spiral(v, "inductor2", "resistance")) / (
+            omega * v[f"c_in.{corner}"])
+        return inductive, capacitive
 
     def input_capacitance(self, v, corner):
         return self.npn(v, "c_be", corner) + self.corners[corner].cap * v["c_ex"]
@@ -362,16 +373,15 @@ class Model:
             gm = self.npn(v, "gm", name)
             c_in = v[f"c_in.{name}"]
             r_in = self.input_resistance(v, name)
-            l_total = v["lg"] + self.spiral(v, "inductor2", "inductance")
 
             # input match, equations 76 and 77 recast for Q1 with C_ex
             equal(f"C_in at {name}", c_in, self.input_capacitance(v, name))
             at_most(f"input resistance at {name}, upper", r_in, MATCH_RESISTANCE[1])
             at_most(f"input resistance at {name}, lower", MATCH_RESISTANCE[0], r_in)
-            at_most(f"input reactance at {name}, 2.48 GHz", self.omega(self.band[1]) * l_total,
-                    MATCH_REACTANCE + 1 / (self.omega(self.band[1]) * c_in))
-            at_most(f"input reactance at {name}, 2.40 GHz", 1 / (self.omega(self.band[0]) * c_in),
-                    MATCH_REACTANCE + self.omega(self.band[0]) * l_total)
+            inductive, capacitive = self.input_reactance_terms(v, name, self.band[1])
+            at_most(f"input reactance at {name}, 2.48 GHz", inductive, MATCH_REACTANCE + capacitive)
+            inductive, capacitive = self.input_reactance_terms(v, name, self.band[0])
+            at_most(f"input reactance at {name}, 2.40 GHz", capacitive, MATCH_REACTANCE + inductive)
 
             # noise of the LNA stage and the linearity of Q1
             # The LNA-stage row takes the GP form with its correlation term at its own sign, which

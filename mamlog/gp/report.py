@@ -93,10 +93,8 @@ def pushing(model, values, corner="tt"):
 
 
 def s11(model, values, corner, frequency):
-    omega = 2 * math.pi * frequency
-    c_in = values[f"c_in.{corner}"]
-    reactance = omega * (values["lg"] + model.spiral(values, "inductor2", "inductance")) - 1 / (omega * c_in)
-    impedance = complex(model.input_resistance(values, corner), reactance)
+    inductive, capacitive = model.input_reactance_terms(values, corner, frequency)
+    impedance = complex(model.input_resistance(values, corner), inductive - capacitive)
     return 20 * math.log10(abs((impedance - lmv.SOURCE) / (impedance + lmv.SOURCE)))
 
 
@@ -131,7 +129,7 @@ def figures(model, values):
                    "secant over 100 mV about the vtune of 2.44 GHz"))
         for frequency in model.band:
             add(Figure(f"S11 at {frequency / 1e9:.2f} GHz", corner, s11(model, values, corner, frequency), "dB",
-                       "Z_in of the recast equation 1, Lg with Q = 30"))
+                       "Z_in of Q1 as drawn to first order in omega C_be r_b, Lg with Q = 30"))
         add(Figure("LNA-stage NF, as drawn", corner, db(lna_signed(model, values, corner)), "dB",
                    "mamlog.noise lna_signed"))
         add(Figure("LNA-stage NF, GP form", corner,
@@ -167,3 +165,31 @@ def markdown(model, values):
         shown = "none" if figure.value is None else f"{figure.value:.4g}"
         lines.append(f"| {figure.name} | {figure.corner} | {shown} | {figure.unit} | {NOT_RUN} | {figure.method} |")
     return "\n".join(lines) + "\n"
+
+
+# PREDICTION AGAINST NGSPICE
+
+MISS_DB = 3.0  # a predicted gain or NF further than this from ngspice is a listed miss
+
+
+@dataclass(frozen=True)
+class Comparison:
+    name: str
+    corner: str
+    predicted: float  # dB
+    simulated: float  # dB
+    miss: bool
+
+
+def compare(name, corner, predicted, simulated):
+    """A GP figure in dB beside its ngspice value; a gap over MISS_DB either way is a miss. A value that
+    is missing or not finite can't be compared and fails."""
+    for label, value in (("prediction", predicted), ("ngspice value", simulated)):
+        if value is None or isinstance(value, bool) or not math.isfinite(value):
+            raise ValueError(f"{name} at {corner}: the {label} is {value!r}, so it can't be compared")
+    return Comparison(name, corner, predicted, simulated, abs(predicted - simulated) > MISS_DB)
+
+
+def misses(comparisons):
+    return [f"{row.name} at {row.corner}: predicted {row.predicted:.2f} dB, ngspice {row.simulated:.2f} dB"
+            for row in comparisons if row.miss]
