@@ -21,22 +21,22 @@ fixed, again without easing a requirement. The figures in the failing cases
 are the reviewers' calculations and probes made outside the project. The
 project has not rerun them, except where a row names its own test.
 
-The project is at step 1 of the order of work. It holds the design records
-with their range checks (``mamlog.design``), the netlists
+The project has built steps 1 to 3 of the order of work. It holds the design
+records with their range checks (``mamlog.design``), the netlists
 ``cells/lmv_gm.spice`` and ``cells/lmv_core.spice``, the layouts of ``lmv_gm``
 and ``lmv_core``, and ``signoff run signoff/lmv.toml``, whose drc and lvs
 checks run on those two cells. The varactor change is built into ``lmv_core``
-(DR13, DR15 and DR16). Each side has one inversion-mode sg13_hv_nmos varactor,
-AC-coupled through cap_cmim and biased from ``vvar`` through rppd, and a fixed
-cap_cmim sits across ``tkp`` and ``tkn``. No cell uses sg13_hv_svaricap any
-more. M2 to M5 and both varactors use the kit's RF model card in the
-schematic netlist. The tank is still hand-sized, taken from a probe ahead of
-device fitting. Two tests cover DR13 except for its vco rows, and the drc and
-lvs of ``lmv_core`` cover the layout part of DR17. The device fits of step 2
-and the project's spiral model exist (``make fits``, ``models/``), and they
-found F1 below. No bench, GP, fault or own extraction exists yet, so every
-other entry under "covered by" names the test or run that will cover the
-finding and the step that adds it.
+(DR13, DR15 and DR16). Each side has inversion-mode sg13_hv_nmos varactors,
+AC-coupled through cap_cmim and biased from ``vvar`` through rppd, and an
+optional fixed cap_cmim sits across ``tkp`` and ``tkn``. No cell uses
+sg13_hv_svaricap any more. M2 to M5 and both varactors use the kit's RF model
+card in the schematic netlist. The committed design is still the hand-sized
+one. The device fits and the project's spiral model of step 2 (``make fits``,
+``models/``) found F1 below. The noise derivation (``mamlog.noise``), the GP
+(``make size``, ``mamlog.gp``) and the frozen commutation factor
+(``make commutation``) of step 3 found F2 to F5. No bench, tile netlist,
+fault or own extraction exists yet, so an entry under "covered by" that
+names a later step is a test or run that will cover the finding there.
 
 .. list-table:: Findings of the plan's design reviews
    :header-rows: 1
@@ -595,6 +595,80 @@ plan's tank, from the kit's own model cards.
      - fixed by the instance form of DR26. The figures of the failing case
        are those of the earlier sweep of whole widths, which the fits of one
        instance replace.
+
+The noise derivation and the GP of step 3 found F2 to F5 while they were
+built. Each failing case is a run or calculation of this project, named in
+its row.
+
+.. list-table:: Findings of the noise derivation and the GP
+   :header-rows: 1
+   :widths: 5 30 6 22 20 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - F2
+     - The correlation-sign fault of DR8 flips the sign of the correlation
+       term of Q1's LNA stage and must fail the comparison of the signed
+       LNA-stage NF with ``nf_lna``. With C_ex from the base pin to the
+       emitter, outside r_b, as drawn, the signed correlation is +0.0074 of
+       an F - 1 of 0.44 at the point of ``tests/cases/noise/q1.spice``
+       (8 emitters, 2.39 mA, tt), so a flip moves F by 0.015, under the clean
+       error of the exact expression against ngspice (0.026). DR8's 0.47 is
+       the flip of the circuit with C_ex moved behind r_b, which only the GP
+       form holds.
+     - high
+     - None yet. The fault as planned can't fail, and the plan must name
+       another planted error in the noise model that the comparison can
+       catch.
+     - ``tests/test_noise.py`` (the signed expression against ngspice, and
+       worst against signed)
+     - open, held as ``unbuilt:fault:correlation_sign`` in
+       ``signoff/pending``
+   * - F3
+     - The GP form of the LNA stage, with C_ex moved behind r_b and the
+       correlation at its worst sign, gives F - 1 = 1.09 where the stage as
+       drawn gives 0.44 and ngspice 0.47 at the same point, so the objective
+       and the NF rows of the GP are about 2.5 times too pessimistic in the
+       LNA term.
+     - medium
+     - The objective keeps the worst sign, as the thesis does in section V-A.
+       The LNA-stage NF constraint at each corner takes the moved circuit
+       with its correlation at its own sign, a signomial that the solver
+       condenses, and the prediction table prints the exact expression as
+       drawn beside the GP form.
+     - ``tests/test_noise.py``, the prediction table of ``make size``
+     - open: a posynomial closer to the stage as drawn is not derived
+   * - F4
+     - With C_ex moved behind r_b, as the recast of equations 76 and 77
+       first took it, Re Z_in of the hand-sized ``lmv_gm`` at ss_hot came to
+       43.1 ohm where an .ac in ngspice reads 32.0 ohm, and Im Z_in to
+       -46.7 ohm against -51.4 ohm. r_b counts only through C_be's share of
+       C_in when C_ex sits outside it, and equation 4 keeps the g_m R_Ls
+       term.
+     - high
+     - The GP takes Q1's input as drawn to first order in omega C_be r_b:
+       Re Z_in = R_Lg + R_Ls + g_m L_s / C_in + r_b (C_be / C_in)^2 and
+       Im Z_in = omega (L_g + L_s) - (1 + g_m R_Ls) / (omega C_in).
+     - ``tests/test_gp_model.py`` holds both parts within 10% of the .ac at
+       tt and ss_hot (within 2% in the run of this step)
+     - fixed
+   * - F5
+     - The substrate loss of the spiral in equation 54, omega^2 C_s^2 R_s,
+       assumes R_sub small against the oxide's reactance. For the hand-sized
+       tank spiral the model's R_sub is 5.4 kohm and the oxide's reactance
+       2.5 kohm, and the expression gives 0.85 mS per node where the pi
+       model's own shunt branch gives 0.089 mS, a quarter of the whole tank
+       loss.
+     - medium
+     - The spiral fits hold the shunt conductance of one side of the pi at
+       2.44 GHz (``g_shunt``), which the GP's tank loss and its phase noise
+       take.
+     - ``models/fits.toml``, ``doc/fits.md``
+     - fixed
 
 Review of the instance form
 ---------------------------

@@ -1,5 +1,6 @@
 import math
 import os
+import shutil
 import subprocess
 import sys
 
@@ -107,3 +108,54 @@ def test_an_infeasible_size_writes_nothing(tmp_path):
     assert "infeasible" in finished.stderr and "total current" in finished.stderr
     assert "Nothing was written" in finished.stderr
     assert not out.exists() and not report_path.exists()
+
+
+# GAIN AGAINST A CONVERSION RUN
+
+def reference_point(model):
+    """The middle point of the commutation factor's reference set (R_L, R_o and C_IF each inside the grid),
+    a recorded transient conversion run at ss_hot of the hand-sized core with those loads."""
+    from mamlog import commutation, conversion
+
+    table = commutation.load(ROOT / "models" / "commutation.toml")
+    point = sorted(table.points, key=lambda p: (p.r_load, p.r_series, p.c_if))[len(table.points) // 2]
+    hand = size.start_point(model)
+    values = size.complete(model, dict(size.independent(model, hand), r_load=point.r_load, r_series=point.r_series,
+                                       c_if=point.c_if, lg=conversion.LG))
+    return point, values
+
+
+def predicted_gain(model, values):
+    from mamlog.gp import report as module
+
+    return 20 * math.log10(module.bench_gain(model, values, "ss_hot", model.factor(values)))
+
+
+def test_the_gain_expression_against_a_conversion_run(model):
+    point, values = reference_point(model)
+    predicted = predicted_gain(model, values)
+    row = report.compare("gain", "ss_hot", predicted, point.gain_db)
+    print(f"\nss_hot, R_L {point.r_load:.0f} ohm, R_o {point.r_series:.0f} ohm, C_IF {point.c_if * 1e12:.2f} pF: "
+          f"predicted {predicted:.2f} dB, conversion run {point.gain_db:.2f} dB")
+    # tight enough to catch a factor of 2 in the gain (6 dB)
+    assert abs(predicted - point.gain_db) < 2.0
+    assert not report.misses([row])
+
+
+def test_a_doubled_gain_model_shows_as_a_listed_gain_miss(tmp_path, model):
+    import importlib.util
+
+    tree = tmp_path / "tree"
+    shutil.copytree(ROOT / "mamlog", tree / "mamlog", ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-s", "-p1", "-d", str(tree), "-i", str(ROOT / "tests" / "faults" / "gain_doubled.patch")],
+                   check=True)
+    spec = importlib.util.spec_from_file_location("patched_model", tree / "mamlog" / "gp" / "model.py")
+    patched = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(patched)
+    doubled = patched.Model(model.fits, model.commutation, model.base, model.corners, model.limits)
+    point, values = reference_point(model)
+    clean = predicted_gain(model, values)
+    planted = predicted_gain(doubled, values)
+    assert planted == pytest.approx(clean + 20 * math.log10(2), abs=1e-9)
+    listed = report.misses([report.compare("gain", "ss_hot", planted, point.gain_db)])
+    assert listed and listed[0].startswith("gain at ss_hot")

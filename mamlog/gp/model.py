@@ -7,7 +7,7 @@ import sympy
 
 from mamlog import design as design_module
 from mamlog import noise
-from mamlog.fit import devices, table
+from mamlog.fit import devices, forms, table
 from mamlog.fit.runs import corners as read_corners
 from mamlog.fit.monomial import FitError
 from mamlog.gp.posy import from_sympy
@@ -210,9 +210,9 @@ class Model:
         monomial = table.lookup(self.fits, table.entry_name(device, quantity, corner, None))
         density = v["i_b"] / (2 * FINGER[device] * v[fingers] * v[instances])
         value = _apply(monomial, {"fingers": v[fingers], "density": density, "vds": vds})
-        if quantity in ("gm", "g_ds", "c_gs", "c_gd"):
+        if quantity in forms.SCALED:
             return value * v[instances]
-        if quantity == "r_g":
+        if quantity in forms.DIVIDED:
             return value / v[instances]
         return value
 

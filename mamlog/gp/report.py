@@ -98,6 +98,14 @@ def s11(model, values, corner, frequency):
     return 20 * math.log10(abs((impedance - lmv.SOURCE) / (impedance + lmv.SOURCE)))
 
 
+def bench_gain(model, values, corner, factor, frequency=lmv.CENTRE):
+    """The gain at the pins of a bench whose Lg is given (values["lg"]) and need not resonate the input:
+    G_m takes the whole |R_s + Z_in| in place of R_s + Re Z_in."""
+    inductive, capacitive = model.input_reactance_terms(values, corner, frequency)
+    resonant = lmv.SOURCE + model.input_resistance(values, corner)
+    return model.gain(values, corner, factor) * resonant / abs(complex(resonant, inductive - capacitive))
+
+
 def lna_signed(model, values, corner):
     """F of the LNA stage as drawn (C_ex outside r_b), the exact expression of mamlog.noise."""
     symbols = model.noise_symbols(values, corner)

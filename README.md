@@ -330,10 +330,10 @@ The parts below are not built yet. Each carries a rule from the second review of
 
 | Path | Contents |
 |---|---|
-| `mamlog/` | the Python package: `design`, `netlist`, `layout`, `kit`, `spiral`, `cli` |
+| `mamlog/` | the Python package: `design`, `netlist`, `layout`, `kit`, `spiral`, `fit`, `noise`, `startup`, `conversion`, `commutation`, `gp`, `cli` |
 | `designs/` | sized instances |
 | `cells/` | generated SPICE schematics |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `models/` | models of our own: the spiral subcircuits and the generated fit table `fits.toml` |
+| `models/` | models of our own: the spiral subcircuits, the generated fit table `fits.toml` and the generated commutation factor `commutation.toml` |
 | `doc/` | the design review table and the generated fit report `fits.md` |
-| `tests/` | pytest; `tests/cases/` holds inputs the project writes (design records, layout sizings, netlists, probe decks and the simulation bench), `tests/fixtures/` files taken from elsewhere |
+| `tests/` | pytest; `tests/cases/` holds inputs the project writes (design records, layout sizings, netlists, probe decks and the simulation benches), `tests/faults/` the planted patches, `tests/fixtures/` files taken from elsewhere |
