@@ -288,7 +288,7 @@ def test_instance_forms_scale_with_the_instance_count():
     for device in forms.MOS:
         single = forms.transistor(entries, device, "tt", 4, 1, 20e-6, DRAIN_VOLTAGE[device])
         double = forms.transistor(entries, device, "tt", 8, 2, 20e-6, DRAIN_VOLTAGE[device])
-        assert set(single) == {"gm", "g_ds", "c_gs", "c_gd", "r_g", "v_gs"}
+        assert set(single) == {"gm", "g_ds", "c_gs", "c_gd", "c_db", "r_g", "v_gs"}
         for quantity in forms.SCALED:
             assert double[quantity] == pytest.approx(2 * single[quantity], rel=1e-12), (device, quantity)
         assert double["r_g"] == pytest.approx(single["r_g"] / 2, rel=1e-12) and double["r_g"] < single["r_g"]

@@ -83,7 +83,8 @@ LV_NMOS = Transistor(
     bulk=0.5,
     input_low=0.0,
     input_high=1.5,
-    quantities=(("gm", "S"), ("g_ds", "S"), ("c_gs", "F"), ("c_gd", "F"), ("r_g", "ohm"), ("v_gs", "V")),
+    quantities=(("gm", "S"), ("g_ds", "S"), ("c_gs", "F"), ("c_gd", "F"), ("c_db", "F"), ("r_g", "ohm"),
+                ("v_gs", "V")),
     length=0.13,
     finger_width=5.0,
     density=True,
@@ -289,6 +290,7 @@ def transistor_points(device, size, rows):
             points["g_ds"].append(low["y22"].real)
             points["c_gs"].append((low["y11"].imag + low["y12"].imag) / omega)
             points["c_gd"].append(-low["y12"].imag / omega)
+            points["c_db"].append((low["y22"].imag + low["y12"].imag) / omega)
             points["r_g"].append((1 / rf["y11"]).real)
             points["v_gs"].append(bias)
     return {key: np.asarray(values) for key, values in points.items()}

@@ -4,7 +4,7 @@ from mamlog.fit import devices, table
 from mamlog.fit.monomial import FitError
 
 MOS = (devices.LV_NMOS.name, devices.HV_NMOS.name)
-SCALED = ("gm", "g_ds", "c_gs", "c_gd")  # times the instance count
+SCALED = ("gm", "g_ds", "c_gs", "c_gd", "c_db")  # times the instance count
 DIVIDED = ("r_g",)  # over the instance count
 HELD = ("v_gs",)  # the bias of every instance alike
 
