@@ -97,13 +97,19 @@ def test_the_swing_follows_the_tank_loss(model, hand):
         assert 0.3 < swing < 2.0
 
 
-def test_the_hand_sized_tank_is_near_its_transient(model, hand):
-    # tests/test_transient.py ran this tank at 2.293 GHz (vtune 0) and 2.567 GHz (VDD) at tt over 100 ns,
-    # outside CI on commit 43349c6; the model must put it within 5 %, which catches a factor of 2 in C or L
+# 100 ns transients of the hand-sized core at a 5 ps step (ss_cold at VDD 2 ps), frequency over the last
+# 10 ns, from the decks of tests/test_transient.py, outside CI on commit 43349c6
+TRANSIENT = {"tt": (2.293e9, 2.567e9), "ss_cold": (2.333e9, 2.594e9), "ss_hot": (2.331e9, 2.594e9),
+             "ff_hot": (2.259e9, 2.537e9)}
+
+
+@pytest.mark.parametrize("corner", list(TRANSIENT))
+def test_the_hand_sized_tank_is_near_its_transient(model, hand, corner):
+    # within 3 %, which catches a factor of 2 in C or L and a lost node capacitance of 6 % or more
     from mamlog.gp import report
 
-    assert report.tank_frequency(model, hand, "tt", 0) == pytest.approx(2.293e9, rel=0.05)
-    assert report.tank_frequency(model, hand, "tt", 1) == pytest.approx(2.567e9, rel=0.05)
+    for end in (0, 1):
+        assert report.tank_frequency(model, hand, corner, end) == pytest.approx(TRANSIENT[corner][end], rel=0.03)
 
 
 # PASSIVES

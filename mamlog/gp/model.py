@@ -299,11 +299,11 @@ class Model:
 
     def node_capacitance(self, v, corner, share=1.0):
         """Capacitance on each tank node besides the varactor: the spiral's oxide, the cross pair
-        (equation 50), the switch gates through c_lo (equation 51, times share for the coupling
-        capacitor in series) and twice the fixed capacitor."""
+        (equation 50, with the drain junction that it leaves out), the switch gates through c_lo
+        (equation 51, times share for the coupling capacitor in series) and twice the fixed capacitor."""
         cap = self.corners[corner].cap
         return (self.spiral(v, "inductor3", "c_oxide") + self.cross(v, "c_gs", corner)
-                + 4 * self.cross(v, "c_gd", corner)
+                + 4 * self.cross(v, "c_gd", corner) + self.cross(v, "c_db", corner)
                 + share * (self.switch(v, "c_gs", corner) + self.switch(v, "c_gd", corner))
                 + 2 * cap * v["c_fixed"])
 

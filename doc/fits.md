@@ -1,6 +1,6 @@
 # Device fits
 
-These fits were made by `make fits` (`mamlog fit`) from the sweeps of commit 0b90150, and the table is generated from `models/fits.toml`, which holds every coefficient. The ngspice runs of that target took 161 s of CPU.
+These fits were made by `make fits` (`mamlog fit`) from the sweeps of commit cae7270, and the table is generated from `models/fits.toml`, which holds every coefficient. The ngspice runs of that target took 163 s of CPU.
 Each fit is K times the product of its variables to their exponents, in the units shown, least squares in log space. The MOS and varactor fits are of one RF instance (`rfmode=1 pre_layout=1`) against its finger count. Each varactor fit takes V_GS + 3 V in place of V_GS, and the C-V curve is fitted in pieces of V_GS. The errors are relative, over the fitted points, and the worst point is given in the order of the variables.
 
 | Fit | Unit | K | Exponents | Range | Points | Max error | RMS error | Worst point |
@@ -29,48 +29,56 @@ Each fit is K times the product of its variables to their exponents, in the unit
 | sg13_lv_nmos.g_ds.tt | S | 0.5122 | 1.002, 0.927, -1.343 | fingers 1 to 16, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 38.6% | 23.1% | 4, 1.4e-05, 0.2 |
 | sg13_lv_nmos.c_gs.tt | F | 1.217e-14 | 0.849, 0.073, -0.001 | fingers 1 to 16, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 20.6% | 8.3% | 4, 6e-05, 0.1 |
 | sg13_lv_nmos.c_gd.tt | F | 4.873e-15 | 0.947, 0.078, -0.212 | fingers 1 to 16, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 18.3% | 5.7% | 2, 6e-05, 0.1 |
+| sg13_lv_nmos.c_db.tt | F | 2.123e-14 | 1.256, 0.255, 0.057 | fingers 1 to 16, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 71.4% | 24.2% | 2, 6e-05, 0.1 |
 | sg13_lv_nmos.r_g.tt | ohm | 53.29 | -0.257, -0.040, 0.021 | fingers 1 to 16, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 15.1% | 8.3% | 4, 1e-05, 0.5 |
 | sg13_lv_nmos.v_gs.tt | V | 3.806 | 0.000, 0.170, -0.061 | fingers 1 to 16, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 4.8% | 1.4% | 1, 6e-05, 0.1 |
 | sg13_lv_nmos.gm.ss_cold | S | 0.4712 | 1.000, 0.544, 0.176 | fingers 1 to 16, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 23.7% | 7.7% | 16, 6e-05, 0.1 |
 | sg13_lv_nmos.g_ds.ss_cold | S | 0.5873 | 1.003, 0.961, -1.395 | fingers 1 to 16, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 43.0% | 24.7% | 4, 1.4e-05, 0.2 |
 | sg13_lv_nmos.c_gs.ss_cold | F | 1.038e-14 | 0.843, 0.054, 0.009 | fingers 1 to 16, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 20.9% | 8.7% | 4, 6e-05, 0.1 |
 | sg13_lv_nmos.c_gd.ss_cold | F | 4.619e-15 | 0.946, 0.074, -0.210 | fingers 1 to 16, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 18.1% | 5.8% | 2, 6e-05, 0.1 |
+| sg13_lv_nmos.c_db.ss_cold | F | 2.154e-14 | 1.256, 0.251, 0.051 | fingers 1 to 16, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 63.6% | 23.7% | 2, 6e-05, 0.1 |
 | sg13_lv_nmos.r_g.ss_cold | ohm | 50.98 | -0.264, -0.046, 0.023 | fingers 1 to 16, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 15.7% | 8.6% | 1, 1e-05, 0.5 |
 | sg13_lv_nmos.v_gs.ss_cold | V | 3.24 | 0.000, 0.143, -0.045 | fingers 1 to 16, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 4.2% | 1.2% | 1, 6e-05, 0.1 |
 | sg13_lv_nmos.gm.ss_hot | S | 0.3371 | 1.000, 0.524, 0.200 | fingers 1 to 16, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 31.5% | 9.7% | 16, 6e-05, 0.1 |
 | sg13_lv_nmos.g_ds.ss_hot | S | 0.4493 | 1.002, 0.917, -1.369 | fingers 1 to 16, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 37.7% | 22.7% | 4, 1.4e-05, 0.2 |
 | sg13_lv_nmos.c_gs.ss_hot | F | 1.289e-14 | 0.848, 0.082, 0.002 | fingers 1 to 16, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 21.1% | 8.4% | 4, 6e-05, 0.1 |
 | sg13_lv_nmos.c_gd.ss_hot | F | 4.735e-15 | 0.945, 0.079, -0.216 | fingers 1 to 16, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 18.3% | 5.8% | 2, 6e-05, 0.1 |
+| sg13_lv_nmos.c_db.ss_hot | F | 1.518e-14 | 1.217, 0.217, 0.056 | fingers 1 to 16, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 72.4% | 24.2% | 2, 6e-05, 0.1 |
 | sg13_lv_nmos.r_g.ss_hot | ohm | 54.67 | -0.260, -0.039, 0.023 | fingers 1 to 16, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 15.4% | 8.3% | 4, 1e-05, 0.5 |
 | sg13_lv_nmos.v_gs.ss_hot | V | 4.226 | 0.000, 0.176, -0.066 | fingers 1 to 16, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 5.5% | 1.6% | 1, 6e-05, 0.1 |
 | sg13_lv_nmos.gm.ff_hot | S | 0.4382 | 1.000, 0.546, 0.213 | fingers 1 to 16, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 36.8% | 11.0% | 16, 6e-05, 0.1 |
 | sg13_lv_nmos.g_ds.ff_hot | S | 0.587 | 1.002, 0.932, -1.343 | fingers 1 to 16, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 36.6% | 21.7% | 16, 1e-05, 0.5 |
 | sg13_lv_nmos.c_gs.ff_hot | F | 1.36e-14 | 0.853, 0.085, -0.007 | fingers 1 to 16, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 20.2% | 8.1% | 4, 6e-05, 0.1 |
 | sg13_lv_nmos.c_gd.ff_hot | F | 5.235e-15 | 0.947, 0.084, -0.219 | fingers 1 to 16, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 18.6% | 5.7% | 2, 6e-05, 0.1 |
+| sg13_lv_nmos.c_db.ff_hot | F | 1.837e-14 | 1.257, 0.246, 0.075 | fingers 1 to 16, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 84.2% | 24.9% | 2, 6e-05, 0.1 |
 | sg13_lv_nmos.r_g.ff_hot | ohm | 54.75 | -0.254, -0.037, 0.020 | fingers 1 to 16, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 14.8% | 8.1% | 4, 1e-05, 0.5 |
 | sg13_lv_nmos.v_gs.ff_hot | V | 4.874 | 0.000, 0.208, -0.083 | fingers 1 to 16, density 1e-05 to 6e-05 A/um, vds 0.1 to 0.5 V | 120 | 6.2% | 1.7% | 1, 6e-05, 0.1 |
 | sg13_hv_nmos.gm.tt | S | 0.39 | 0.996, 0.547, 0.066 | fingers 1 to 32, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 144 | 12.6% | 3.3% | 32, 2.4e-05, 0.3 |
 | sg13_hv_nmos.g_ds.tt | S | 0.363 | 1.042, 0.848, -0.806 | fingers 1 to 32, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 144 | 54.2% | 23.1% | 1, 2.4e-05, 0.3 |
 | sg13_hv_nmos.c_gs.tt | F | 3.928e-14 | 0.922, 0.072, -0.014 | fingers 1 to 32, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 144 | 6.3% | 3.4% | 4, 2.4e-05, 0.3 |
 | sg13_hv_nmos.c_gd.tt | F | 1.092e-14 | 0.752, 0.057, -0.171 | fingers 1 to 32, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 144 | 32.7% | 11.5% | 32, 2.4e-05, 0.3 |
+| sg13_hv_nmos.c_db.tt | F | 2.441e-14 | 1.154, 0.212, -0.063 | fingers 1 to 32, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 144 | 48.1% | 23.7% | 2, 2.4e-05, 0.3 |
 | sg13_hv_nmos.r_g.tt | ohm | 29.13 | -0.288, -0.106, 0.024 | fingers 1 to 32, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 144 | 15.0% | 7.4% | 32, 2.4e-05, 0.6 |
 | sg13_hv_nmos.v_gs.tt | V | 4.704 | 0.000, 0.132, -0.024 | fingers 1 to 32, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 144 | 2.1% | 0.9% | 1, 2.4e-05, 0.3 |
 | sg13_hv_nmos.gm.ss_cold | S | 0.4175 | 0.996, 0.545, 0.047 | fingers 1 to 32, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 144 | 9.2% | 2.5% | 32, 2.4e-05, 0.3 |
 | sg13_hv_nmos.g_ds.ss_cold | S | 0.1819 | 1.043, 0.783, -0.671 | fingers 1 to 32, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 144 | 51.2% | 20.4% | 1, 2.4e-05, 0.3 |
 | sg13_hv_nmos.c_gs.ss_cold | F | 3.841e-14 | 0.922, 0.070, -0.011 | fingers 1 to 32, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 144 | 6.1% | 3.4% | 1, 3e-06, 1.2 |
 | sg13_hv_nmos.c_gd.ss_cold | F | 9.34e-15 | 0.746, 0.044, -0.142 | fingers 1 to 32, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 144 | 30.0% | 11.1% | 32, 2.4e-05, 0.3 |
+| sg13_hv_nmos.c_db.ss_cold | F | 2.659e-14 | 1.155, 0.214, -0.066 | fingers 1 to 32, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 144 | 43.0% | 23.7% | 32, 2.4e-05, 0.3 |
 | sg13_hv_nmos.r_g.ss_cold | ohm | 30.23 | -0.288, -0.102, 0.022 | fingers 1 to 32, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 144 | 15.0% | 7.5% | 32, 2.4e-05, 0.6 |
 | sg13_hv_nmos.v_gs.ss_cold | V | 3.999 | 0.000, 0.112, -0.020 | fingers 1 to 32, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 144 | 1.5% | 0.8% | 1, 2.4e-05, 0.3 |
 | sg13_hv_nmos.gm.ss_hot | S | 0.2788 | 0.996, 0.530, 0.089 | fingers 1 to 32, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 144 | 16.8% | 4.4% | 32, 2.4e-05, 0.3 |
 | sg13_hv_nmos.g_ds.ss_hot | S | 0.6281 | 1.043, 0.903, -0.984 | fingers 1 to 32, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 144 | 55.8% | 25.7% | 1, 2.4e-05, 0.3 |
 | sg13_hv_nmos.c_gs.ss_hot | F | 3.873e-14 | 0.919, 0.074, -0.011 | fingers 1 to 32, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 144 | 7.5% | 3.6% | 4, 2.4e-05, 0.3 |
 | sg13_hv_nmos.c_gd.ss_hot | F | 1.26e-14 | 0.749, 0.071, -0.202 | fingers 1 to 32, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 144 | 35.9% | 12.2% | 32, 2.4e-05, 0.3 |
+| sg13_hv_nmos.c_db.ss_hot | F | 1.868e-14 | 1.125, 0.184, -0.058 | fingers 1 to 32, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 144 | 53.5% | 23.6% | 2, 2.4e-05, 0.3 |
 | sg13_hv_nmos.r_g.ss_hot | ohm | 28.29 | -0.291, -0.110, 0.028 | fingers 1 to 32, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 144 | 14.9% | 7.2% | 32, 2.4e-05, 0.6 |
 | sg13_hv_nmos.v_gs.ss_hot | V | 5.701 | 0.000, 0.143, -0.026 | fingers 1 to 32, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 144 | 2.8% | 1.1% | 1, 2.4e-05, 0.3 |
 | sg13_hv_nmos.gm.ff_hot | S | 0.3541 | 0.996, 0.546, 0.083 | fingers 1 to 32, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 144 | 15.9% | 4.1% | 32, 2.4e-05, 0.3 |
 | sg13_hv_nmos.g_ds.ff_hot | S | 0.6264 | 1.040, 0.900, -0.933 | fingers 1 to 32, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 144 | 55.2% | 24.9% | 1, 2.4e-05, 0.3 |
 | sg13_hv_nmos.c_gs.ff_hot | F | 4.101e-14 | 0.922, 0.074, -0.014 | fingers 1 to 32, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 144 | 6.7% | 3.4% | 4, 2.4e-05, 0.3 |
 | sg13_hv_nmos.c_gd.ff_hot | F | 1.272e-14 | 0.758, 0.070, -0.202 | fingers 1 to 32, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 144 | 34.7% | 11.8% | 32, 2.4e-05, 0.3 |
+| sg13_hv_nmos.c_db.ff_hot | F | 2.207e-14 | 1.153, 0.210, -0.059 | fingers 1 to 32, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 144 | 54.7% | 23.9% | 2, 2.4e-05, 0.3 |
 | sg13_hv_nmos.r_g.ff_hot | ohm | 28.06 | -0.291, -0.110, 0.026 | fingers 1 to 32, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 144 | 15.2% | 7.5% | 32, 2.4e-05, 0.6 |
 | sg13_hv_nmos.v_gs.ff_hot | V | 5.793 | 0.000, 0.158, -0.029 | fingers 1 to 32, density 3e-06 to 2.4e-05 A/um, vds 0.3 to 1.2 V | 144 | 2.7% | 1.1% | 1, 2.4e-05, 0.3 |
 | varactor.c.tt.vtune0.piece0 | F | 5.448e-14 | 0.667, 0.584, -0.005 | fingers 1 to 36, length 0.45 to 0.6 um, vgs -2 to -1.75 V | 108 | 35.0% | 12.2% | 36, 0.6, -2 |
@@ -471,4 +479,4 @@ Each fit is K times the product of its variables to their exponents, in the unit
 | inductor3.g_shunt | S | 1.109e-07 | 0.624, 1.039, 1.061 | diameter 40 to 300 um, width 2 to 15 um, turns 2 to 6 | 310 | 42.9% | 5.0% | 40, 2, 2 |
 | inductor3.coupling | 1 | 0.3713 | 0.099, -0.078, 0.258 | diameter 40 to 300 um, width 2 to 15 um, turns 2 to 6 | 310 | 8.6% | 2.4% | 280, 2, 6 |
 
-376 of 465 fits have a largest error above 10%.
+384 of 473 fits have a largest error above 10%.
