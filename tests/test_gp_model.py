@@ -112,6 +112,17 @@ def test_the_hand_sized_tank_is_near_its_transient(model, hand, corner):
         assert report.tank_frequency(model, hand, corner, end) == pytest.approx(TRANSIENT[corner][end], rel=0.03)
 
 
+# tank amplitude of the same runs, half the peak-to-peak of v(tkp,tkn) over the last 10 ns
+TRANSIENT_SWING = {"tt": (1.45, 1.56), "ss_cold": (1.52, 1.63), "ss_hot": (1.49, 1.61), "ff_hot": (1.37, 1.48)}
+
+
+@pytest.mark.parametrize("corner", list(TRANSIENT_SWING))
+def test_the_hand_sized_swing_is_near_its_transient(model, hand, corner):
+    # The model's tank loss reads high, so its swing reads 11 % to 27 % low; 30 % still catches a factor of 2.
+    for end in (0, 1):
+        assert hand[f"swing.{corner}.{end}"] == pytest.approx(TRANSIENT_SWING[corner][end], rel=0.3)
+
+
 # PASSIVES
 
 @pytest.mark.parametrize("capacitance", [20e-15, 0.5e-12, 6e-12])
