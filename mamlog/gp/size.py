@@ -211,16 +211,41 @@ def legal_width(device, width):
     raise GpError(f"no width near {width:g} um leaves the kit's crossings room")
 
 
+def roundings(model, values):
+    """Held counts to try in turn: the nearest of every count, then the spirals' turns taken the other
+    way, one spiral and then both, because a step of the turns (two in inductor3) moves the tank most."""
+    nearest = rounded_counts(model, values)
+    found = [nearest]
+    others = {}
+    for name, step in (("tank_turns", 2.0), ("ls_turns", 1.0)):
+        variable = next(variable for variable in model.variables if variable.name == name)
+        other = nearest[name] + (step if values[name] > nearest[name] else -step)
+        if variable.low <= other <= variable.high:
+            others[name] = other
+    for name, other in others.items():
+        found.append(dict(nearest, **{name: other}))
+    if len(others) == 2:
+        found.append(dict(nearest, **others))
+    return found
+
+
 def size(model, start):
-    """The sized tile: the relaxed optimum, then the optimum with every count held at its rounded value."""
+    """The sized tile: the relaxed optimum, then the optimum with every count held at its rounded value,
+    the first rounding of roundings() that is feasible."""
     began = time.process_time()
     relaxed, relaxed_objective, evaluations, _, _ = solve(model, start)
-    counts = rounded_counts(model, relaxed)
-    model.held = counts
-    try:
-        values, objective, more, active, settled = solve(model, relaxed, counts)
-    finally:
-        model.held = {}
+    refused = None
+    for counts in roundings(model, relaxed):
+        model.held = counts
+        try:
+            values, objective, more, active, settled = solve(model, relaxed, counts)
+            break
+        except Infeasible as error:
+            refused = refused or error
+        finally:
+            model.held = {}
+    else:
+        raise refused
     evaluations += more
     sized = to_design(model, values)
     return Sized(values, relaxed, objective, relaxed_objective, evaluations, time.process_time() - began,

@@ -12,6 +12,7 @@ TOLERANCE = 1e-6  # of a constraint in log space, about 1 ppm of its value
 PHASE_ONE_MARGIN = 1e-4  # log-space slack that phase I must reach below zero before phase II starts
 ITERATIONS = 60  # condensation rounds of a signomial problem
 SOLVER_ITERATIONS = 500  # SLSQP iterations of one convex problem
+PHASE_ONE_PASSES = 3  # of phase I from its own last point
 CONVERGED = 1e-4  # relative change of the objective between rounds
 
 
@@ -269,15 +270,26 @@ class Compiled:
             slack = max(row.log_value(y)[0] for row in rows)
             count = 0
             if slack > TOLERANCE or np.any(np.abs(self.residuals(y)) > TOLERANCE):
-                slack, y, count = phase_one(rows, equalities, y, bounds)
+                # SLSQP meets the equalities only to its own tolerance, so phase I may take a few passes
+                for _ in range(PHASE_ONE_PASSES):
+                    slack, y, passed = phase_one(rows, equalities, y, bounds)
+                    count += passed
+                    if slack <= TOLERANCE and not np.any(np.abs(self.residuals(y)) > TOLERANCE):
+                        break
             evaluations += count
             if self.trace:
                 self.trace(f"round {round_number}: phase I slack {slack:.3g} after {count} evaluations")
             if slack > TOLERANCE or np.any(np.abs(self.residuals(y)) > TOLERANCE):
-                if last is None and self.signomial and last_slack - slack > 1e-6:
+                # SLSQP can stall on phase I's least largest violation where the elastic problem, the least
+                # sum of violations, still reaches zero; its point then serves
+                elastic = self._elastic(rows, y, bounds)
+                if elastic.slack - 1 <= TOLERANCE:
+                    y = self.point(elastic.values)
+                elif last is None and self.signomial and last_slack - slack > 1e-6:
                     last_slack = slack
                     continue
-                raise self._infeasible(rows, y, slack)
+                else:
+                    raise elastic
             y, value, count = phase_two(self.objective, rows, equalities, y, bounds, self.residuals)
             evaluations += count
             if self.trace:
@@ -290,11 +302,12 @@ class Compiled:
     def _values(self, y):
         return {symbol: math.exp(value) for symbol, value in zip(self.symbols, y)}
 
-    def _infeasible(self, rows, y, slack):
-        """The constraints that must give way, by the least total violation from the point of phase I.
+    def _elastic(self, rows, y, bounds):
+        """The point of least total violation from y, as an Infeasible that names the constraints in conflict.
 
         Each row may exceed its limit by its own slack, and the sum of the slacks is minimised, so that a
-        row which can be met is met and the names left are those in conflict.
+        row which can be met is met and the names left are those in conflict. A slack of 1 means that the
+        point meets every row.
         """
         equalities = self.equalities()
         stacked = Rows(rows, len(y))
@@ -313,17 +326,19 @@ class Compiled:
             constraints.append({"type": "eq", "fun": lambda z: equalities.values(z[:width]),
                                 "jac": lambda z: np.hstack([equalities.gradients(z[:width]),
                                                             np.zeros((equalities.count, count))])})
-        bounds = [*self.bounds, *([(0.0, None)] * count)]
-        found = minimize(objective, start, jac=True, method="SLSQP", bounds=bounds, constraints=constraints,
+        found = minimize(objective, start, jac=True, method="SLSQP", bounds=[*bounds, *([(0.0, None)] * count)],
+                         constraints=constraints,
                          options={"maxiter": SOLVER_ITERATIONS, "ftol": 1e-12})
-        slacks = np.maximum(stacked.values(found.x[:width]), 0.0)
+        point = np.clip(found.x[:width], [low for low, _ in bounds], [high for _, high in bounds])
+        slacks = np.maximum(stacked.values(point), 0.0)
+        residuals = self.residuals(point)
         order = np.argsort(-slacks, kind="stable")
         binding = [self.names[index] for index in order if slacks[index] > 1e-4]
-        residuals = self.residuals(found.x[:width])
         binding += [name for name, residual in zip(self.equal_names, residuals) if abs(residual) > 1e-4]
         if not binding:
             binding = [self.names[int(np.argmax(stacked.values(y)))]]
-        return Infeasible(binding, math.exp(float(slacks.sum())), self._values(y))
+        total = float(slacks.sum()) + float(np.abs(residuals).sum())
+        return Infeasible(binding, math.exp(total), self._values(point))
 
 
 def phase_one(rows, equalities, y, bounds):
