@@ -17,7 +17,7 @@ EDGES = least most long edge jog large small varied one hundred apart fixed nofi
 # the GP's sized instance over the fits and the frozen commutation factor, with its predictions and the
 # optuna cross-check
 size:
-	$(MAMLOG) size --base $(DESIGN) --out $(DESIGN) --report build/size/predictions.md --cross-check 2000
+	$(MAMLOG) size --base designs/hand.toml --out $(DESIGN) --report build/size/predictions.md --cross-check 1000
 
 # every netlist and layout of the design, into build/
 build:

@@ -35,7 +35,7 @@ def parser():
 
     text = "size the tile by geometric programming over the fits and write the sized instance"
     command = commands.add_parser("size", help=text, description=text[0].upper() + text[1:] + ".")
-    command.add_argument("--base", default="designs/lmv.toml",
+    command.add_argument("--base", default="designs/hand.toml",
                          help="design whose records the GP does not size (default: %(default)s)")
     command.add_argument("--out", default="designs/lmv.toml", help="sized instance (default: %(default)s)")
     command.add_argument("--report", help="prediction table in Markdown")

@@ -12,7 +12,7 @@ from mamlog.gp.posy import Posy, PosyError, from_sympy
 
 ROOT = spice_run.CASES.parent.parent
 FITS = table.load(ROOT / "models" / "fits.toml")
-BASE = design.load(ROOT / "designs" / "lmv.toml")
+BASE = design.load(ROOT / "designs" / "hand.toml")
 FACTOR = 0.376  # a commutation factor for the tests that do not read the frozen fit
 
 

@@ -22,7 +22,7 @@ def build_model(limits=LIMITS):
     from mamlog import commutation
 
     return lmv.Model(table.load(ROOT / "models" / "fits.toml"), commutation.load(ROOT / "models" / "commutation.toml")
-                     .monomial, design.load(spice_run.CASES / "gp" / "hand.toml"), lmv.corners(limits),
+                     .monomial, design.load(ROOT / "designs" / "hand.toml"), lmv.corners(limits),
                      lmv.limits(limits))
 
 
@@ -101,7 +101,7 @@ def test_an_infeasible_size_writes_nothing(tmp_path):
     limits.write_text(LIMITS.read_text().replace("max = 3.0\n", "max = 0.949\n"))
     out = tmp_path / "sized.toml"
     report_path = tmp_path / "predictions.md"
-    finished = subprocess.run([sys.executable, "-m", "mamlog.cli", "size", "--base", str(spice_run.CASES / "gp" / "hand.toml"),
+    finished = subprocess.run([sys.executable, "-m", "mamlog.cli", "size", "--base", str(ROOT / "designs" / "hand.toml"),
                                "--out", str(out), "--report", str(report_path), "--limits", str(limits)],
                               cwd=ROOT, capture_output=True, text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
     assert finished.returncode == 1

@@ -179,12 +179,12 @@ We run the ngspice that PATH gives (`mamlog.fit.runs.ngspice`), in the fits and 
 | Sweep | Variables | Held fixed | Figures |
 |---|---|---|---|
 | npn13G2 | emitters 3 to 10, I_C 0.8 mA to 3 mA, V_CE 0.3 V to 1.1 V | substrate on the emitter | gm, C_be, C_bc, r_b, V_BE |
-| sg13_lv_nmos, one instance | fingers 1, 2, 4, 8, 16, I_D/W 10 uA/um to 60 uA/um, V_DS 0.1 V to 0.5 V | L = 0.13 um, 5 um fingers, V_SB = 0.5 V | gm, g_ds, C_gs, C_gd, r_g, V_GS |
+| sg13_lv_nmos, one instance | fingers 1, 2, 4, 8, 16, I_D/W 10 uA/um to 60 uA/um, V_DS 0.1 V to 0.5 V | L = 0.13 um, 5 um fingers, V_SB = 0.5 V | gm, g_ds, C_gs, C_gd, C_db, r_g, V_GS |
 | sg13_hv_nmos, one instance | fingers 1, 2, 4, 8, 16, 32, I_D/W 3 uA/um to 24 uA/um, V_DS 0.3 V to 1.2 V | L = 0.45 um, 10 um fingers, V_SB = 0.7 V | as above |
 | varactor, one sg13_hv_nmos instance with source and drain on vtune and bulk on VSS | fingers 1, 2, 3, 4, 6, 9, 12, 18, 36, L 0.45 um to 0.6 um, V_GS -2 V to 2.5 V in 0.125 V steps | 10 um fingers, vtune at 0, VDD/2 and VDD of each corner | series C and R at 2.44 GHz |
-| inductor2, inductor3 (the spiral model, no corners) | diameter 40 um to 300 um, width 2 um to 15 um, turns 1 (inductor3 2) to 6 | spacing 2.1 um | L, R, C_ox, R_sub, C_sub, and k of inductor3 |
+| inductor2, inductor3 (the spiral model, no corners) | diameter 40 um to 300 um, width 2 um to 15 um, turns 1 (inductor3 2) to 6 | spacing 2.1 um | L, R, C_ox, R_sub, C_sub, the shunt conductance G_sh of one side at 2.44 GHz, and k of inductor3 |
 
-gm, g_ds and the capacitances are taken from the admittances at 1 GHz, where the HBT's self-heating has settled and the gate resistance does not yet show (C_be is Im(Y11 + Y12)/omega and C_bc is -Im(Y12)/omega). r_g is Re(1/Y11) at 2.44 GHz with the drain shorted, so it holds the channel's distributed resistance as well. r_b is the high-frequency limit of Re(1/Y11), extrapolated from 2.44 GHz and 9.76 GHz on the assumption that the part above the limit falls as 1/f^2, so it holds the emitter resistance as well. The varactor's C and R are those of a series RC at 2.44 GHz.
+gm, g_ds and the capacitances are taken from the admittances at 1 GHz, where the HBT's self-heating has settled and the gate resistance does not yet show (C_be is Im(Y11 + Y12)/omega, C_bc is -Im(Y12)/omega and C_db is Im(Y22 + Y12)/omega). r_g is Re(1/Y11) at 2.44 GHz with the drain shorted, so it holds the channel's distributed resistance as well. r_b is the high-frequency limit of Re(1/Y11), extrapolated from 2.44 GHz and 9.76 GHz on the assumption that the part above the limit falls as 1/f^2, so it holds the emitter resistance as well. The varactor's C and R are those of a series RC at 2.44 GHz.
 
 A single monomial can't follow the varactor's C-V curve, so C and R are fitted in pieces of V_GS. Each run of the V_GS grid is halved until its largest error is under 5% or it holds three points, and each piece takes V_GS + 3 V as its variable. `mamlog.fit.table.varactor` picks the piece that holds a given V_GS, the first one where two pieces meet.
 
@@ -200,7 +200,7 @@ The same 360 um of varactor differs a great deal between the two forms. At tt, v
 
 ### Errors
 
-374 of the 463 fits of commit d76d4b2 have a largest error above 10%, and `doc/fits.md` gives each one's range and worst point. Most lie at an edge of the grid:
+384 of the 473 fits of commit cae7270 have a largest error above 10%, and `doc/fits.md` gives each one's range and worst point. Most lie at an edge of the grid:
 
 | Fits | Largest error | Worst at |
 |---|---|---|
@@ -212,7 +212,9 @@ The same 360 um of varactor differs a great deal between the two forms. At tt, v
 | hv gm, C_gd, r_g | 9% to 36% | 32 fingers at 24 uA/um and V_DS 0.3 V (r_g at 0.6 V) |
 | varactor C | above 10% in 139 of 192 pieces, at most 36% | 36 fingers at L = 0.6 um in depletion, and one finger at the knee |
 | varactor R | above 10% in all 192 pieces and above 50% in 8, at most 85% | one finger at L = 0.6 um at the knee, V_GS 0.5 V to 0.875 V |
+| lv and hv C_db | 43% to 84% | two fingers at the top of the current density and the least V_DS |
 | inductor2 R and C_ox | 11% | 60 um, 3 um, 6 turns |
+| inductor2 and inductor3 G_sh | 51% and 43% (RMS 6% and 5%) | the least diameter and width |
 
 Errors within one part in 10^9 of the largest rank as equal, and the first of them is the worst point, so that rounding noise in a rerun can't move it. V_GS does not depend on the finger count in the MOS fits, so their worst point names one finger.
 
@@ -231,6 +233,74 @@ The table is read whole before it is used. A missing, unknown or garbled field, 
 `tests/test_fit.py` runs the whole check once, every sweep of the target, so a stale table fails CI. It alters a copy of the table in one field of each kind (constant, exponent, shift, range, vtune, piece, errors, worst point, point count, unit), adds a duplicate, an extra entry and an extra piece, removes an entry, and each copy must fail while the clean table passes. Two planted patches in `tests/cases/fit/`, applied to a copy of the package, move the lv bulk bias from 0.5 V to 0.4 V and double TopMetal2's sheet resistance, and the check of the sweep concerned must fail on each. A test runs the sweep runner against a stand-in for ngspice and holds every MOS instance line of every deck to `rfmode=1` and `pre_layout=1` without `m`.
 
 The tests also compare swept points with direct ngspice runs of decks in `tests/cases/fit/`, the 36 instances of one finger written as 36 instance lines. In the run on commit d1ada55 both agreed to the digits printed: gm 63.21 mS and C_be 37.21 fF of npn13G2 with 8 emitters at 2.4 mA and 0.5 V, and at tt, vtune = 0, V_GS = 1 V and L = 0.45 um 0.7570 pF and 36.94 ohm of one varactor instance of 36 fingers, and 1.0576 pF and 2.420 ohm of 36 instances of one finger. The direct runs must lie within 5% of 0.757 pF and 36.9 ohm and of 1.058 pF and 2.42 ohm, so that a lost `rfmode` or a lost division of `rgo` fails. The instance forms of the fits must lie within the largest error that the piece used states. In that run C was 4.2% and 8.3% low and R 23.7% and 10.2% low, where piece 10 of tt at vtune = 0 states 11.2% for C and 27.1% for R. The other tests recover a known monomial from synthetic points, pick the worst point in both orders, scale the instance forms both ways, and refuse a missing, short, long or garbled sweep file, a garbled table, a failed run, a missed bias current, a point outside a range, an instance count below one and a finger count that the instances do not divide.
+
+## Sizing
+
+`make size` (`mamlog size`) sizes `lmv_gm` and `lmv_core` by geometric programming over the fits of `models/fits.toml` and the frozen commutation factor of `models/commutation.toml`, writes the sized instance to `designs/lmv.toml` through `mamlog.design`, and prints every figure that the GP predicts in a table with an empty ngspice column for the benches to fill (`build/size/predictions.md`). The records that the GP does not size (the base resistor of Q1, the bias resistors of the varactors and of the switch gates) are taken from the design given as `--base`. An infeasible problem ends with the names of the constraints that bind and writes nothing. `designs/hand.toml` keeps the hand-sized design as the start point and base of `make size`, the core of the commutation factor's reference set and the design of the model's tests, whatever `make size` writes to `designs/lmv.toml`.
+
+### Noise derivation
+
+`mamlog.noise` derives the noise factor in sympy from the node equations of the thesis's small-signal circuits, and `tests/test_noise.py` holds each result against the printed equation term by term. Under equation 29 the MOS stage of figure 5 gives equation 30, with c = -j0.395 (the printed 0.79 is 2|c|) and alpha = 0.8. The gate term of equation 26 lacks the 1/(5 gamma) of g_g, so equation 30 is the consistent one. Equations 37 and 43 follow from equations 31 to 42 with G_LMV = G_LNA 2/pi at the match of equation 4, and the large-signal G of equations 34, 36 and 42 is taken as printed. Equation 56 follows from equations 44 to 55 with Gamma_rms^2 = 0.5, reading the pair's noise in equation 45 as that of both devices. Its drain term lacks gamma, and R_L/(omega0^2 L) should read R_L/(omega0^2 L^2). The GP form uses both corrections. The thesis gives no gamma or delta, so the long-channel values 2/3 and 4/3 are used.
+
+For Q1 the module gives two forms of the LNA stage. `lna_signed` is the exact noise factor of the stage as drawn, with C_ex from the base pin to the emitter outside r_b, the circuit at its temperature and the source at T0 = 290 K. `lna_worst`, the GP's form, moves C_ex behind r_b (C_in = C_be + C_ex) and takes that circuit's correlation term, -omega^2 C_in (L_g + L_s) / (g_m R_s), at its worst sign. No resonance condition is used.
+
+| At tests/cases/noise/q1.spice (8 emitters, 2.39 mA, tt, 27 C) | F - 1 | NF |
+|---|---|---|
+| ngspice .noise | 0.468 | 1.67 dB |
+| `lna_signed`, operating point of the same run, r_e in R_Ls | 0.442 | 1.59 dB |
+| `lna_worst` | 1.092 | 3.20 dB |
+
+The test allows 10% of F - 1. These figures are from `pytest tests/test_noise.py` on commit 3803511. The move of C_ex behind r_b overstates r_b's share of the noise when C_ex is much larger than C_be, so the GP form is about 2.5 times the exact F - 1 at that point.
+
+### The GP
+
+`mamlog.gp.solver` solves a problem in log space with scipy's SLSQP. Every posynomial becomes a log-sum-exp, so a problem of posynomial constraints is convex. A constraint whose right side has more than one term (a signomial) is condensed at the last point to the monomial that touches it from below, so each round's problem lies inside the true one, and rounds are repeated until the objective moves by less than 1e-4 of itself. Equalities between sums are held exactly by the solver. Phase I finds the point of least violation, and an infeasible problem is refused with the constraints that an elastic problem (each constraint with its own slack, the sum of the slacks least) can't meet, the worst first. `mamlog.gp.posy` holds the posynomials as exponent tables, because sympy's expand took 8 s for one compile of the model and this takes 0.06 s.
+
+`mamlog.gp.model` writes the constraint set once over values that are either posynomials (for the GP) or floats (for the predictions and the optuna cross-check), so the two never drift apart. The sizes are the variables, and the sums that appear in a denominator (C_in at each corner, the swing at each corner and end, the varactor's gate voltage at each sample of the swing, and the varactor's capacitance through c_tune) are variables tied to their sums by equalities.
+
+| Constraint | At | Form |
+|---|---|---|
+| input match, equations 76 and 77 recast for Q1 as drawn | every corner, both band edges | 35 ohm <= Re Z_in <= 70 ohm and abs(Im Z_in) <= 15 ohm, where S11 stays under -12 dB |
+| LNA-stage noise factor | every corner | `lna_worst` with its correlation term at its own sign, at most the row less 0.5 dB |
+| G_m <= 28 I_C | every corner | DR2 |
+| gain at the pins with the board's load | every corner | 2 G_m k R_L R_b / (R_b + 2 R_o) at least the row plus 1 dB, k the frozen commutation factor |
+| headroom | every corner | I_B R_Ls + V_CE + V_DS2 + V_GS4 of one device at I_B + I_B R_tank / 2 + ripple + IF swing <= VDD + swing / pi |
+| swing | every corner, both ends of vtune | the swing equals 4 I_B / (pi g_tank) (equation 63 per node) and stays under VDD (equation 86) |
+| start-up | every corner, both ends | g_m4 b^2 >= alpha_lo g_tank (g_m4^2 + b^2) + g_m2 g_m4^2, b = 2 omega C_IF, alpha_lo = 2 (DR5, `mamlog.startup`) |
+| V_LO bounds, equations 80 and 81 | every corner, both ends | the swing at least twice the least swing that switches each pair fully |
+| tank, equations 83 and 84 | every corner | the tank reaches 2% past each band edge at its end of vtune, with the varactor's capacitance averaged over the swing |
+| tuning gain | every corner | f at vtune = VDD at most 1.2 times f at vtune = 0 |
+| total current | | I_B plus the bias block's 0.15 mA at most the row |
+| phase noise, equation 56 | tt, vtune 0 | at most the stretch row |
+| fit ranges | every fit | every variable of every fit inside its box, each varactor sample inside its piece |
+| kit geometry | both spirals | the kit's least diameter for the width and the 400 um nofill outline |
+
+The objective is the DSB noise factor of equation 10 at tt with `lna_worst`, the mixer term and the VCO term.
+
+Notes on the model:
+
+- The tank loss is taken per node (to the tank's midpoint): the spiral's series R, the spiral model's own shunt conductance to the substrate, the varactor's series R at its small-signal point, the gate resistances of both pairs, g_ds of M4 and the bias resistors. Equation 54's omega^2 C_ox^2 R_sub overstates the substrate loss tenfold where R_sub is several kohm, so the spiral fits now include the shunt conductance of one side of the pi (`g_shunt`).
+- The varactor's capacitance is its first harmonic under the swing, (2/pi) times the integral of C(V0 + a cos t) sin^2 t over half a period, by a five-point Gauss-Chebyshev rule. Each sample takes the fit piece that holds it, and the solver runs again with the pieces past any joint where a sample ends, for at most 12 rounds.
+- c_tune and c_lo are held at least 9 times the capacitance that they drive, and the low end of the tank counts them in series.
+- Q1's input impedance is that of C_ex from the base pin outside r_b, to first order in omega C_be r_b: Re Z_in = R_Lg + R_Ls + g_m L_s / C_in + r_b (C_be / C_in)^2, Im Z_in = omega (L_g + L_s) - (1 + g_m R_Ls) / (omega C_in). Against an .ac of `lmv_gm` it is within 2% in both parts at tt and ss_hot (`tests/test_gp_model.py`).
+- The collector shot noise is 2 kT g_m with the fits' terminal g_m. The npn13G2 card gives 1.137 times that at the point of the noise test.
+- Before the tank swings, the cross pair's source sits one V_GS under VDD, and V_DS of M4/M5 in the start-up's fits is that V_GS. Swinging, C_IF holds each IF node near the peak of the gate that conducts.
+
+After the relaxed optimum, the counts are rounded (emitters, turns, fingers and instances, the tank's turns to an even count, the spirals' widths to the nearest that the kit's crossings allow), and the GP solves again with them held. The capacitors become square cap_cmim by the kit's formula and R_L an rppd 2 um wide.
+
+### Predictions
+
+FILLED IN BY THE RUN
+
+### Cross-check and speed
+
+FILLED IN BY THE RUN
+
+### Start-up
+
+At small signal M2 is driven from the tank node that M4 drains and pulls on M4's source, so the switching pair works against the cross pair. With b = 2 omega C_IF the active part presents y = g_m4 (g_m2 - jb) / (g_m4 + jb) at each tank node, a net conductance of -g_m4 F with F = (b^2 - g_m2 g_m4) / (g_m4^2 + b^2). `mamlog.startup` holds F, Re(y) and the loop gain g_m4 F / g_tank, where g_tank is the tank's loss per node, twice its conductance across `tkp` and `tkn`. The GP's start-up constraint is the same algebra as a posynomial.
+
+`tests/test_startup.py` holds Re(y) to 15% of an ngspice .op and .ac at 2.44 GHz (tt) of M2 to M5, c_lo, r_lo, R_L and C_IF as netlisted from the hand-sized design. Q1 is replaced by an ideal 2.4 mA sink, and each tank node is held at VDD by a source that also carries the AC drive. In the run on commit c607541, with g_m2 9.81 mS and g_m4 11.12 mS from the operating point, ngspice gave -10.331 mS against -11.073 mS at the design's 7.79 pF (F 0.996) and -6.024 mS against -5.563 mS at 0.60 pF (F 0.500), in 1.1 s of CPU. The formula leaves out R_L, g_ds, the gate and junction capacitances on the IF nodes, the division of c_lo (0.90) and the fall of g_m at 2.44 GHz, so the printed loop gain reads about 7% high at the design's C_IF. At 0.60 pF the loss through R_L and the gain through the capacitances partly cancel.
 
 ## Simulation tests
 
