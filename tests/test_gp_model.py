@@ -291,3 +291,21 @@ def test_the_linearity_bound_just_past_its_limit(model, hand, scale, broken, mon
     monkeypatch.setattr(lmv, "LINEARITY", ratio * scale)
     row = next(row for row in model.constraints(hand) if row[0].startswith("G_m <=") and row[0].endswith("at tt"))
     assert (row[1] > row[2]) == broken
+
+
+@pytest.mark.parametrize("row", ["conv_gain", "nf_lna", "supply_current", "tune_low", "tune_high", "phase_noise"])
+def test_a_limit_table_without_a_row_the_gp_needs_fails(tmp_path, row):
+    head, *blocks = (ROOT / "signoff" / "lmv.limits.toml").read_text().split("[[spec]]")
+    kept = [block for block in blocks if f'name = "{row}"' not in block]
+    assert len(kept) == len(blocks) - 1
+    path = tmp_path / "lmv.limits.toml"
+    path.write_text(head + "".join("[[spec]]" + block for block in kept))
+    with pytest.raises(lmv.ModelError, match=row):
+        lmv.Model(FITS, constant_factor(), BASE, lmv.corners(path), lmv.limits(path))
+
+
+def test_a_spec_row_without_a_name_fails(tmp_path):
+    path = tmp_path / "lmv.limits.toml"
+    path.write_text((ROOT / "signoff" / "lmv.limits.toml").read_text() + '\n[[spec]]\nfigure = "x.y"\nmax = 1\n')
+    with pytest.raises(lmv.ModelError, match="without a name"):
+        lmv.limits(path)

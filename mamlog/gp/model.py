@@ -3,8 +3,6 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-import sympy
-
 from mamlog import design as design_module
 from mamlog import noise
 from mamlog.fit import devices, forms, table
@@ -13,7 +11,6 @@ from mamlog.fit.monomial import FitError
 from mamlog.gp.posy import from_sympy
 
 LIMITS = Path("signoff/lmv.limits.toml")
-K_BOLTZMANN = 1.380649e-23  # J/K
 SOURCE = 50.0  # ohm, the RF port
 CENTRE = 2.44e9  # Hz
 LG_QUALITY = 30.0  # of the off-chip Lg at the centre, as a series resistor
@@ -39,7 +36,6 @@ COUPLING = 9.0  # a coupling capacitor over the capacitance that it drives
 ALPHA = float(noise.ALPHA)
 GAMMA = float(noise.GAMMA)
 DELTA = float(noise.DELTA)
-T0 = 290.0  # K, of the noise figure's source
 
 # Quadrature of the first-harmonic capacitance of the varactor under a swing a about V0,
 # C_eff = (2/pi) integral over 0..pi of C(V0 + a cos t) sin^2 t dt, by Gauss-Chebyshev of the second kind.
@@ -102,7 +98,12 @@ def limits(path=LIMITS):
         rows = tomllib.loads(Path(path).read_text(encoding="utf-8")).get("spec", [])
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise ModelError(f"cannot read the limits in {path}: {error}") from None
-    return {row["name"]: (row.get("min"), row.get("max")) for row in rows}
+    found = {}
+    for row in rows:
+        if not isinstance(row, dict) or not isinstance(row.get("name"), str):
+            raise ModelError(f"{path}: a spec row without a name")
+        found[row["name"]] = (row.get("min"), row.get("max"))
+    return found
 
 
 def rppd(length, width, corner):
@@ -191,6 +192,10 @@ class Model:
         missing = [name for name in ("tt", "ss_cold", "ss_hot", "ff_hot") if name not in self.corners]
         if missing:
             raise ModelError(f"the limits have no corner {', '.join(missing)}")
+        for row, side in (("conv_gain", 0), ("nf_lna", 1), ("supply_current", 1), ("tune_low", 1), ("tune_high", 0),
+                          ("phase_noise", 1)):
+            if not isinstance(self.limits.get(row, (None, None))[side], (int, float)):
+                raise ModelError(f"the limits have no {'min' if side == 0 else 'max'} of the row {row}")
         self.variables = design_variables(fits) + auxiliary_variables(self.corners)
         self.band = (self.limits["tune_low"][1] * 1e9, self.limits["tune_high"][0] * 1e9)
         self.pieces = {}  # (quantity, corner, end, sample): piece number, for symbolic values

@@ -4,7 +4,7 @@ import time
 from dataclasses import dataclass
 
 from mamlog import design as design_module
-from mamlog.fit import devices, table
+from mamlog.fit import devices
 from mamlog.fit.monomial import FitError
 from mamlog.gp import model as lmv
 from mamlog.gp.posy import Posy
@@ -346,5 +346,3 @@ def start_point(model):
     except FitError as error:
         raise GpError(f"the start point is outside a fit: {error}") from None
 
-
-__all__ = ["Sized", "size", "complete", "evaluate", "start_point", "Infeasible", "GpError", "table"]
