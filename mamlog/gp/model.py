@@ -180,7 +180,7 @@ def auxiliary_variables(corner_names):
 # THE MODEL
 
 class Model:
-    """The LMV tile's constraint set, written once over values that are either sympy symbols (for the GP)
+    """The LMV tile's constraint set, written once over values that are either posynomials (for the GP)
     or floats (for evaluation, the printed predictions and the optuna cross-check)."""
 
     def __init__(self, fits, commutation, base, corner_table=None, limit_table=None):
