@@ -43,6 +43,7 @@ SAMPLES = 5
 ANGLES = tuple(math.pi * k / (SAMPLES + 1) for k in range(1, SAMPLES + 1))
 WEIGHTS = tuple(2 / (SAMPLES + 1) * math.sin(angle) ** 2 for angle in ANGLES)
 MIDDLE = SAMPLES // 2  # the sample at cos t = 0, the small-signal point
+SHIFT = devices.VARACTOR.shift  # V, the varactor fits take V_GS + SHIFT, and so do the sample variables u
 
 # Current gain of npn13G2 (8 emitters, 2.4 mA, V_CE 0.6 V) from tests/cases/gp/beta.spice at each corner.
 BETA = {"tt": 772.0, "ss_cold": 825.0, "ss_hot": 304.0, "ff_hot": 1010.0}
@@ -247,7 +248,7 @@ class Model:
         key = (quantity, corner, end, sample)
         u = v[f"u.{corner}.{end}.{sample}"]
         if isinstance(u, (int, float)):
-            return table.varactor_piece(self.fits, quantity, corner, self.tune(corner, end), float(u) - 3.0)
+            return table.varactor_piece(self.fits, quantity, corner, self.tune(corner, end), float(u) - SHIFT)
         return self.piece_list(quantity, corner, end)[self.pieces[key]]
 
     def piece_list(self, quantity, corner, end):
@@ -435,7 +436,7 @@ class Model:
                 for k, angle in enumerate(ANGLES):
                     cosine = round(math.cos(angle), 12)
                     u = v[f"u.{name}.{end}.{k}"]
-                    left, right = u, v["vvar"] + (3.0 - tune)
+                    left, right = u, v["vvar"] + (SHIFT - tune)
                     if cosine > 0:
                         right = right + swing / 2 * cosine
                     elif cosine < 0:

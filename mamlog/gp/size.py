@@ -47,7 +47,7 @@ def complete(model, independent):
             drain = following
         values[f"v_ds4.{name}"] = drain
         for end in (0, 1):
-            middle = values["vvar"] + 3.0 - model.tune(name, end)
+            middle = values["vvar"] + lmv.SHIFT - model.tune(name, end)
             for k in range(lmv.SAMPLES):
                 values[f"u.{name}.{end}.{k}"] = middle
             swing = 4 * values["i_b"] / (math.pi * model.tank_loss(values, name, end))
@@ -80,7 +80,7 @@ def choose_pieces(model, values):
     for name in model.corners:
         for end in (0, 1):
             for k in range(lmv.SAMPLES):
-                gate = values[f"u.{name}.{end}.{k}"] - 3.0
+                gate = values[f"u.{name}.{end}.{k}"] - lmv.SHIFT
                 for quantity in ("c", "r"):
                     pieces = model.piece_list(quantity, name, end)
                     found[quantity, name, end, k] = _piece_of(pieces, gate, None)
@@ -104,7 +104,7 @@ def next_pieces(model, values, pieces):
     found = {}
     for key, current in pieces.items():
         quantity, name, end, k = key
-        gate = values[f"u.{name}.{end}.{k}"] - 3.0
+        gate = values[f"u.{name}.{end}.{k}"] - lmv.SHIFT
         piece_list = model.piece_list(quantity, name, end)
         held = piece_list[current].variables[2]
         at_joint = abs(gate - held.low) < 1e-7 or abs(gate - held.high) < 1e-7
