@@ -174,7 +174,8 @@ def auxiliary_variables(corner_names):
                   Variable(f"c_var0.{corner}", 1e-15, 1e-10, "F"), Variable(f"c_eff0.{corner}", 1e-15, 1e-10, "F")]
         for end in (0, 1):
             found.append(Variable(f"swing.{corner}.{end}", 0.02, 4.0, "V"))
-            found += [Variable(f"u.{corner}.{end}.{k}", 1.0, 5.5, "V") for k in range(SAMPLES)]
+            gate = devices.VARACTOR.variables[2]
+            found += [Variable(f"u.{corner}.{end}.{k}", gate.low + SHIFT, gate.high + SHIFT, "V") for k in range(SAMPLES)]
     return found
 
 
