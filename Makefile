@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 # sizings at the edges of the floorplans, each signed off for drc and lvs by make edges
 EDGES = least most long edge jog large small varied one hundred apart fixed nofixed
 
-.PHONY: build setup views fits test edges lock clean
+.PHONY: build setup views fits commutation test edges lock clean
 
 # every netlist and layout of the design, into build/
 build:
@@ -26,6 +26,10 @@ views:
 # device sweeps in ngspice and their monomial fits, into models/fits.toml and doc/fits.md
 fits:
 	$(MAMLOG) fit --sweeps build/fit --jobs $(JOBS)
+
+# the commutation factor of the gain model, fitted over its reference instances into models/commutation.toml
+commutation:
+	$(MAMLOG) commutation --runs build/commutation --jobs $(JOBS)
 
 # signoff run prints only the pending rows of its own items, so the whole list is printed last
 test: build

@@ -33,6 +33,16 @@ def parser():
     command.add_argument("--check", action="store_true",
                          help="compare the fits with the table and write nothing; exit 1 on a difference")
 
+    text = "fit the commutation factor of the gain model over its reference instances in ngspice"
+    command = commands.add_parser("commutation", help=text, description=text[0].upper() + text[1:] + ".")
+    command.add_argument("--design", default="designs/commutation.toml",
+                         help="base of the reference instances (default: %(default)s)")
+    command.add_argument("--table", default="models/commutation.toml", help="factor table (default: %(default)s)")
+    command.add_argument("--runs", default="build/commutation", help="folder for the runs (default: %(default)s)")
+    command.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at a time (default: %(default)s)")
+    command.add_argument("--check", action="store_true",
+                         help="rerun, compare with the table and write nothing; exit 1 on a difference")
+
     text = "compare the MOS PCell instances of each layout with its netlist"
     command = commands.add_parser("check", help=text, description=text[0].upper() + text[1:] + ".")
     command.add_argument("names", nargs="*", metavar="CELL", help="cells to check (default: every cell of the tile)")
@@ -47,6 +57,8 @@ def main(argv=None):
         return fit(arguments)
     if arguments.command == "check":
         return check(arguments)
+    if arguments.command == "commutation":
+        return commutation(arguments)
     netlists = arguments.command in ("build", "netlist")
     layouts = arguments.command in ("build", "layout")
 
@@ -84,6 +96,20 @@ def fit(arguments):
     try:
         return command.main(arguments)
     except (command.FitFailure, KitError) as error:
+        return fail(error, 1)
+    except OSError as error:
+        where = f"{error.filename}: " if error.filename else ""
+        return fail(f"{where}{error.strerror or error}", 1)
+
+
+def commutation(arguments):
+    from mamlog import commutation as command
+
+    try:
+        return command.main(arguments)
+    except design_module.DesignError as error:
+        return fail(error, 2)
+    except (command.CommutationError, KitError) as error:
         return fail(error, 1)
     except OSError as error:
         where = f"{error.filename}: " if error.filename else ""
