@@ -1,6 +1,6 @@
 import math
 import resource
-from concurrent.futures import ProcessPoolExecutor, wait, FIRST_EXCEPTION
+from concurrent.futures import FIRST_EXCEPTION, ProcessPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -33,9 +33,11 @@ COPY = 0.01  # V across each copy of a resistor
 
 # TIMING
 STEP = 5e-12  # s, also the largest step
-IF = 1.9e6  # Hz, the RF tone sits this far above the LO of the last settling run
+# The LO of the last settling run reads up to 0.2 MHz off the LO of the conversion run, so the RF
+# tone is placed to keep the IF under 2 MHz and the window is one IF period at 1.56 MHz.
+IF = 1.8e6  # Hz, the RF tone's place above the LO of the last settling run
 BEGIN = 40e-9  # s, start of the measurement window
-WINDOW = 560e-9  # s, one IF period down to 1.79 MHz
+WINDOW = 640e-9  # s
 SETTLE_STOP = 30e-9  # s
 SETTLE_BEGIN = 18e-9  # s, start of the means of a settling run
 SETTLE_ROUNDS = 5
@@ -72,8 +74,9 @@ class Setting:
     tune: float  # V on vtune, the LO near CENTRE
 
 
-# vbb from the DC sweep of tests/test_transient.py. vtune from runs of 30 ns to 60 ns of the core
-# in this bench (R_o 500 ohm) at 0.30 V, 0.45 V, 0.60 V and 0.75 V, interpolated to 2.44 GHz.
+# vbb from the DC sweep of tests/test_transient.py. vtune from runs of the base design in this bench
+# (R_o of 0.5 um by 1 um) at 0.30 V, 0.45 V, 0.60 V and 0.75 V, which read 2.423 GHz, 2.469 GHz,
+# 2.505 GHz and 2.536 GHz after 50 ns, interpolated to 2.44 GHz. Settled runs at 0.36 V read 2.4417 GHz.
 SETTINGS = {"ss_hot": Setting(bias=0.832, tune=0.36)}
 
 
@@ -214,7 +217,9 @@ def rising(time, value):
 
 def crossings(time, tank):
     """The tank's rising zero crossings; a tank that does not swing fails."""
-    swing = (np.max(tank) - np.min(tank)) / 2 if tank.size else 0.0
+    if time.size < 2:
+        raise ConversionError(f"{time.size} points of the tank in the window")
+    swing = (np.max(tank) - np.min(tank)) / 2
     found = rising(time, tank)
     if swing < LEAST_SWING or found.size < LEAST_CROSSINGS:
         raise ConversionError(f"the tank does not oscillate: {swing:.4g} V of amplitude and {found.size} rising zero "

@@ -76,7 +76,7 @@ def test_a_drifting_lo_shows_its_drift_with_its_sign():
         assert conversion.measure(wave, rf).lo_drift == pytest.approx(sign * 1e5, rel=0.05)
 
 
-@pytest.mark.parametrize("f_if, short", [(1.77e6, True), (1.80e6, False)])
+@pytest.mark.parametrize("f_if, short", [(1.55e6, True), (1.58e6, False)])
 def test_the_window_must_hold_one_if_period(f_if, short):
     rf = LO + f_if
     if short:
@@ -220,6 +220,14 @@ def test_the_decks_of_a_reference_case():
 def test_a_corner_without_a_setting_is_refused():
     with pytest.raises(ConversionError, match="no bench setting"):
         conversion.setting_of("tt")
+
+
+def test_cases_need_a_worker_and_names_of_their_own(tmp_path):
+    cases = commutation.references(load(BASE))
+    with pytest.raises(ConversionError, match="0 workers"):
+        conversion.run_cases(cases[:1], tmp_path, 0)
+    with pytest.raises(ConversionError, match="share a name"):
+        conversion.run_cases([cases[0], cases[0]], tmp_path, 1)
 
 
 def test_the_reference_set_spans_its_grid():
@@ -382,11 +390,42 @@ def test_the_command_refuses_no_workers_and_a_missing_design(tmp_path, capsys):
     assert "cannot read" in capsys.readouterr().err
 
 
+def stand_in(monkeypatch, shift=0.0):
+    """Conversion results and resistances in place of ngspice, with k moved by shift."""
+
+    def run_cases(cases, folder, workers):
+        return [conversion.Conversion(f_lo=2.44e9 + 1e5 * index, f_if=1.95e6, k=0.3 + 0.004 * (index % 5) + shift,
+                                      gain_db=18.0 + index / 10, port=2.5e-4, pin=2e-3, collector=2e-5,
+                                      r_load=300.0 + index, lo_drift=1e3, cpu_seconds=10.0)
+                for index, _ in enumerate(cases)]
+
+    monkeypatch.setattr(conversion, "run_cases", run_cases)
+    monkeypatch.setattr(commutation, "resistances", lambda records, corner, folder: [200.0 + 100 * index
+                                                                                    for index in range(len(records))])
+
+
+def test_the_command_writes_a_table_and_checks_it(tmp_path, monkeypatch, capsys):
+    table = tmp_path / "commutation.toml"
+    arguments = ["commutation", "--runs", str(tmp_path / "runs"), "--table", str(table), "--jobs", "1"]
+    stand_in(monkeypatch)
+    assert main(arguments) == 0
+    assert table.read_text().startswith(commutation.GENERATOR + " from the runs of ")
+    assert len(commutation.load(table).points) == 18
+    assert main(arguments + ["--check"]) == 0
+    assert "the rerun equals" in capsys.readouterr().out
+
+    written = table.read_text()
+    stand_in(monkeypatch, shift=0.001)
+    assert main(arguments + ["--check"]) == 1
+    assert "stale: point 1 k: " in capsys.readouterr().out
+    assert table.read_text() == written
+
+
 # ONE CONVERSION RUN
 
 @pytest.mark.slow
 def test_one_reference_case_reruns_to_its_table_point(tmp_path):
-    # three settling runs of 30 ns and one conversion run of 600 ns, about 17 minutes of one core
+    # three to five settling runs of 30 ns and one conversion run of 680 ns, about 19 minutes of one core
     table = commutation.load(TABLE)
     index = 4  # R_L of the base design, 7.8 pF, R_o about 630 ohm
     case = commutation.references(load(BASE))[index]
