@@ -33,6 +33,7 @@ POINT_FIELDS = ("r_load", "r_series", "c_if", "r_load_corner", "k", "gain_db", "
 
 # REFERENCE SET
 LOADS = (Rppd(width=2.0, length=1.65), Rppd(width=2.0, length=4.35), Rppd(width=2.0, length=11.3))  # 250 ohm to 1.5 kohm at tt
+# One cap_cmim stops at the kit's Cmax of 8 pF, so C_IF ends at 7.8 pF rather than 10 pF.
 CAPACITORS = (CapCmim(width=51.6, length=51.6), CapCmim(width=72.0, length=72.0))  # 4.0 pF and 7.8 pF
 SERIES = (Rppd(width=1.0, length=0.5), Rppd(width=1.0, length=2.165), Rppd(width=1.0, length=7.47))  # 200 ohm to 2 kohm at tt
 

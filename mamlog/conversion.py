@@ -289,11 +289,14 @@ def measure(wave, f_rf, begin=BEGIN, end=BEGIN + WINDOW, cpu_seconds=0.0):
                               f"{f_if / 1e6:.6g} MHz (RF {f_rf / 1e9:.6g} GHz, LO {f_lo / 1e9:.6g} GHz)")
 
     # The LO's own lines sit one and two IF spacings from the RF tone, so they are fitted beside it.
+    # The IF nodes carry tens of mV of LO ripple, which leaks about 1% into a lone IF sine over one
+    # IF period, so the ripple's first three harmonics are fitted beside the IF.
     lines = (f_rf, f_lo, 2 * f_lo - f_rf, 2 * f_lo)
     collector = amplitudes(time, values[COLLECTOR], lines)[0]
     port = amplitudes(time, values[PORT], lines)[0]
-    if_voltage = amplitudes(time, values[IF_NODES], (f_if,), trend=True)[0]
-    pin = amplitudes(time, values[PINS], (f_if,), trend=True)[0]
+    ripple = (f_if, f_lo, 2 * f_lo, 3 * f_lo)
+    if_voltage = amplitudes(time, values[IF_NODES], ripple, trend=True)[0]
+    pin = amplitudes(time, values[PINS], ripple, trend=True)[0]
     if port < LEAST_PORT * available_emf():
         raise ConversionError(f"no RF tone at the port: {port:.4g} V against {available_emf():.4g} V of EMF")
     r_load = resistance(values[LOAD_COPY])

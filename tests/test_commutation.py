@@ -27,7 +27,7 @@ LO = 2.4416e9  # Hz
 
 def record(f_lo=LO, f_rf=LO + conversion.IF, k=0.5, r_load=300.0, collector=25e-6, port=3e-4, pins=8e-3,
            begin=BEGIN, end=END, step=STEP, swing=1.4):
-    """A conversion run's columns with a known factor, the LO's own lines, an offset and a slope."""
+    """A conversion run's columns with a known factor, the LO's own lines and ripple, an offset and a slope."""
     time = begin + step * np.arange(round((end - begin) / step) + 1)
     f_if = f_rf - f_lo
 
@@ -39,8 +39,8 @@ def record(f_lo=LO, f_rf=LO + conversion.IF, k=0.5, r_load=300.0, collector=25e-
         "time": time,
         TANK: tone(f_lo, swing, 0.3),
         COLLECTOR: 2.4e-3 + tone(f_rf, collector, 0.7) + tone(2 * f_lo, 3e-4) + tone(f_lo, 2e-5, 1.0),
-        IF_NODES: 1e-3 + slope + tone(f_if, k * collector * r_load, 1.1) + tone(f_lo, 1e-2),
-        PINS: -2e-3 + slope + tone(f_if, pins, 1.2) + tone(f_lo, 1e-3),
+        IF_NODES: 1e-3 + slope + tone(f_if, k * collector * r_load, 1.1) + tone(f_lo, 5e-2) + tone(3 * f_lo, 1.5e-2, 0.5),
+        PINS: -2e-3 + slope + tone(f_if, pins, 1.2) + tone(f_lo, 2.5e-3) + tone(3 * f_lo, 1e-4),
         PORT: tone(f_rf, port) + tone(f_lo, 1e-5, 0.4),
         LOAD_COPY: np.full_like(time, -COPY / r_load),
     }
@@ -48,7 +48,7 @@ def record(f_lo=LO, f_rf=LO + conversion.IF, k=0.5, r_load=300.0, collector=25e-
 
 def test_a_known_factor_and_gain():
     found = conversion.measure(record(), LO + conversion.IF)
-    assert found.k == pytest.approx(0.5, rel=1e-3)
+    assert found.k == pytest.approx(0.5, rel=1e-4)
     assert found.f_lo == pytest.approx(LO, rel=1e-7)
     assert found.f_if == pytest.approx(conversion.IF, abs=2e3)
     assert found.gain_db == pytest.approx(20 * math.log10(8e-3 / 3e-4), abs=0.01)
