@@ -12,7 +12,7 @@ export OPENBLAS_NUM_THREADS = 1
 # sizings at the edges of the floorplans, each signed off for drc and lvs by make edges
 EDGES = least most long edge jog large small varied one hundred apart fixed nofixed
 
-.PHONY: build setup views fits size test edges lock clean
+.PHONY: build setup views fits commutation size test edges lock clean
 
 # the GP's sized instance over the fits and the frozen commutation factor, with its predictions and the
 # optuna cross-check
@@ -34,6 +34,10 @@ views:
 # device sweeps in ngspice and their monomial fits, into models/fits.toml and doc/fits.md
 fits:
 	$(MAMLOG) fit --sweeps build/fit --jobs $(JOBS)
+
+# the commutation factor of the gain model, fitted over its reference instances into models/commutation.toml
+commutation:
+	$(MAMLOG) commutation --runs build/commutation --jobs $(JOBS)
 
 # signoff run prints only the pending rows of its own items, so the whole list is printed last
 test: build
