@@ -162,6 +162,12 @@ def figures(model, values):
     add(Figure("pushing by the core current", "tt", None if push is None else push / 1e3 * 1e-6,
                "kHz/uA" if push is not None else "the tank does not reach 2.44 GHz",
                "df/dI_B at the vtune of 2.44 GHz, through the swing and the pairs' capacitances"))
+    # sizes and biases that no record of the design holds yet
+    add(Figure("series resistor R_o at each IF pin", "", values["r_series"], "ohm", "rppd at tt, for the tile's netlist"))
+    add(Figure("off-chip Lg", "", values["lg"] * 1e9, "nH", "a board part, Q = 30"))
+    add(Figure("vvar", "", values["vvar"], "V", "the varactor gate bias, referred to VSS"))
+    add(Figure("V_CE of Q1", "", values["v_ce"], "V", "the fits' bias of Q1"))
+    add(Figure("V_DS of M2/M3", "", values["v_ds2"], "V", "the fits' bias of the switching pair"))
     add(Figure("core current", "", values["i_b"] * 1e3, "mA", "I_B"))
     add(Figure("total current", "", (values["i_b"] + lmv.BIAS_CURRENT) * 1e3, "mA", "I_B and the bias budget"))
     return found

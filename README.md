@@ -39,6 +39,9 @@ A sized instance (`designs/lmv.toml`, read by `mamlog.design`) is the only input
 | `mamlog build designs/lmv.toml --cells build/cells --gds build/gds` | every schematic and every layout |
 | `mamlog netlist` | the schematics alone (`make views` rewrites the committed `cells/`) |
 | `mamlog layout` | the layouts alone |
+| `mamlog fit` (`make fits`) | the device sweeps and their fits, `models/fits.toml` and `doc/fits.md` |
+| `mamlog commutation` (`make commutation`) | the frozen commutation factor, `models/commutation.toml` |
+| `mamlog size` (`make size`) | the GP's sized instance, `designs/lmv.toml`, and its prediction table |
 
 The schematics in `cells/` are generated files and are committed. Sign-off holds them equal to a fresh build. GDS files are never committed. Each netlist's first line names the design by its path from the project root (the nearest folder above the design whose `pyproject.toml` is mamlog's), so `designs/lmv.toml`, `./designs/lmv.toml` and `../designs/lmv.toml` from `tests/` give the same file.
 
@@ -236,7 +239,7 @@ The tests also compare swept points with direct ngspice runs of decks in `tests/
 
 ## Sizing
 
-`make size` (`mamlog size`) sizes `lmv_gm` and `lmv_core` by geometric programming over the fits of `models/fits.toml` and the frozen commutation factor of `models/commutation.toml`, writes the sized instance to `designs/lmv.toml` through `mamlog.design`, and prints every figure that the GP predicts in a table with an empty ngspice column for the benches to fill (`build/size/predictions.md`). The records that the GP does not size (the base resistor of Q1, the bias resistors of the varactors and of the switch gates) are taken from the design given as `--base`. An infeasible problem ends with the names of the constraints that bind and writes nothing. `designs/hand.toml` keeps the hand-sized design as the start point and base of `make size`, the core of the commutation factor's reference set and the design of the model's tests, whatever `make size` writes to `designs/lmv.toml`.
+`make size` (`mamlog size`) sizes `lmv_gm` and `lmv_core` by geometric programming over the fits of `models/fits.toml` and the frozen commutation factor of `models/commutation.toml`, writes the sized instance to `designs/lmv.toml` through `mamlog.design`, and prints every figure that the GP predicts in a table with an empty ngspice column for the benches to fill (`build/size/predictions.md`). The records that the GP does not size (the base resistor of Q1, the bias resistors of the varactors and of the switch gates) are taken from the design given as `--base`. An infeasible problem ends with the names of the constraints that bind and writes nothing. `tests/cases/gp/hand.toml` keeps the hand-sized design as the tests' start point, whatever `make size` writes.
 
 ### Noise derivation
 
@@ -279,6 +282,7 @@ The objective is the DSB noise factor of equation 10 at tt with `lna_worst`, the
 
 Notes on the model:
 
+- The tank's capacitance per node holds the spiral's oxide, C_gs + 4 C_gd of the cross pair (equation 50) with its drain junction C_db, which equation 50 leaves out, the switch gates through c_lo, twice the fixed capacitor and the varactor.
 - The tank loss is taken per node (to the tank's midpoint): the spiral's series R, the spiral model's own shunt conductance to the substrate, the varactor's series R at its small-signal point, the gate resistances of both pairs, g_ds of M4 and the bias resistors. Equation 54's omega^2 C_ox^2 R_sub overstates the substrate loss tenfold where R_sub is several kohm, so the spiral fits now include the shunt conductance of one side of the pi (`g_shunt`).
 - The varactor's capacitance is its first harmonic under the swing, (2/pi) times the integral of C(V0 + a cos t) sin^2 t over half a period, by a five-point Gauss-Chebyshev rule. Each sample takes the fit piece that holds it, and the solver runs again with the pieces past any joint where a sample ends, for at most 12 rounds.
 - c_tune and c_lo are held at least 9 times the capacitance that they drive, and the low end of the tank counts them in series.
@@ -290,17 +294,65 @@ After the relaxed optimum, the counts are rounded (emitters, turns, fingers and 
 
 ### Predictions
 
-FILLED IN BY THE RUN
+`make size` on commit 9bec92a sized the tile below from the fits of commit cae7270 and the commutation table of commit d87b2c8. It wrote `build/size/lmv.toml`, which is not committed: the committed `designs/lmv.toml` stays hand-sized until the tile's netlist and layouts are drawn from the GP's sizes.
+
+| Record | GP's size |
+|---|---|
+| Q1 | 10 emitters at 2.77 mA, V_CE 0.30 V |
+| C_ex | 20.0 um square (0.60 pF) |
+| Ls | inductor2 of 1 turn, 9.11 um wide, d 139.9 um |
+| M2/M3 | 9 instances of one 5 um finger |
+| M4/M5 | one instance of 13 fingers of 10 um |
+| tank | inductor3 of 6 turns, 2.0 um wide, d 141.7 um, and the least cap_cmim (9 fF) across it |
+| varactor | 13 instances of one 10 um finger a side, L 0.45 um, vvar 1.30 V |
+| c_tune, c_lo, C_IF | 73.0 um, 31.5 um and 72.0 um square |
+| R_L, R_o | 248 ohm (the least of the commutation fit's range) and 100 ohm (the least of the GP's range) |
+| Lg | 6.8 nH off-chip |
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| tank at vtune 0 | 2.296 GHz | 2.311 GHz | 2.341 GHz | 2.282 GHz |
+| tank at vtune = VDD | 2.555 GHz | 2.558 GHz | 2.588 GHz | 2.543 GHz |
+| swing at vtune 0 and VDD | 1.28 V, 1.38 V | 1.29 V, 1.38 V | 1.32 V, 1.43 V | 1.26 V, 1.36 V |
+| start-up loop gain at vtune 0 | 3.48 | 3.83 | 3.15 | 3.12 |
+| tuning gain at 2.44 GHz | 190 MHz/V | 410 MHz/V | 667 MHz/V | 396 MHz/V |
+| worst S11 of the band edges | -23.9 dB | -17.3 dB | -12.4 dB | -15.9 dB |
+| gain at the pins, with 2/pi | 27.2 dB | 27.9 dB | 26.6 dB | 26.5 dB |
+| gain at the pins, with k | 21.9 dB | 22.6 dB | 21.3 dB | 21.3 dB |
+| LNA-stage NF as drawn, GP form | 0.73 dB, 2.82 dB | 0.64 dB, 2.37 dB | 1.11 dB, 3.86 dB | 0.78 dB, 3.09 dB |
+| IIP3 of Q1 alone | -12.8 dBm | -12.8 dBm | -11.3 dBm | -12.9 dBm |
+
+At tt the DSB noise figure is 4.22 dB in the GP form and 2.82 dB with the LNA stage as drawn, the phase noise at 1 MHz -113.6 dBc/Hz, and the pushing by the core current -24.6 kHz/uA at the vtune of 2.44 GHz. The core draws 2.77 mA, 2.92 mA with the bias block's budget.
+
+These constraints bind at the optimum: the input resistance's lower bound at ss_hot and the reactance at 2.40 GHz at ff_hot, G_m <= 28 I_C at ff_hot, the switching of M4/M5 at ss_hot and of M2/M3 at ff_hot, the swing's VDD bound at ss_hot at vtune = VDD, the tank's reach to 2.352 GHz at ss_hot, the varactor's capacitance with c_tune in series at every corner, and the commutation fit's range (R_L at its least, C_IF at its greatest). Samples of the varactor's swing also sit at joints of its fit pieces.
+
+We held the model against the hand-sized core's transients (100 ns, with the decks of `tests/test_transient.py`, outside CI on commit 43349c6) in `tests/test_gp_model.py`. Its tank frequencies come within -0.5% to +1.7% at all eight corners and ends, with the cross pair's drain junction counted, and its swing reads 11% to 27% low, because its tank loss reads high. At the hand-sized design the model's pushing is -17.7 MHz/mA, where the fourth probe measured -113 MHz/mA on that form, so most of the pushing through the tank's amplitude regime is not in the model. At the middle point of the commutation factor's reference set the gain at the pins reads 2.3 dB under the conversion run, with k 1.0 dB low (the fit states 11%) and G_m 1.4 dB low.
 
 ### Cross-check and speed
 
-FILLED IN BY THE RUN
+`mamlog size --cross-check N` searches the same model with optuna's TPE sampler from a fixed seed for N trials (`make size` takes 1000), with the GP's counts held and each continuous size log-uniform. It searches once over the whole ranges and once in a box of a factor 1.05 about the GP's optimum. A trial is feasible when every constraint holds to 1e-3 in log space, and the run fails if optuna finds a feasible point better than the GP's by more than 1e-3 of the objective. `tests/test_size.py` runs the search in the box with 300 trials.
+
+In the run of `make size` above, the GP took 84.6 s of CPU and 17890 evaluations of its log-space problems to reach 4.221 dB. An evaluation gives the objective or every constraint at once, and the count covers every round and the solves with the counts held. Over the whole ranges optuna found no feasible point in 1000 trials, so the ratio of evaluations over the whole ranges is more than 1000 / 17890 = 0.056 and was not measured. In the box it found 340 feasible points, the best at 4.258 dB, and came within 0.1 dB of the GP's optimum at trial 92 (0.005 times the GP's evaluations), which only shows how small the box is. The search in the box took 107 s of CPU.
 
 ### Start-up
 
 At small signal M2 is driven from the tank node that M4 drains and pulls on M4's source, so the switching pair works against the cross pair. With b = 2 omega C_IF the active part presents y = g_m4 (g_m2 - jb) / (g_m4 + jb) at each tank node, a net conductance of -g_m4 F with F = (b^2 - g_m2 g_m4) / (g_m4^2 + b^2). `mamlog.startup` holds F, Re(y) and the loop gain g_m4 F / g_tank, where g_tank is the tank's loss per node, twice its conductance across `tkp` and `tkn`. The GP's start-up constraint is the same algebra as a posynomial.
 
 `tests/test_startup.py` holds Re(y) to 15% of an ngspice .op and .ac at 2.44 GHz (tt) of M2 to M5, c_lo, r_lo, R_L and C_IF as netlisted from the hand-sized design. Q1 is replaced by an ideal 2.4 mA sink, and each tank node is held at VDD by a source that also carries the AC drive. In the run on commit c607541, with g_m2 9.81 mS and g_m4 11.12 mS from the operating point, ngspice gave -10.331 mS against -11.073 mS at the design's 7.79 pF (F 0.996) and -6.024 mS against -5.563 mS at 0.60 pF (F 0.500), in 1.1 s of CPU. The formula leaves out R_L, g_ds, the gate and junction capacitances on the IF nodes, the division of c_lo (0.90) and the fall of g_m at 2.44 GHz, so the printed loop gain reads about 7% high at the design's C_IF. At 0.60 pF the loss through R_L and the gain through the capacitances partly cancel.
+
+### Commutation factor
+
+The GP's gain at the pins is 2 G_m k R_L R_b / (R_b + 2 R_o), with G_m the collector's RF current over the source EMF, R_L the differential load, R_o the series rppd from each IF node to its pin and R_b the board's 10 kohm. k, the IF current in R_L over the collector's RF current, would be 2/pi with ideal commutation. It is fitted once over a fixed reference set and frozen in `models/commutation.toml`, and it is never refitted at a sized point (DR24).
+
+`mamlog.conversion` runs one transient conversion of `lmv_core` at a corner. The bench holds a 50 ohm source of -60 dBm, an off-chip Lg of 3.3 nH with Q = 30, a 100 pF DC block, the series rppd resistors and the board's load (2 pF from each pin to ground and 10 kohm across). The slow nodes (the varactor gates and the base) are settled first in short runs without RF. The RF tone is then placed 1.8 MHz above the settled LO, and the run measures over 640 ns, one IF period. The LO comes from the tank's zero crossings in the same window, the collector's RF current from a least-squares sine fit at the RF, and the IF current in R_L from v(ifa,ifb) at the IF over R_L's resistance, which a copy of the same rppd in the deck gives. The IF and pin fits also hold the LO ripple's first three harmonics. A run that stops early, does not oscillate, or leaves too short a window fails.
+
+`make commutation` (`mamlog commutation`) runs the reference set: the core of `designs/hand.toml` at ss_hot, the gain corner, with R_L of 248 ohm, 597 ohm and 1.50 kohm, C_IF of 4.0 pF and 7.8 pF, and R_o of 198 ohm, 626 ohm and 1.99 kohm (18 cases, each value at tt). It fits k = K R_L^a R_o^b C_IF^c in log space and writes the table with every point. `--check` reruns the set and compares it with the table. The table of commit d87b2c8 came from the runs of commit 976136f, 21059 s of ngspice CPU:
+
+| | K | a (R_L) | b (R_o) | c (C_IF) | largest error | RMS error |
+|---|---|---|---|---|---|---|
+| k | 10.66 | -0.573 | 0.144 | 0.042 | 11.1% (1.50 kohm, 198 ohm, 7.8 pF) | 6.4% |
+
+k falls from 0.32 to 0.42 at 248 ohm to 0.10 to 0.16 at 1.50 kohm, so the gain at the pins rises only as R_L^0.43 (16.0 dB to 24.5 dB over the set). `tests/test_commutation.py` reruns one reference case (R_L 248 ohm, C_IF 7.8 pF, R_o 626 ohm) in CI and holds its k and gain to the table's to one part in a million, which costs about 19 minutes of one core.
 
 ## Simulation tests
 
@@ -394,7 +446,7 @@ The parts below are not built yet. Each carries a rule from the second review of
 
 - Own extraction (`lmv:pex`). The extracted netlists of `lmv_gm`, `lmv_core` and `lmv` must carry wire and via resistance on the tank, LO, RF, emitter, IF and supply nets, and a test must show that a longer tank lead lowers `amp_v` (case R1).
 - Conversion bench (`lmv:spec:iip3`). The four-tone sine fit must also hold a constant and the 0.4, 2.0, 2.4 and 2.8 MHz terms, it must report the worse IM3 product, and its synthetic test record must hold an offset and second-order products (case R2).
-- Tile netlist and GP gain (`lmv:spec:conv_gain`). The GP's gain and noise expressions must carry the factor (1 + H)/2 for the RF current that the IF node capacitance takes from the upper pair, and the tile netlist must decide on series rppd resistors between `ifa`/`ifb` and the output pins (case R3).
+- Tile netlist and GP gain (`lmv:spec:conv_gain`). The GP's gain carries the frozen commutation factor, which holds the RF current that the IF nodes' capacitance takes from the upper pair (case R3, DR24). Its mixer and VCO noise terms still take 2/pi, and the tile netlist must place series rppd resistors between `ifa`/`ifb` and the output pins (case R3).
 
 ## Repository
 
