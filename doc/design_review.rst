@@ -58,17 +58,20 @@ names a later step is a test or run that will cover the finding there.
        brings the input Q near 0.6 and Lg to a few nH. Equations 76 and 77
        are held at every corner and both band edges, and base shot noise is
        in F_LNA. The fix is in the ``lmv_gm`` netlist of step 1.
-     - planned: a test of the recast match against a hand calculation at one
-       point (step 3: noise and GP), the s11 and nf_lna rows at four corners
-       (step 5: benches and first three faults)
+     - ``tests/test_gp_model.py`` holds the recast match against a hand
+       calculation and against an .ac of ``lmv_gm`` at tt and ss_hot (F4).
+       planned: the s11 and nf_lna rows at four corners (step 5: benches and
+       first three faults)
    * - DR2
      - With little Lg loss the NF optimum lies at G_m of 0.13 S to 0.19 S.
        There the input IP3 of Q1 alone, about 2 (I_C / G_m)^2 / R_s, is
        -20 dBm to -23 dBm against the -16 dBm row.
      - high
      - The GP holds G_m <= 28 I_C, which leaves Q1 alone 3 dB above the row.
-     - planned: a GP test with a case just past the bound (step 3: noise and
-       GP), the iip3 row (step 5: benches and first three faults)
+     - ``tests/test_gp_model.py`` sets the bound a hair under and over the
+       hand-sized point's own G_m / I_C, and the GP's optimum sits on the
+       bound at ff_hot. planned: the iip3 row (step 5: benches and first
+       three faults)
    * - DR3
      - At -40 dBm per tone and G_m near 0.05 S a TIA needs about 130 ohm of
        feedback for 24 dB, and each output must carry 0.46 mA peak. A class-A
@@ -91,8 +94,9 @@ names a later step is a test or run that will cover the finding there.
      - G_v = (4/pi) G_m R_L, with G_m referred to the EMF, R_L the
        differential load and the port plane ahead of Lg. The conv bench
        prints the port voltage it divides by.
-     - planned: a test of the gain expression against a hand calculation
-       (step 3: noise and GP), the conv_gain row beside its prediction
+     - ``tests/test_gp_model.py`` holds the gain expression against a hand
+       calculation, and ``tests/test_size.py`` against a conversion run of
+       the reference set. planned: the conv_gain row beside its prediction
        (step 5: benches and first three faults)
    * - DR5
      - Through C_IF the switching pair opposes the cross-coupled pair and
@@ -258,7 +262,8 @@ names a later step is a test or run that will cover the finding there.
        (6 um by 6 um) across ``tkp`` and ``tkn`` and the varactors of the
        third probe (W 360 um, L 0.45 um, 36 fingers). Their range is still
        wider than the band needs, and the GP will trim it.
-     - planned: the varactor sizing in the GP (step 3: noise and GP), the
+     - the varactor sizing in the GP, with the tank's reach past both band
+       edges and the tuning-gain bound at every corner (``make size``). planned: the
        LO frequency and amplitude printed by the conv bench at each corner
        and the tune_low and tune_high rows (step 5: benches and first three
        faults)
@@ -327,7 +332,8 @@ names a later step is a test or run that will cover the finding there.
        inside the tile, a small and counted capacitance on the IF nodes, and
        a commutation factor in the GP's gain, fitted as DR24 sets out. The
        vco, tank and conv benches all carry the board's IF load.
-     - planned: the commutation factor in the GP (step 3: noise and GP), the
+     - the frozen commutation factor in the GP's gain (``make commutation``,
+       ``tests/test_commutation.py``). planned: the
        series resistors (step 4: tile netlist), the conv_gain row at the
        output pins beside its prediction (step 5: benches and first three
        faults)
@@ -351,7 +357,7 @@ names a later step is a test or run that will cover the finding there.
        locked specification. The LO's deviation is printed and the GP prints
        its prediction of the pushing. The iip3 row is expected to stay unmet
        unless a design attempt finds a lever, and every attempt is recorded.
-     - planned: the pushing prediction (step 3: noise and GP), the iip3 row
+     - the pushing that ``make size`` prints. planned: the iip3 row
        at four corners (step 5: benches and first three faults), the iip3_lo
        stretch row (step 8: stretch rows, crossings, monitor)
    * - DR21
@@ -383,7 +389,8 @@ names a later step is a test or run that will cover the finding there.
        later hand search with probes met the row with R_L alone (1.41 kohm at
        tt, 24.4 dB at tt and 21.7 dB at ss_hot, 2.41 mA), and the plan keeps
        it as a feasibility point for the GP.
-     - planned: the gain constraints of the GP (step 3: noise and GP), the
+     - the GP's gain constraint at every corner with the current, R_L, R_o
+       and C_IF as variables (``make size``). planned: the
        conv_gain row at four corners beside its prediction (step 5: benches
        and first three faults)
    * - DR23
@@ -411,9 +418,13 @@ names a later step is a test or run that will cover the finding there.
        instances and freeze it with its fit points and error, to print the
        2/pi prediction beside it, and to test a planted 2x error in the gain
        model, which must show as a miss.
-     - planned: the frozen factor with its fit points and error (step 3:
-       noise and GP), the planted 2x test and the prediction report (step 5:
-       benches and first three faults)
+     - the frozen factor with its 18 fit points and its error in
+       ``models/commutation.toml``, the 2/pi figure printed beside it by
+       ``make size``, and the planted 2x patch
+       (``tests/faults/gain_doubled.patch``), which ``tests/test_size.py``
+       holds to a listed gain miss against a conversion run. planned: the
+       prediction report against the benches (step 5: benches and first
+       three faults)
    * - DR25
      - The AC-coupled varactor gate relaxes through about 21 kohm and 6 pF
        (125 ns). Read at 50 ns to 60 ns the LO was 3.3 MHz to 3.9 MHz above
@@ -516,15 +527,15 @@ the case's own model and have not been simulated.
      - Series rppd resistors of a few hundred ohms between ifa/ifb and the
        output pins, and the (1 + H)/2 factor with the remaining capacitance
        in the GP's gain and noise expressions.
-     - planned: a test of the gain expression with the factor against a hand
-       calculation (step 3: noise and GP), the resistor decision (step 4:
-       tile netlist), the conv_gain row beside its prediction (step 5:
-       benches and first three faults)
-     - not built yet. The tile netlist and the GP gain expression are not
-       part of step 1. The README's description of the parts carries the rule "the (1 + H)/2
-       factor in the GP's gain and noise, and a decision on series output
-       resistors at the tile netlist step", and the case is held open in
-       ``signoff/pending`` under ``lmv:spec:conv_gain``.
+     - ``tests/test_gp_model.py`` (the gain expression against a hand
+       calculation) and ``tests/test_size.py`` (against a conversion run with
+       the board's load behind series resistors). planned: the resistor
+       decision (step 4: tile netlist), the conv_gain row beside its
+       prediction (step 5: benches and first three faults)
+     - the GP's gain carries the frozen commutation factor over R_L, R_o and
+       C_IF in place of (1 + H)/2 (DR24). Its mixer and VCO noise terms still
+       take 2/pi, and the series resistors wait for the tile netlist, so the
+       case stays open in ``signoff/pending`` under ``lmv:spec:conv_gain``.
 
 Not covered yet
 ---------------
@@ -711,7 +722,7 @@ and the fits of this step, and the default design takes it.
        ``tests/test_transient.py`` runs the core at the four corners and both
        ends of ``vtune``. The tank bench's start-up margin at vtune = 0 comes
        with the tile netlist (step 4).
-     - built. The GP takes N as a variable at step 3.
+     - built. The GP takes the fingers of one instance and N as variables.
    * - DR27
      - With the kit's LVS scripts, one device of W = 4 um and ng = 4 matched
        four instances of 1 um and one finger, and one device with m = 4. In
@@ -797,7 +808,9 @@ and the fits of this step, and the default design takes it.
        tank's loss and the model's truth need it. The pushing, printed by
        the GP, and Q1's low-frequency base impedance become the levers of
        the recorded attempts on the iip3 row.
-     - planned: the pushing prediction (step 3: noise and GP), the conv
+     - the pushing that ``make size`` prints (the model reads
+       -17.7 MHz/mA at the hand-sized design, against the probe's
+       -113 MHz/mA). planned: the conv
        bench with its recorded attempts (step 5: benches and first three
        faults)
      - open. Nothing of it is measured in the project yet, and the iip3 row
