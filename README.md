@@ -306,8 +306,9 @@ After the relaxed optimum, the counts are rounded (emitters, turns, fingers and 
 | tank | inductor3 of 6 turns, 2.0 um wide, d 141.7 um, and the least cap_cmim (9 fF) across it |
 | varactor | 13 instances of one 10 um finger a side, L 0.45 um, vvar 1.30 V |
 | c_tune, c_lo, C_IF | 73.0 um, 31.5 um and 72.0 um square |
-| R_L, R_o | 248 ohm (the least of the commutation fit's range) and 100 ohm (the least of the GP's range) |
-| Lg | 6.8 nH off-chip |
+| R_L, R_o | 248 ohm (the least of the commutation fit's range) and 283 ohm, which the objective does not see, so any value that keeps the gain would do |
+| Lg | 6.58 nH off-chip |
+| biases | vvar 1.30 V, V_CE of Q1 0.30 V, V_DS of M2/M3 0.19 V |
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
