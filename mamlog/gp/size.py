@@ -151,6 +151,7 @@ def solve(model, start, fixed=None):
                                     fixed_symbols)
         except Infeasible as error:
             # the least violation may lie at a joint of two pieces, past which the problem is feasible
+            evaluations += error.evaluations
             last_error = error
             point = {str(symbol): value for symbol, value in error.values.items()}
             following = next_pieces(model, point, pieces)
@@ -169,6 +170,7 @@ def solve(model, start, fixed=None):
             return best[0], best[1], evaluations, best[2], True
         pieces = following
     if best is None:
+        last_error.evaluations = evaluations
         raise last_error
     return best[0], best[1], evaluations, best[2], False
 
@@ -241,6 +243,7 @@ def size(model, start):
             values, objective, more, active, settled = solve(model, relaxed, counts)
             break
         except Infeasible as error:
+            evaluations += error.evaluations
             refused = refused or error
         finally:
             model.held = {}

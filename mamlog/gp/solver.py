@@ -21,10 +21,11 @@ class GpError(ValueError):
 
 
 class Infeasible(GpError):
-    def __init__(self, binding, slack, values=None):
+    def __init__(self, binding, slack, values=None, evaluations=0):
         self.binding = binding  # names of the constraints that bind at the least violation
         self.slack = slack  # the factor by which the least-violated problem misses, 1 + ...
         self.values = values  # the point of least violation
+        self.evaluations = evaluations  # of the solver, up to the refusal
         names = ", ".join(binding)
         super().__init__(f"no feasible point: the constraints miss by a factor of {slack:.4g} at best, "
                          f"bound by {names}")
@@ -283,12 +284,14 @@ class Compiled:
                 # SLSQP can stall on phase I's least largest violation where the elastic problem, the least
                 # sum of violations, still reaches zero; its point then serves
                 elastic = self._elastic(rows, y, bounds)
+                evaluations += elastic.evaluations
                 if elastic.slack - 1 <= TOLERANCE:
                     y = self.point(elastic.values)
                 elif last is None and self.signomial and last_slack - slack > 1e-6:
                     last_slack = slack
                     continue
                 else:
+                    elastic.evaluations = evaluations
                     raise elastic
             y, value, count = phase_two(self.objective, rows, equalities, y, bounds, self.residuals)
             evaluations += count
@@ -315,7 +318,10 @@ class Compiled:
         start = np.concatenate([y, np.maximum(stacked.values(y), 0.0) + 1e-3])
         width = len(y)
 
+        calls = [0]
+
         def objective(z):
+            calls[0] += 1
             gradient = np.zeros_like(z)
             gradient[width:] = 1.0
             return z[width:].sum(), gradient
@@ -338,7 +344,7 @@ class Compiled:
         if not binding:
             binding = [self.names[int(np.argmax(stacked.values(y)))]]
         total = float(slacks.sum()) + float(np.abs(residuals).sum())
-        return Infeasible(binding, math.exp(total), self._values(point))
+        return Infeasible(binding, math.exp(total), self._values(point), calls[0])
 
 
 def phase_one(rows, equalities, y, bounds):
