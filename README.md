@@ -333,7 +333,7 @@ We held the model against the hand-sized core's transients (100 ns, with the dec
 
 `mamlog size --cross-check N` searches the same model with optuna's TPE sampler from a fixed seed for N trials (`make size` takes 1000), with the GP's counts held and each continuous size log-uniform. It searches once over the whole ranges and once in a box of a factor 1.05 about the GP's optimum. A trial is feasible when every constraint holds to 1e-3 in log space, and the run fails if optuna finds a feasible point better than the GP's by more than 1e-3 of the objective. `tests/test_size.py` runs the search in the box with 300 trials.
 
-In the run of `make size` above, the GP took 84.6 s of CPU and 17890 evaluations of its log-space problems to reach 4.221 dB. An evaluation gives the objective or every constraint at once, and the count covers every round and the solves with the counts held. Over the whole ranges optuna found no feasible point in 1000 trials, so the ratio of evaluations over the whole ranges is more than 1000 / 17890 = 0.056 and was not measured. In the box it found 340 feasible points, the best at 4.258 dB, and came within 0.1 dB of the GP's optimum at trial 92 (0.005 times the GP's evaluations), which only shows how small the box is. The search in the box took 107 s of CPU.
+In the run of `make size` above, the GP took 84.6 s of CPU and 17890 evaluations of its log-space problems to reach 4.221 dB, and a rerun of the same command on commit 90ad821, whose count also holds the elastic problems and any refused rounding, took 70.1 s and the same 17890 evaluations to the same optimum. An evaluation gives the objective or every constraint at once, and the count covers every round and the solves with the counts held. Over the whole ranges optuna found no feasible point in 1000 trials, so the ratio of evaluations over the whole ranges is more than 1000 / 17890 = 0.056 and was not measured. In the box it found 340 feasible points, the best at 4.258 dB, and came within 0.1 dB of the GP's optimum at trial 92 (0.005 times the GP's evaluations), which only shows how small the box is. The search in the box took 107 s of CPU.
 
 ### Start-up
 
