@@ -299,6 +299,8 @@ def measure(wave, f_rf, begin=BEGIN, end=BEGIN + WINDOW, cpu_seconds=0.0):
     pin = amplitudes(time, values[PINS], ripple, trend=True)[0]
     if port < LEAST_PORT * available_emf():
         raise ConversionError(f"no RF tone at the port: {port:.4g} V against {available_emf():.4g} V of EMF")
+    if not collector > 0 or not pin > 0:
+        raise ConversionError(f"no conversion: {collector:.4g} A of RF in Q1's collector and {pin:.4g} V at the pins")
     r_load = resistance(values[LOAD_COPY])
     return Conversion(f_lo=f_lo, f_if=f_if, k=if_voltage / r_load / collector, gain_db=20 * math.log10(pin / port),
                       port=port, pin=pin, collector=collector, r_load=r_load, lo_drift=drift, cpu_seconds=cpu_seconds)
@@ -311,7 +313,9 @@ def settling(wave, bias, celsius, begin=SETTLE_BEGIN, end=SETTLE_STOP):
     average vvar, nor through the DC block, so R_base carries the base current alone.
     """
     names = (TANK, *GATES, RF, BASE, BASE_COPY)
-    _, whole = span(wave, names, 0.0, end)
+    first, whole = span(wave, names, 0.0, end)
+    if first.size == 0 or first[0] > STEP / 2:
+        raise ConversionError("the wave of a settling run does not start at 0 s, so it holds no start values")
     time, values = span(wave, names, begin, end)
     found = crossings(time, values[TANK])
 

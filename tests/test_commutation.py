@@ -175,6 +175,13 @@ def test_each_slow_node_must_settle_within_its_tolerance(index):
         assert Settling(Start(1.2, 1.2, 0.79), tuple(residuals), 2.4, LO).settled == settled
 
 
+def test_a_settling_run_must_start_at_zero():
+    wave = settling_record()
+    late = wave["time"] >= 2 * STEP
+    with pytest.raises(ConversionError, match="does not start at 0 s"):
+        conversion.settling({name: column[late] for name, column in wave.items()}, 0.832, 85.0)
+
+
 def test_a_quiet_settling_run_fails():
     with pytest.raises(ConversionError, match="does not oscillate"):
         conversion.settling(settling_record(swing=0.05), 0.832, 85.0)
