@@ -32,10 +32,11 @@ FIELDS = ("corner", "constant", "variables", "units", "exponents", "low", "high"
 POINT_FIELDS = ("r_load", "r_series", "c_if", "r_load_corner", "k", "gain_db", "f_lo", "f_if", "lo_drift")
 
 # REFERENCE SET
-LOADS = (Rppd(width=2.0, length=1.65), Rppd(width=2.0, length=4.35), Rppd(width=2.0, length=11.3))  # 250 ohm to 1.5 kohm at tt
-# One cap_cmim stops at the kit's Cmax of 8 pF, so C_IF ends at 7.8 pF rather than 10 pF.
-CAPACITORS = (CapCmim(width=51.6, length=51.6), CapCmim(width=72.0, length=72.0))  # 4.0 pF and 7.8 pF
-SERIES = (Rppd(width=1.0, length=0.5), Rppd(width=1.0, length=2.165), Rppd(width=1.0, length=7.47))  # 200 ohm to 2 kohm at tt
+# R_L of 248 ohm, 597 ohm and 1495 ohm at tt, C_IF of 4.00 pF and 7.79 pF, R_o of 198 ohm, 626 ohm and
+# 1989 ohm at tt. One cap_cmim stops at the kit's Cmax of 8 pF, so C_IF ends there and not at 10 pF.
+LOADS = (Rppd(width=2.0, length=1.65), Rppd(width=2.0, length=4.35), Rppd(width=2.0, length=11.3))
+CAPACITORS = (CapCmim(width=51.6, length=51.6), CapCmim(width=72.0, length=72.0))
+SERIES = (Rppd(width=1.0, length=0.5), Rppd(width=1.0, length=2.165), Rppd(width=1.0, length=7.47))
 
 
 class CommutationError(RuntimeError):

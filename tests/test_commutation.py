@@ -39,7 +39,8 @@ def record(f_lo=LO, f_rf=LO + conversion.IF, k=0.5, r_load=300.0, collector=25e-
         "time": time,
         TANK: tone(f_lo, swing, 0.3),
         COLLECTOR: 2.4e-3 + tone(f_rf, collector, 0.7) + tone(2 * f_lo, 3e-4) + tone(f_lo, 2e-5, 1.0),
-        IF_NODES: 1e-3 + slope + tone(f_if, k * collector * r_load, 1.1) + tone(f_lo, 5e-2) + tone(3 * f_lo, 1.5e-2, 0.5),
+        IF_NODES: (1e-3 + slope + tone(f_if, k * collector * r_load, 1.1) + tone(f_lo, 5e-2)
+                   + tone(3 * f_lo, 1.5e-2, 0.5)),
         PINS: -2e-3 + slope + tone(f_if, pins, 1.2) + tone(f_lo, 2.5e-3) + tone(3 * f_lo, 1e-4),
         PORT: tone(f_rf, port) + tone(f_lo, 1e-5, 0.4),
         LOAD_COPY: np.full_like(time, -COPY / r_load),
