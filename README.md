@@ -408,24 +408,25 @@ The band is covered at every corner with at least 67 MHz below (ss_cold) and 57 
 
 ## Run time
 
-The whole `.ci/run` and `pytest` were timed in one clean-clone run on commit 100482e on this machine (8 cores), with an empty HOME, and the DRC and LVS times below are those that the sign-off printed in that run. The kit's DRC and LVS use several cores each, and the sign-off runs them side by side. `pytest` reruns every sweep of `make fits` once, in the whole stale check of the fit table, and runs the core's transient at every corner. The stale check and `mamlog check` were timed alone with `/usr/bin/time` on the same commit.
+The whole `.ci/run` and `pytest` were timed in one clean-clone run on commit fafcf87 on this machine (8 cores), with an empty HOME, and the DRC and LVS times below are those that the sign-off printed in that run. The kit's DRC and LVS use several cores each, and the sign-off runs them side by side. `pytest` reruns every sweep of `make fits` once, in the whole stale check of the fit table, runs the core's transient at every corner, reruns one reference case of the commutation factor and runs the GP. The stale check and `mamlog check` were timed alone with `/usr/bin/time` on commit 100482e, and the GP's tests in a pytest run of `tests/test_size.py` alone on commit 9bec92a.
 
 | Step | Wall time | CPU |
 |---|---|---|
 | `make setup` and `make build` | the whole run less the steps below | |
 | `mamlog check` of the default design, after the build | 1.8 s and 1.9 s in two runs | 1.7 s |
-| `pytest` (430 passed and two listed misses, the simulation tests and the whole stale check included) | 334 s | |
+| `pytest` (674 passed and two listed misses) | 1759 s | |
+| the rerun of one reference case of the commutation factor (in `pytest`) | about 18 minutes | 1083 s in the helper's run of commit 976136f |
+| `tests/test_size.py`, the GP, its cross-check in the box and its infeasible cases (in `pytest`) | 340 s alone | |
 | the band test, eight transients of 30 ns of the core in parallel (in `pytest`) | not timed alone; its runs took 47 s to 81 s of one core each on commit 43349c6 | 7.6 core-minutes |
-| the whole stale check of the fit table, 26 sweeps and 463 fits (in `pytest`) | 31 s with 8 workers | 2.8 core-minutes |
-| `signoff run signoff/lmv.toml` | DRC 17 s, LVS 10 s | |
+| the whole stale check of the fit table, 26 sweeps (in `pytest`) | 31 s with 8 workers, with 463 fits on commit 100482e | 2.8 core-minutes |
+| `signoff run signoff/lmv.toml` | DRC 14 s, LVS 9 s | |
 | `make edges`, 13 sizings, each built, checked and signed off for DRC and LVS | the rest of the run, about 5 minutes | |
-| `most` | DRC 52 s, LVS 16 s | |
-| `hundred` | DRC 26 s, LVS 14 s | |
-| the other eleven sizings | DRC 9 s to 19 s, LVS 6 s to 10 s | |
-| the whole `.ci/run` | 745 s | 29.5 core-minutes |
-| `make fits`, 26 sweeps and 463 fits, outside CI | 56 s with three workers on commit d76d4b2 | 2.5 core-minutes |
+| the whole `.ci/run` | 2123 s | 49.3 core-minutes |
+| `make fits`, 26 sweeps and 473 fits, outside CI | 64 s with three workers on commit cae7270 | 2.9 core-minutes |
+| `make commutation`, 18 conversion runs, outside CI | 4668 s with five workers on commit 976136f | 351 core-minutes |
+| `make size`, outside CI | the GP 70 s to 85 s of CPU, each optuna search of 1000 trials about 110 s | |
 
-The transients of the instance form run about fifteen times slower than those of the third probe's core (see Transient of the core), which moves the benches' budget of the architecture. It must be measured again when the benches are written.
+The conversion rerun alone takes half of `pytest`. The transients of the instance form run about fifteen times slower than those of the third probe's core (see Transient of the core), which moves the benches' budget of the architecture. It must be measured again when the benches are written.
 
 ## Status
 
