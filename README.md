@@ -404,7 +404,7 @@ The runs of 100 ns below were made outside CI on commit 43349c6 with the same de
 | ss_hot | 2.331 GHz, 1.49 V | 2.594 GHz, 1.61 V | 2.296 GHz, 1.45 V | 2.608 GHz, 1.52 V |
 | ff_hot | 2.259 GHz, 1.37 V | 2.537 GHz, 1.48 V | 2.219 GHz, 1.34 V | 2.550 GHz, 1.40 V |
 
-The band is covered at every corner with at least 67 MHz below (ss_cold) and 57 MHz above (ff_hot), with the board's 2 pF from `ifa` and `ifb` to ground on the IF nodes themselves (in the tile it will sit behind the series resistors). The 30 ns runs of the band test in one pytest run of the same commit agree with these to 4 MHz. With only the 10 kohm across the IF nodes both margins are smaller. The band test's 30 ns decks with `Cifa` and `Cifb` removed, run outside CI on commit 0e66329, gave 44 MHz below (ss_cold, 2.356 GHz) and 40 MHz above (ff_hot, 2.520 GHz). Each 100 ns run took 140 s to 160 s of one core at a 5 ps step and 260 s at 2 ps, with other runs sharing the machine, against about 10 s for the third probe's core of one instance a device. Each of the 34 RF instances carries the card's own internal nodes, so the benches' budget in the architecture, which rested on the third probe's run rate, must be measured again on this form.
+The band is covered at every corner with at least 67 MHz below (ss_cold) and 57 MHz above (ff_hot), with the board's 2 pF from `ifa` and `ifb` to ground on the IF nodes themselves (in the tile it will sit behind the series resistors). The 30 ns runs of the band test in one pytest run of the same commit agree with these to 4 MHz. With only the 10 kohm across the IF nodes both margins are smaller. The band test's 30 ns decks with `Cifa` and `Cifb` removed, run outside CI on commit 0e66329, gave 44 MHz below (ss_cold, 2.356 GHz) and 40 MHz above (ff_hot, 2.520 GHz), where the same decks with the capacitors gave 63 MHz and 57 MHz. Each 100 ns run took 140 s to 160 s of one core at a 5 ps step and 260 s at 2 ps, with other runs sharing the machine, against about 10 s for the third probe's core of one instance a device. Each of the 34 RF instances carries the card's own internal nodes, so the benches' budget in the architecture, which rested on the third probe's run rate, must be measured again on this form.
 
 ## Run time
 
@@ -443,7 +443,7 @@ The sign-off run of this build (`signoff run signoff/lmv.toml`) ends in `SIGNOFF
 Every specification row is open. No bench and no tile netlist exists yet, and the hand-sized core already misses two binding rows:
 
 - Conversion gain, at ss_hot. The commutation factor's reference runs of this core at its own R_L (248 ohm) and C_IF (7.79 pF) gave 16.2 dB to 17.7 dB at the pins against the 20 dB row, with R_o of 198 ohm to 1.99 kohm and an IF near 1.8 MHz (the runs of commit 976136f under Commutation factor).
-- IIP3, at every corner. The two tones pull the LO, and its sidebands fall on the IM3 frequencies (DR20, DR32). The project gives no figure of its own until the conv bench exists.
+- IIP3, at every corner. The two tones pull the LO, and its sidebands fall on the IM3 frequencies (DR20, DR32). The project gives no figure of its own until the conv bench and the tile netlist exist.
 
 `signoff/pending` lists each open item with its reason, and no release is cut while it holds a row.
 
